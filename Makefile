@@ -1,0 +1,61 @@
+# delta-tank: vco_x spine flow.  `make` runs the whole flow on its default block and ends
+# in a short report; `make test` runs the tests (CI calls it through .ci/run).
+# Each step is a small script; every step's failure stops the flow.
+
+RUN     ?= runs/vco_x
+BLOCK   := vco_x
+PY      := .venv/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+GDS := $(RUN)/$(BLOCK).gds
+CDL := $(RUN)/$(BLOCK).cdl
+SRC := blocks/$(BLOCK)/sizes.toml blocks/$(BLOCK)/$(BLOCK).spice.j2 deltatank/coil.py \
+       deltatank/netlist.py deltatank/templates/devices.j2
+
+.PHONY: all setup layout netlist drc lvs ringcheck pex sim postsim report test clean
+all: report
+
+setup: .venv/.bootstrapped
+.venv/.bootstrapped: scripts/bootstrap.sh scripts/install_kpex.sh pyproject.toml
+	bash scripts/bootstrap.sh
+	touch $@
+
+layout: $(GDS)
+$(GDS): blocks/$(BLOCK)/layout.py $(SRC) | setup
+	mkdir -p $(RUN)
+	klayout -zz -rd out=$(abspath $@) -r blocks/$(BLOCK)/layout.py
+
+netlist: $(CDL)
+$(CDL): $(SRC) | setup
+	$(PY) -m deltatank.netlist $(BLOCK) cdl -o $@
+
+drc: $(GDS)
+	$(PY) -m signoff.drc $(GDS) $(BLOCK) $(RUN)/drc
+
+lvs: $(GDS) $(CDL)
+	$(PY) -m signoff.lvs $(GDS) $(CDL) $(BLOCK) $(RUN)/lvs
+
+ringcheck: $(GDS)
+	$(PY) -m signoff.ringcheck $(GDS) $(BLOCK) $(RUN)/ringcheck.json
+
+pex: $(GDS)
+	$(PY) -m signoff.pex $(GDS) $(RUN)/pex
+
+sim: | setup
+	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/pre
+
+postsim: pex
+	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post --dut $(RUN)/pex/$(BLOCK)_post.spice
+
+report: drc lvs ringcheck sim postsim
+	$(PY) -m signoff.report $(RUN)
+
+test: setup
+	$(PY) -m pytest -p no:cacheprovider tests/cases
+
+clean:
+	rm -rf runs

@@ -1,0 +1,52 @@
+"""Oscillator figures from transient waveforms (numpy arrays, SI units)."""
+from __future__ import annotations
+
+import numpy as np
+
+
+class NoOscillation(ValueError):
+    pass
+
+
+def crossings(t: np.ndarray, v: np.ndarray, level: float = 0.0) -> np.ndarray:
+    """Rising crossings of ``level``, linearly interpolated between samples."""
+    s = v - level
+    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def cycle_peaks(t, v):
+    """(time, peak |v|) of each full cycle between rising zero crossings."""
+    tc = crossings(t, v)
+    out = []
+    for a, b in zip(tc[:-1], tc[1:]):
+        m = (t >= a) & (t < b)
+        if m.any():
+            out.append((0.5 * (a + b), 0.5 * (v[m].max() - v[m].min())))
+    return np.array(out).reshape(-1, 2)
+
+
+def steady(t, vd, window: float, min_amp: float = 1e-3) -> dict:
+    """Frequency and differential peak amplitude over the last ``window`` seconds."""
+    m = t >= t[-1] - window
+    tc = crossings(t[m], vd[m])
+    amp = 0.5 * (vd[m].max() - vd[m].min())
+    if len(tc) < 3 or amp < min_amp:
+        raise NoOscillation(f"no oscillation in the last {window*1e9:g} ns (amplitude {amp*1e3:.2f} mV)")
+    n = len(tc) - 1
+    return {"freq": n / (tc[-1] - tc[0]), "amp": amp, "cycles": n}
+
+
+def startup_time(t, vd, t_enable: float, final_amp: float, frac: float = 0.9) -> float:
+    """Time from enable until the cycle-peak envelope first reaches frac * final amplitude."""
+    pk = cycle_peaks(t, vd)
+    hit = pk[(pk[:, 1] >= frac * final_amp) & (pk[:, 0] >= t_enable)]
+    if not len(hit):
+        raise NoOscillation(f"envelope never reached {frac:.0%} of {final_amp*1e3:.1f} mV")
+    return float(hit[0, 0] - t_enable)
+
+
+def average(t, y, t0: float) -> float:
+    """Time average of y from t0 to the end (trapezoidal, non-uniform steps)."""
+    m = t >= t0
+    return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))

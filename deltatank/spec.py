@@ -1,0 +1,127 @@
+"""Specification checking: measured figures held against spec/spec.toml.
+
+Measured figures are a JSON list of entries
+  {"row": 3, "block": "vco_x", "corner": "tt", "temp": 27, "view": "post", "value": 4.7e-3}
+A binding row counts as met only when every condition its ``need`` names has an
+entry and every entry passes.  The unmet list — every binding row not met or not yet
+measured, with what was measured — is printed on every CI run; stretch rows are
+measured and printed, and gate nothing.
+
+  python -m deltatank.spec MEASURED.json
+"""
+from __future__ import annotations
+
+import itertools
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+TABLE = REPO / "spec" / "spec.toml"
+UNITS = {"Hz": (1e9, "GHz"), "A": (1e-3, "mA"), "s": (1e-9, "ns"), "m2": (1e-6, "mm2"),
+         "V": (1, "V"), "dBc/Hz": (1, "dBc/Hz"), "": (1, "")}
+
+
+def table(path: Path = TABLE) -> list[dict]:
+    with open(path, "rb") as fh:
+        rows = tomllib.load(fh)["row"]
+    kinds = [r["kind"] for r in rows]
+    if kinds.count("binding") != 6 or kinds.count("stretch") != 4:
+        raise ValueError(f"{path}: the brief has 6 binding and 4 stretch rows, found "
+                         f"{kinds.count('binding')} and {kinds.count('stretch')}")
+    return rows
+
+
+def limit(row: dict):
+    """The limit in force: the revised one if the row was revised, else the brief's."""
+    return row.get("revised", {}).get("limit", row["limit"])
+
+
+def fmt(row: dict, v) -> str:
+    scale, unit = UNITS[row["unit"]]
+    if isinstance(v, bool) or v is None:
+        return str(v)
+    if isinstance(v, (list, tuple)):
+        return "-".join(f"{x/scale:.4g}" for x in v) + f" {unit}"
+    return f"{v/scale:.4g} {unit}".strip()
+
+
+def passes(row: dict, v) -> bool:
+    lim, chk = limit(row), row["check"]
+    if chk == "max":
+        return v <= lim
+    if chk == "min":
+        return v >= lim
+    if chk == "covers":
+        return v[0] <= lim[0] and v[1] >= lim[1]
+    if chk == "true":
+        return v is True
+    if chk == "report":
+        return True
+    raise ValueError(f"row {row['id']}: unknown check {chk!r}")
+
+
+def evaluate(row: dict, measured: list[dict]) -> tuple[bool, str]:
+    """(met, why) for one row."""
+    need = row.get("need", {})
+    mine = [m for m in measured if m["row"] == row["id"]]
+    want = list(itertools.product(need.get("blocks", [None]), need.get("corners", [None]),
+                                  need.get("temps", [None])))
+    missing, failing = [], []
+    for blk, cor, tmp in want:
+        hits = [m for m in mine if m.get("view") == need.get("view", m.get("view"))
+                and (blk is None or m.get("block") == blk)
+                and (cor is None or m.get("corner") == cor)
+                and (tmp is None or m.get("temp") == tmp)]
+        label = "/".join(str(x) for x in (blk, cor, f"{tmp} C" if tmp is not None else None) if x is not None)
+        if not hits:
+            missing.append(label or "any")
+        failing += [m for m in hits if not passes(row, m["value"])]
+    seen = "; ".join(f"{fmt(row, m['value'])} ({m.get('block')} {m.get('corner', '')} {m.get('view')})"
+                     for m in mine) or "not measured"
+    why = seen
+    if failing:
+        why += " — FAILS the limit"
+    if missing:
+        why += " — not yet measured at " + ", ".join(missing)
+    return (not failing and not missing), why
+
+
+def report(measured: list[dict], rows: list[dict] | None = None) -> tuple[str, list[dict]]:
+    rows = rows or table()
+    lines, unmet = [], []
+    lines.append(f"{'row':>3}  {'kind':8} {'limit (brief)':>22}  status  measured")
+    for r in rows:
+        met, why = evaluate(r, measured)
+        lim = fmt(r, limit(r))
+        if "revised" in r:
+            lim += f" (brief {fmt(r, r['limit'])}: {r['revised']['reason']})"
+        status = "met" if met else ("unmet" if r["kind"] == "binding" else "-")
+        lines.append(f"{r['id']:>3}  {r['kind']:8} {lim:>22}  {status:6}  {r['name']}: {why}")
+        if r["kind"] == "binding" and not met:
+            unmet.append({"id": r["id"], "name": r["name"], "text": r["text"], "why": why})
+    lines.append("")
+    lines.append(f"UNMET LIST ({len(unmet)} binding rows not met or not yet measured):")
+    for u in unmet:
+        lines.append(f"  row {u['id']} {u['name']}: {u['text']} | {u['why']}")
+    return "\n".join(lines), unmet
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m deltatank.spec MEASURED.json", file=sys.stderr)
+        return 2
+    try:
+        measured = json.loads(Path(argv[0]).read_text())
+        text, _ = report(measured)
+    except (OSError, ValueError, KeyError) as exc:
+        print(f"spec: {exc}", file=sys.stderr)
+        return 2
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,104 @@
+"""The vco_x spine report: sign-off results, pre- and post-layout figures side by side,
+the specification table and the unmet list.  Reads the run folder of `make`; writes
+measured.json (for deltatank.spec) and report.md there.
+
+  python -m signoff.report RUN_DIR
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+from deltatank import spec, tools
+
+BLOCK = "vco_x"
+
+
+def _load(p: Path):
+    return json.loads(p.read_text()) if p.is_file() else None
+
+
+def measured(run: Path) -> list[dict]:
+    """Spec entries from the run's results (only what was actually run)."""
+    out = []
+    for view in ("pre", "post"):
+        r = _load(run / view / "results.json")
+        if not r:
+            continue
+        base = {"block": BLOCK, "corner": r["corner"], "temp": 27, "view": view}
+        if r["f_min"] and r["f_max"]:
+            out.append({**base, "row": 1, "value": [r["f_min"], r["f_max"]]})
+        out.append({**base, "row": 3, "value": r["i_core"]})
+        if r["startup"]:
+            out.append({**base, "row": 4, "value": r["startup"]})
+    lay = _load(run / f"{BLOCK}.json")
+    if lay:
+        (x1, y1, x2, y2) = lay["bbox"]
+        out.append({"row": 6, "block": BLOCK, "view": "layout", "value": (x2 - x1) * (y2 - y1) * 1e-12})
+    return out
+
+
+def _f(v, scale, fmt="{:.3f}"):
+    return "-" if v is None else fmt.format(v / scale)
+
+
+def render(run: Path) -> tuple[str, list[dict]]:
+    pre, post = _load(run / "pre" / "results.json"), _load(run / "post" / "results.json")
+    drc, lvs = _load(run / "drc" / "drc.json"), _load(run / "lvs" / "lvs.json")
+    ring, pex = _load(run / "ringcheck.json"), _load(run / "pex" / "pex.json")
+    meas = measured(run)
+    L = [f"# {BLOCK} spine report", "",
+         "Produced by `make` (signoff/report.py) from the run folder; every figure below comes",
+         "from that run.", "", "## Sign-off", "",
+         "| step | result | run time |", "|---|---|---|"]
+    if drc:
+        L.append(f"| DRC (full deck + antenna, no density) | {drc['errors']} errors | {drc['seconds']:.1f} s |")
+    if lvs:
+        L.append(f"| LVS (deep) | {'match' if lvs['match'] else 'MISMATCH'} | {lvs['seconds']:.1f} s |")
+    if ring:
+        L.append(f"| substrate ring check | {'pass' if ring['ok'] else 'FAIL'}: {ring['why']} | - |")
+    if pex:
+        L.append(f"| PEX (kpex 2.5D CC) | {pex['caps']} caps, {pex['c_total_fF']:.0f} fF | {pex['seconds']:.1f} s |")
+    area = next((m["value"] for m in meas if m["row"] == 6), None)
+    if area:
+        L.append(f"| core area (bounding box) | {area*1e6:.4f} mm2 | - |")
+    L += ["", "## Bench (tt, 27 C, VCC 1.2 V): pre- and post-layout", "",
+          "| figure | pre-layout | post-layout |", "|---|---|---|"]
+    rows = [("f at VTUNE 0 V [GHz]", lambda r: _f(r["points_by"][0.0].get("freq"), 1e9)),
+            ("f at VTUNE 1.2 V [GHz]", lambda r: _f(r["points_by"][1.2].get("freq"), 1e9)),
+            ("diff. amplitude at VTUNE 0 V [mV pk]", lambda r: _f(r["points_by"][0.0]["amp"], 1e-3, "{:.0f}")),
+            ("diff. amplitude at VTUNE 1.2 V [mV pk]", lambda r: _f(r["points_by"][1.2]["amp"], 1e-3, "{:.0f}")),
+            ("core current I(VCC)+I(EN), worst [mA]", lambda r: _f(r["i_core"], 1e-3, "{:.2f}")),
+            ("start-up to 90 % amplitude, worst [ns]", lambda r: _f(r["startup"], 1e-9, "{:.2f}")),
+            ("tmax/2 check: max |df| / |dA|", lambda r: " / ".join(
+                f"{max(p['tmax_check'][k] for p in r['points_by'].values() if 'tmax_check' in p):.2%}"
+                for k in ("df", "da")) if any('tmax_check' in p for p in r['points_by'].values()) else "-"),
+            ("bench verdict", lambda r: "pass" if r["ok"] else "FAIL: " + "; ".join(r["errors"]))]
+    for r in (pre, post):
+        if r:
+            r["points_by"] = {p["vtune"]: p for p in r["points"] if p["tmax"] == max(q["tmax"] for q in r["points"])}
+    for name, fn in rows:
+        L.append(f"| {name} | {fn(pre) if pre else 'not run'} | {fn(post) if post else 'not run'} |")
+    text, unmet = spec.report(meas)
+    L += ["", "## Specification", "", "```", text, "```", ""]
+    return "\n".join(L), meas
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or not Path(argv[0]).is_dir():
+        print("usage: python -m signoff.report RUN_DIR (an existing run folder)", file=sys.stderr)
+        return 2
+    run = Path(argv[0])
+    md, meas = render(run)
+    tools.write_json(run / "measured.json", meas)
+    tmp = run / "report.md.tmp"
+    tmp.write_text(md)
+    tmp.replace(run / "report.md")
+    print(md)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

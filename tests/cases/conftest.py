@@ -1,0 +1,72 @@
+"""Test plumbing: kit detection (``nokit``), the one spine run the kit tests share, and the
+unmet list printed at the end of every run."""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from deltatank import kit, spec
+
+REPO = Path(__file__).resolve().parents[2]
+CI_RUN = REPO / "runs" / "ci"
+SPINE = CI_RUN / "vco_x"
+
+
+@pytest.fixture(scope="session")
+def kit_root():
+    """The kit, or NoKit — reported as ``nokit``, never as a pass."""
+    return kit.require()
+
+
+@pytest.fixture(scope="session")
+def spine(kit_root):
+    """`make` on vco_x into runs/ci/vco_x, once per session (-k: every step runs, each test
+    then judges its own step's result)."""
+    proc = subprocess.run(["make", "-k", f"RUN={SPINE.relative_to(REPO)}", "report"], cwd=REPO,
+                          capture_output=True, text=True)
+    (CI_RUN).mkdir(parents=True, exist_ok=True)
+    (CI_RUN / "make_spine.out").write_text(proc.stdout + proc.stderr)
+    return SPINE
+
+
+def load(path: Path):
+    assert path.is_file(), f"{path} was not produced (see runs/ci/make_spine.out)"
+    return json.loads(path.read_text())
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    rep = outcome.get_result()
+    if call.excinfo is not None and call.excinfo.errisinstance(kit.NoKit):
+        rep.outcome = "skipped"          # carried as its own category below, never "passed"
+        rep.nokit = True
+        rep.longrepr = (str(item.path), item.location[1] or 0, str(call.excinfo.value))
+
+
+def pytest_report_teststatus(report, config):
+    if getattr(report, "nokit", False):
+        return "nokit", "K", "NOKIT"
+
+
+def pytest_sessionfinish(session, exitstatus):
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    if tr is None:
+        return
+    if tr.stats.get("nokit") and session.exitstatus == 0:
+        session.exitstatus = 1           # a run that found no kit has not passed
+    # nothing may be skipped or xfailed: unmet figures live in the unmet list instead
+    if any(tr.stats.get(k) for k in ("skipped", "xfailed", "xpassed")) and session.exitstatus == 0:
+        session.exitstatus = 1
+
+
+def pytest_terminal_summary(terminalreporter):
+    m = SPINE / "measured.json"
+    measured = json.loads(m.read_text()) if m.is_file() else []
+    text, unmet = spec.report(measured)
+    terminalreporter.section("specification (spine run: runs/ci/vco_x)")
+    terminalreporter.write_line(text)

@@ -1,0 +1,47 @@
+"""The vco_x spine, end to end on the real views: netlist -> simulation -> layout -> DRC ->
+LVS -> substrate-ring check -> PEX -> post-layout simulation -> report."""
+from conftest import load
+
+from deltatank import spec
+
+
+def test_drc_full_deck_has_zero_errors(spine):
+    r = load(spine / "drc" / "drc.json")
+    assert r["errors"] == 0, r["categories"]
+
+
+def test_lvs_matches_pins_nets_and_device_sizes(spine):
+    r = load(spine / "lvs" / "lvs.json")
+    assert r["match"], r["problems"]
+
+
+def test_substrate_ring_encloses_the_tank(spine):
+    r = load(spine / "ringcheck.json")
+    assert r["ok"], r["why"]
+
+
+def test_pre_layout_bench_oscillates_and_converges_in_tmax(spine):
+    r = load(spine / "pre" / "results.json")
+    assert r["ok"], r["errors"]
+    assert all("tmax_check" in p for p in r["points"] if p["tmax"] == 1e-13)
+
+
+def test_post_layout_bench_oscillates_near_the_pre_layout_figures(spine):
+    pre, post = load(spine / "pre" / "results.json"), load(spine / "post" / "results.json")
+    assert post["ok"], post["errors"]
+    # extraction only adds capacitance: the frequency drops, but by parasitics, not by a mode change
+    assert 0.85 * pre["f_min"] < post["f_min"] <= pre["f_min"] * 1.001
+    assert 0.85 * pre["f_max"] < post["f_max"] <= pre["f_max"] * 1.001
+
+
+def test_report_shows_pre_and_post_and_the_unmet_list(spine):
+    md = (spine / "report.md").read_text()
+    assert "| pre-layout | post-layout |" in md and "not run" not in md
+    assert "UNMET LIST" in md
+    measured = load(spine / "measured.json")
+    _, unmet = spec.report(measured)
+    ids = {u["id"] for u in unmet}
+    # not built yet, so they must stand in the list: phase noise, XDB start-up, divider;
+    # tuning is measured at tt only
+    assert {1, 2, 4, 5} <= ids
+    assert {m["row"] for m in measured} >= {1, 3, 4, 6}

@@ -1,0 +1,61 @@
+# delta-tank
+
+Test tile for a phased-array local oscillator on IHP SG13G2 (130 nm SiGe BiCMOS): a K-band
+(20-22 GHz) class-C LC VCO with a transformer-coupled varactor (Padovan 2016, chapter 3), in a
+plain (X) and a dynamic-biasing (XDB) variant, with trim, scan chain, CML divider, ring
+monitors and pads to come.  Today the spine is built: the `vco_x` core from netlist to
+post-layout check.
+
+On a fresh machine (the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and KLayout 0.30 on PATH):
+
+```
+make          # the whole vco_x flow, ending in runs/vco_x/report.md
+make test     # the tests (CI runs this through .ci/run)
+```
+
+Both install what they need first (`scripts/bootstrap.sh`: a Python 3.11 venv `.venv` with
+numpy, scipy, klayout, jinja2, pytest, and `scripts/install_kpex.sh`: klayout-pex in a Python
+3.12 venv `.venv-kpex`), and both are safe to run twice.
+
+## The flow (`make` targets)
+
+| target | what | script |
+|---|---|---|
+| `netlist` | CDL for LVS from the one description | `python -m deltatank.netlist vco_x cdl` |
+| `layout` | GDS by KLayout Python, kit PCells by reference, own transformer | `blocks/vco_x/layout.py` |
+| `drc` | kit's run_drc.py: full deck + extra rules + antenna, no density (block); zero errors | `signoff/drc.py` |
+| `lvs` | kit's run_lvs.py, deep mode; result read from the .lvsdb cross-reference | `signoff/lvs.py` |
+| `ringcheck` | own check: a closed substrate ring encloses the tank | `signoff/ringcheck.py` |
+| `pex` | kpex 2.5D CC, devices as black boxes; project transformer model put where the coils are | `signoff/pex.py` |
+| `sim`, `postsim` | bench at tt, 27 C, 1.2 V: start-up, f and amplitude at VTUNE 0 / 1.2 V, current; every point again at tmax/2 | `blocks/vco_x/bench.py` |
+| `report` | pre/post figures side by side, spec table, unmet list | `signoff/report.py` |
+
+`RUN=dir` puts a flow's outputs in another run folder (default `runs/vco_x`); runs are never
+shared between workers.  `DELTATANK_JOBS=n` limits parallel ngspice runs (default: all cores,
+one thread each).
+
+## Layout of the repository
+
+- `deltatank/` — the thin shared package: kit discovery (`kit`), netlist templating
+  (`netlist`, `templates/devices.j2`), run folders (`runs`), waveform measurements
+  (`measure`), corners, spec checking (`spec`), the transformer geometry and lumped model
+  (`coil`: `python -m deltatank.coil --od 90u --w 8u --metal TopMetal2`), kpex glue (`pex`).
+- `blocks/vco_x/` — `sizes.toml` (every size, in one place), `vco_x.spice.j2` (the one
+  description: simulation netlist and CDL), `tb_startup.spice.j2`, `bench.py`, `layout.py`.
+- `signoff/` — DRC, LVS, ring check, PEX, report, planted faults.
+- `spec/spec.toml` — the brief's ten specification rows (six binding, four stretch).
+- `tests/cases/` — the project's tests; `tests/fixtures/` — files taken from elsewhere.
+
+## Specification and the unmet list
+
+`python -m deltatank.spec runs/vco_x/measured.json` holds measured figures against
+`spec/spec.toml`.  Every binding row not met or not yet measured stands in the unmet list,
+which `make test` prints on every run.  No release is cut while it holds a row.
+
+## Notes
+
+- The kit's inductor has no SPICE model; the transformer model (L1, L2, k, R with skin
+  effect from the kit's TopMetal2 sheet resistance) is the project's own (`deltatank/coil.py`).
+- klayout-pex 0.6.12 has no device mapping for the kit's inductors; `scripts/install_kpex.sh`
+  adds one to its tech file in `.venv-kpex` so layouts holding coils extract.
+- A test that finds no kit reports `nokit` and the run does not pass.
