@@ -31,7 +31,7 @@ def run(gds: Path, topcell: str, run_dir: Path, block: bool = True) -> dict:
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise ValueError(f"no layout {gds}")
-    run_dir = runs.fresh(run_dir)
+    run_dir = runs.fresh(Path(run_dir).resolve())
     cmd = [tools.python(), str(kit.drc_script()), f"--path={gds}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--mp=1", "--density_thr=1", "--antenna"]
     if block:

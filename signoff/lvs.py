@@ -49,7 +49,7 @@ def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> dict:
     for f in (gds, cdl):
         if not f.is_file():
             raise ValueError(f"no such file {f}")
-    run_dir = runs.fresh(run_dir)
+    run_dir = runs.fresh(Path(run_dir).resolve())
     cmd = [tools.python(), str(kit.lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"]
     t0 = time.perf_counter()

@@ -33,6 +33,7 @@ def post_netlist(kpex_text: str) -> str:
     if missing:
         raise ValueError(f"extracted {BLOCK} lacks pin label(s) {missing}; pins found: {ext_pins}")
     body = body[:m.start()] + f".SUBCKT {BLOCK}_pex {' '.join(ext_pins)}" + body[m.end():]
+    body = re.sub(rf"^\.ENDS\s+{BLOCK}\s*$", f".ENDS {BLOCK}_pex", body, flags=re.M | re.I)
     # the substrate is GND (ptap ring and taps); other labelled nets stay internal
     conn = ["GND" if p == "sub!" else p for p in ext_pins]
     xf = netlist.transformer(netlist.sizes(BLOCK))
@@ -50,7 +51,7 @@ def run(gds: Path, run_dir: Path, threads: int = 1) -> dict:
     if not gds.is_file():
         raise ValueError(f"no layout {gds}")
     kit.require()
-    run_dir = runs.fresh(run_dir)
+    run_dir = runs.fresh(Path(run_dir).resolve())
     t0 = time.perf_counter()
     net = pex.run_kpex(gds, BLOCK, run_dir / "kpex", threads=threads)
     seconds = time.perf_counter() - t0

@@ -31,6 +31,9 @@ TOL_F, TOL_A = 0.003, 0.03
 # fully (~0.2 V differential) with a factor 2 of margin.
 A_MIN = 0.4          # V, differential peak
 T_START_MAX = 20e-9  # s, the brief's start-up figure (row 4)
+# The transformer tank has two modes; the wanted low mode sits near 21 GHz, the unwanted
+# high mode near 35-45 GHz.  A frequency outside this band means the tank jumped modes.
+F_BAND = (15e9, 27e9)
 
 
 def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float, rshunt) -> str:
@@ -91,6 +94,9 @@ def bench(out: Path, dut: Path | None = None, corner: str = "tt", overrides: dic
                               f"(limits {TOL_F:.1%} / {TOL_A:.0%})")
     pts_fine = [fine[v] for v in VTUNE]
     for p in pts_fine:
+        if p["freq"] and not F_BAND[0] <= p["freq"] <= F_BAND[1]:
+            errors.append(f"VTUNE={p['vtune']:g}: oscillates at {p['freq']/1e9:.2f} GHz, outside "
+                          f"{F_BAND[0]/1e9:g}-{F_BAND[1]/1e9:g} GHz (high mode of the transformer tank)")
         if p["freq"] and p["amp"] < A_MIN:
             errors.append(f"VTUNE={p['vtune']:g}: amplitude {p['amp']*1e3:.0f} mV below {A_MIN*1e3:.0f} mV")
         if p["startup"] and p["startup"] > T_START_MAX:
