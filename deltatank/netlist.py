@@ -8,51 +8,22 @@ in mode ``cdl``.  The two views therefore cannot drift apart.
 """
 from __future__ import annotations
 
-import copy
-import tomllib
 from pathlib import Path
 
 import jinja2
 
 from . import coil
+from . import sizes
 
-REPO = Path(__file__).resolve().parent.parent
-BLOCKS = REPO / "blocks"
 MODES = ("sim", "cdl")
-
-
-def block_dir(block: str) -> Path:
-    d = BLOCKS / block
-    if not (d / "sizes.toml").is_file():
-        raise ValueError(f"unknown block {block!r}: no {d}/sizes.toml")
-    return d
-
-
-def sizes(block: str, overrides: dict | None = None) -> dict:
-    """Sizes of a block; ``overrides`` is {"section.key": value} (used by planted faults)."""
-    with open(block_dir(block) / "sizes.toml", "rb") as fh:
-        s = tomllib.load(fh)
-    s = copy.deepcopy(s)
-    for dotted, value in (overrides or {}).items():
-        sec, _, key = dotted.partition(".")
-        if sec not in s or key not in s[sec]:
-            raise ValueError(f"no size {dotted!r} in {block}/sizes.toml")
-        s[sec][key] = value
-    return s
-
-
-def transformer(s: dict) -> coil.Transformer:
-    t = s["tank"]
-    return coil.Transformer(od1=t["od1"], w1=t["w1"], od2=t["od2"], w2=t["w2"], metal=t["metal"],
-                            freq=t["freq"])
 
 
 def render(block: str, mode: str, overrides: dict | None = None) -> str:
     if mode not in MODES:
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
-    s = sizes(block, overrides)
-    xf = transformer(s)
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader([str(block_dir(block)),
+    s = sizes.load(block, overrides)
+    xf = sizes.transformer(s)
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader([str(sizes.block_dir(block)),
                                                              str(Path(__file__).parent / "templates")]),
                              undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
                              keep_trailing_newline=True)

@@ -153,3 +153,66 @@ def transformer_map(model: str, primary: tuple[str, str, str], secondary: tuple[
                 f" + {sec[0].name} {sec[0].model} {' '.join(f'{k}={v}' for k, v in sec[0].params.items())}",
                 f"{name} {p1} {p2} {pc} {s1} {s2} {model}"]
     return _map
+
+
+# ---------------------------------------------------------------------------------------
+# De-embedding of device-internal capacitance
+# ---------------------------------------------------------------------------------------
+# kpex black-boxes only MIM caps: inside a PCell it still extracts the device's own metal
+# and poly (for sg13_hv_svaricap: the Metal1 and poly gate combs, G1-G2, and the gate poly
+# over its own well, G-W), which the kit model already holds, since it was fitted on that
+# very structure.  Counting them again adds ~100 fF of fixed capacitance to the varactor
+# nets of vco_x.  The fix: extract the same device instances alone, in place, with no
+# routing, and subtract what kpex finds between the terminals of each device from the
+# full extraction.  Coupling between different devices stays (no model holds it).
+
+_CEXT = re.compile(r"^(Cext_\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f\s*$")
+
+
+def _caps(text: str) -> list[tuple[str, str, str, float]]:
+    return [(m[1], m[2], m[3], float(m[4])) for m in map(_CEXT.match, text.splitlines()) if m]
+
+
+def _devices(text: str, models) -> list[Device]:
+    xs = (_parse_x(l) for l in _logical_lines(text) if l[:1] in ("X", "x"))
+    return [d for d in xs if d.model in models]
+
+
+def deembed(full_text: str, ref_text: str, models: Sequence[str]) -> tuple[str, dict]:
+    """Subtract from ``full_text`` the caps ``ref_text`` (the same devices alone) holds
+    between the terminals of each device of ``models``.  Devices pair up in order within
+    each (model, parameters) group; the counts must agree.  Each net pair's Cext lines
+    are scaled down together, never below zero.  Returns (text, {net pair: fF removed})."""
+    def key(d):
+        return (d.model, tuple(sorted(d.params.items())))
+    full = {}
+    for d in _devices(full_text, models):
+        full.setdefault(key(d), []).append(d)
+    ref = {}
+    for d in _devices(ref_text, models):
+        ref.setdefault(key(d), []).append(d)
+    if {k: len(v) for k, v in full.items()} != {k: len(v) for k, v in ref.items()}:
+        raise ValueError("de-embedding: the reference extraction holds other devices than the layout")
+    ref_caps = _caps(ref_text)
+    remove: dict[tuple[str, str], float] = {}
+    for k, devs in ref.items():
+        for rd, fd in zip(devs, full[k]):
+            role = {n: i for i, n in enumerate(rd.nets)}
+            for _, a, b, c in ref_caps:
+                if a in role and b in role and a != b:
+                    pair = tuple(sorted((fd.nets[role[a]], fd.nets[role[b]])))
+                    if pair[0] != pair[1]:
+                        remove[pair] = remove.get(pair, 0.0) + c
+    total: dict[tuple[str, str], float] = {}
+    for _, a, b, c in _caps(full_text):
+        pair = tuple(sorted((a, b)))
+        total[pair] = total.get(pair, 0.0) + c
+    scale = {p: max(0.0, 1.0 - r / total[p]) if total.get(p) else 1.0 for p, r in remove.items()}
+    out = []
+    for line in full_text.splitlines():
+        m = _CEXT.match(line)
+        if m and tuple(sorted((m[2], m[3]))) in scale:
+            line = f"{m[1]} {m[2]} {m[3]} {float(m[4]) * scale[tuple(sorted((m[2], m[3])))]:.6g}f"
+        out.append(line)
+    removed = {f"{a}-{b}": min(r, total.get((a, b), 0.0)) for (a, b), r in remove.items()}
+    return "\n".join(out) + "\n", removed

@@ -84,7 +84,8 @@ def evaluate(row: dict, measured: list[dict]) -> tuple[bool, str]:
     if failing:
         why += " — FAILS the limit"
     if missing:
-        why += " — not yet measured at " + ", ".join(missing)
+        why += " — not yet measured at " + ", ".join(missing[:3]) + \
+            (f" and {len(missing) - 3} more conditions" if len(missing) > 3 else "")
     return (not failing and not missing), why
 
 
@@ -94,7 +95,7 @@ def report(measured: list[dict], rows: list[dict] | None = None) -> tuple[str, l
     lines.append(f"{'row':>3}  {'kind':8} {'limit (brief)':>22}  status  measured")
     for r in rows:
         met, why = evaluate(r, measured)
-        lim = fmt(r, limit(r))
+        lim = "(reported)" if r["check"] == "report" else fmt(r, limit(r))
         if "revised" in r:
             lim += f" (brief {fmt(r, r['limit'])}: {r['revised']['reason']})"
         status = "met" if met else ("unmet" if r["kind"] == "binding" else "-")

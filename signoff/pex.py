@@ -12,18 +12,46 @@ import sys
 import time
 from pathlib import Path
 
-from deltatank import coil, kit, netlist, pex, runs, tools
+import klayout.db as kdb
+
+from deltatank import coil, kit, pex, runs, sizes, tools
 
 BLOCK = "vco_x"
 PINS = ["VCC", "GND", "OUTP", "OUTN", "VTUNE", "VB", "EN"]   # the schematic's pin order
 # coil terminals by net label: primary OUTP/OUTN with VCC at the centre tap, secondary VG1/VG2
 PRIMARY, SECONDARY = ("OUTP", "OUTN", "VCC"), ("VG1", "VG2")
 RSHUNT = 1e12   # a net reached only through caps gets a DC path; 1 Tohm loads nothing
+# devices whose own metal/poly the kit model already holds (see deltatank.pex.deembed):
+# kit model name -> PCell name
+DEEMBED = {"sg13_hv_svaricap": "SVaricap"}
 
 
-def post_netlist(kpex_text: str) -> str:
-    """kpex netlist -> ngspice subckt `vco_x` with the schematic's pin order."""
+def reference_gds(gds: Path, out: Path) -> Path:
+    """The layout's DEEMBED device instances alone, in place, with no routing."""
+    src = kdb.Layout()
+    src.read(str(gds))
+    top = src.cell(BLOCK)
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    ref = ly.create_cell(BLOCK)
+    cells = {}
+    for inst in top.each_inst():
+        c = src.cell(inst.cell_index)
+        if c.name.split("$")[0] in DEEMBED.values():
+            if c.cell_index() not in cells:
+                tc = ly.create_cell(c.name)
+                tc.copy_tree(c)
+                cells[c.cell_index()] = tc.cell_index()
+            ref.insert(kdb.CellInstArray(cells[c.cell_index()], inst.cplx_trans))
+    ly.write(str(out))
+    return out
+
+
+def post_netlist(kpex_text: str, ref_text: str) -> tuple[str, dict]:
+    """kpex netlist (and the devices-only reference extraction) -> ngspice subckt `vco_x`
+    with the schematic's pin order; also returns the de-embedded caps per net pair."""
     model = f"{BLOCK}_xfmr"
+    kpex_text, removed = pex.deembed(kpex_text, ref_text, list(DEEMBED))
     body = pex.to_ngspice(kpex_text, pex.transformer_map(model, PRIMARY, SECONDARY), rshunt=RSHUNT)
     m = re.search(rf"^\.SUBCKT\s+{BLOCK}\s+(.*)$", body, re.M | re.I)
     if not m:
@@ -36,14 +64,15 @@ def post_netlist(kpex_text: str) -> str:
     body = re.sub(rf"^\.ENDS\s+{BLOCK}\s*$", f".ENDS {BLOCK}_pex", body, flags=re.M | re.I)
     # the substrate is GND (ptap ring and taps); other labelled nets stay internal
     conn = ["GND" if p == "sub!" else p for p in ext_pins]
-    xf = netlist.transformer(netlist.sizes(BLOCK))
+    xf = sizes.transformer(sizes.load(BLOCK))
     return "\n".join([
         f"* {BLOCK} post-layout: kpex 2.5D CC extraction + project transformer model",
+        "* de-embedded device-internal caps (fF): " + ", ".join(f"{k} {v:.1f}" for k, v in removed.items()),
         coil.spice_model(xf, model),
         body,
         f".subckt {BLOCK} {' '.join(PINS)}",
         f"Xpex {' '.join(conn)} {BLOCK}_pex",
-        f".ends {BLOCK}", ""])
+        f".ends {BLOCK}", ""]), removed
 
 
 def run(gds: Path, run_dir: Path, threads: int = 1) -> dict:
@@ -54,15 +83,17 @@ def run(gds: Path, run_dir: Path, threads: int = 1) -> dict:
     run_dir = runs.fresh(Path(run_dir).resolve())
     t0 = time.perf_counter()
     net = pex.run_kpex(gds, BLOCK, run_dir / "kpex", threads=threads)
+    ref = pex.run_kpex(reference_gds(gds, run_dir / f"{BLOCK}_devices.gds"), BLOCK,
+                       run_dir / "kpex_devices", threads=threads)
     seconds = time.perf_counter() - t0
-    text = post_netlist(net.read_text())
+    text, removed = post_netlist(net.read_text(), ref.read_text())
     out = run_dir / f"{BLOCK}_post.spice"
     tmp = out.with_name(out.name + ".tmp")
     tmp.write_text(text)
     tmp.replace(out)
     caps = re.findall(r"^Cext_\S+\s+\S+\s+\S+\s+(\S+)f$", text, re.M)
     return {"netlist": str(out), "seconds": seconds, "caps": len(caps),
-            "c_total_fF": sum(float(c) for c in caps)}
+            "c_total_fF": sum(float(c) for c in caps), "deembedded_fF": removed}
 
 
 def main(argv=None) -> int:
@@ -76,6 +107,8 @@ def main(argv=None) -> int:
         print(f"pex: {exc}", file=sys.stderr)
         return 2
     tools.write_json(Path(argv[1]) / "pex.json", r)
+    print(f"pex {BLOCK}: de-embedded device-internal caps (fF): "
+          + ", ".join(f"{k} {v:.1f}" for k, v in r["deembedded_fF"].items()))
     print(f"pex {BLOCK}: {r['caps']} parasitic caps, {r['c_total_fF']:.1f} fF in all "
           f"({r['seconds']:.1f} s) -> {r['netlist']}")
     return 0

@@ -1,11 +1,11 @@
 """vco_x core layout generator (IHP SG13G2), run inside KLayout:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \\
-        klayout -zz -rd out=PATH.gds [-rd sizes_override=JSON|FILE] -r blocks/vco_x/layout.py
+        klayout -zz -rd out=PATH.gds [-rd sizes_override=a.b=1,c.d=2] -r blocks/vco_x/layout.py
 
 Writes PATH.gds (top cell ``vco_x``) and the sidecar PATH.json (bbox, guard ring,
 planted-fault hooks).  Every device size comes from ``blocks/vco_x/sizes.toml`` (plus
-the optional overrides, {"section.key": value} as in ``deltatank.netlist.sizes``).
+the optional overrides, {"section.key": value} as in ``deltatank.sizes.load``).
 Kit devices are PCell instances of library SG13_dev; the transformer is drawn by
 ``deltatank.coil.draw`` into its own subcell.
 
@@ -18,23 +18,29 @@ Floorplan (coil centre = origin, coil leads toward -y):
               OUTN bus (M3)  /  OUTP bus (M3)
          CB2 |  D  Q1A Q2A Q2B Q1B  D   | CB1        npn13G2 row, emitters on M3/M4
               B1 bus (M3)  /  B2 bus (M3)
-         MT MR RR  RB2 | RG1 [svaricap column] RG2 | RB1  CT
+         MT MR RR  RB2 | RG1 [svaricap column] RG2 | RB1  CT (if it fits)
+              VB bus (M4) below the column
+              CT below the column (right) when the coil is too small for it beside
     -y   GND frame (Metal1), VTUNE pin (Metal2)
+
+Tank-net routing (kpex 2.5D shows the fixed capacitance it adds on VG1/VG2):
+VG1/VG2 = Metal2 strap on the G bars (outward only) -> one stack per side above the
+column -> TopMetal2 lead, the two leads ~9 um apart; VTUNE = Metal1 bars in the gaps
+between varactors -> Metal2 spines outside the straps (one per side); nothing of
+VTUNE/GND/VB runs over the combs or along the straps on an adjacent layer.
 
 Electrical pins are texts on <metal>/25 with a pin shape on <metal>/2.  The guard ring
 is a Metal1 annulus of its own: GND Metal1 (frame, pair row) stops 0.3 um short of it
 and is tied to it through Metal2 bridges, so deleting the ring (Activ/pSD/Cont/Metal1
 and the bridges' Via1 inside the annulus) leaves DRC and LVS clean and only the
 ring check can see it.  The GND pin sits on the frame, not on the ring.
-sizes_override: JSON {"section.key": value}, a .json/.toml file, or "a.b=1,c.d=2".
+sizes_override: "section.key=value,..." (e.g. "tank.od1=82,tank.od2=60").
 """
 from __future__ import annotations
 
-import copy
 import json
 import os
 import sys
-import tomllib
 
 import klayout.db as kdb
 
@@ -43,68 +49,27 @@ REPO = os.path.abspath(os.path.join(HERE, "..", ".."))
 if REPO not in sys.path:
     sys.path.insert(0, REPO)
 
-from deltatank import coil  # noqa: E402  (klayout.db + stdlib only)
+from deltatank import coil, sizes  # noqa: E402  (klayout.db + stdlib only)
 
 BLOCK = "vco_x"
 GRID = 0.005
 
-# ----------------------------------------------------------------------------
-# sizes (same semantics as deltatank.netlist.sizes/transformer; that module needs
-# jinja2, which KLayout's own Python may lack, so it is used only when importable)
+# sizes: deltatank.sizes (tomllib + coil only, so KLayout's own Python reads them too)
 # ----------------------------------------------------------------------------
 
 
 def _parse_overrides(spec):
-    if not spec:
-        return {}
-    spec = spec.strip()
-    if os.path.isfile(spec):
-        with open(spec, "rb") as fh:
-            if spec.endswith(".toml"):
-                data = tomllib.load(fh)
-            else:
-                data = json.load(fh)
-    elif spec.startswith("{"):
-        data = json.loads(spec)
-    else:  # "a.b=1,c.d=2"
-        data = {}
-        for item in spec.split(","):
-            k, _, v = item.partition("=")
-            try:
-                data[k.strip()] = json.loads(v)
-            except json.JSONDecodeError:
-                data[k.strip()] = v.strip()
-    # a nested {"section": {"key": v}} form is accepted too
-    flat = {}
-    for k, v in data.items():
-        if isinstance(v, dict):
-            for kk, vv in v.items():
-                flat[f"{k}.{kk}"] = vv
-        else:
-            flat[k] = v
-    return flat
-
-
-def load_sizes(overrides=None):
-    try:
-        from deltatank import netlist  # needs jinja2
-        return netlist.sizes(BLOCK, overrides)
-    except ImportError:
-        pass
-    with open(os.path.join(HERE, "sizes.toml"), "rb") as fh:
-        s = copy.deepcopy(tomllib.load(fh))
-    for dotted, value in (overrides or {}).items():
-        sec, _, key = dotted.partition(".")
-        if sec not in s or key not in s[sec]:
-            raise ValueError(f"no size {dotted!r} in {BLOCK}/sizes.toml")
-        s[sec][key] = value
-    return s
-
-
-def transformer(s):
-    t = s["tank"]
-    return coil.Transformer(od1=t["od1"], w1=t["w1"], od2=t["od2"], w2=t["w2"], metal=t["metal"],
-                            freq=t["freq"])
+    """-rd sizes_override="tank.od1=82,tank.od2=60" -> {"tank.od1": 82.0, "tank.od2": 60.0}."""
+    out = {}
+    for item in filter(None, (spec or "").split(",")):
+        key, eq, value = item.partition("=")
+        if not eq:
+            raise SystemExit(f"layout: bad sizes_override item {item!r} (want section.key=value)")
+        try:
+            out[key.strip()] = json.loads(value)
+        except json.JSONDecodeError:
+            out[key.strip()] = value.strip()
+    return out
 
 
 # ----------------------------------------------------------------------------
@@ -230,7 +195,7 @@ def build(s):
     hooks = {}
 
     # ------------------------------------------------------------------ coil
-    xf = transformer(s)
+    xf = sizes.transformer(s)
     xcell = ly.create_cell(BLOCK + "_xfmr")
     term = coil.draw(ly, xcell, xf)
     place(xcell, 0, 0)
@@ -294,7 +259,7 @@ def build(s):
     y_cf_bot = cf_oy + cf_m5.bottom
     busw = 1.0
     yN = (y_cf_bot - 1.0 - busw, y_cf_bot - 1.0)        # OUTN bus (M3)
-    yP = (yN[0] - 0.6 - busw, yN[0] - 0.6)              # OUTP bus (M3)
+    yP = (yN[0] - 1.6 - busw, yN[0] - 1.6)              # OUTP bus (M3), 1.6 from OUTN
     row_top = yP[0] - 1.2
     y0 = row_top - rbox.top                             # device origin y
     row_bot = y0 + rbox.bottom
@@ -423,9 +388,9 @@ def build(s):
         d.stack(sb, "M3", "TM1", boxes={"M5": m5, "TM1": B(xa, ylo, xb, t["y"])})
         # bridge lead <-> CF top plate
         if t is p1:
-            d.rect("TM1", cap_tm.right - 1.0, cap_tm.bottom, xa + 0.5, cap_tm.top)
+            d.rect("TM1", cap_tm.right - 1.0, cap_tm.center().y - 1.0, xa + 0.5, cap_tm.center().y + 1.0)
         else:
-            d.rect("TM1", xb - 0.5, cap_tm.bottom, cap_tm.left + 1.0, cap_tm.top)
+            d.rect("TM1", xb - 0.5, cap_tm.center().y - 1.0, cap_tm.left + 1.0, cap_tm.center().y + 1.0)
     # buses: OUTP spans p1 stack .. CF2 stub, OUTN spans CF1 stub .. p2 stack
     stub_w = 3.0
     cf1_stub_x = (cf1_m5.right - stub_w, cf1_m5.right)
@@ -451,10 +416,13 @@ def build(s):
         tmb = B(ox + cb_tm1.left, cb_oy + cb_tm1.bottom, ox + cb_tm1.right, cb_oy + cb_tm1.top)
         cbb[nm] = (m5b, tmb)
         cap_tm = cf1_tm if sgn < 0 else cf2_tm
-        # TM1 strap (L shape) from the CF top plate down to the CB top plate
-        yh = cap_tm.bottom - 1.8
-        d.rect("TM1", min(cap_tm.left, tmb.left), yh, max(cap_tm.right, tmb.right), cap_tm.bottom + 0.5)
-        d.rect("TM1", tmb.left, min(tmb.top - 0.5, yh), tmb.right, max(tmb.top - 0.5, yh + 0.5))
+        # TM1 strap straight down from the CF top plate to the CB top plate, over the
+        # x range the two plates share (edges flush with a plate edge or >= TM1.b inside),
+        # so it crosses the CF bottom-plate margin (the other output) only where it must
+        xs0, xs1 = max(cap_tm.left, tmb.left), min(cap_tm.right, tmb.right)
+        if xs1 - xs0 < 1.64:
+            raise RuntimeError("CF and CB top plates do not overlap enough in x")
+        d.rect("TM1", xs0, tmb.top - 0.5, xs1, cap_tm.bottom + 0.5)
         # bottom plate -> base bus (B2 for CB2, B1 for CB1)
         ybus = yB2 if sgn < 0 else yB1
         sx = (m5b.left, m5b.left + stub_w) if sgn < 0 else (m5b.right - stub_w, m5b.right)
@@ -475,6 +443,15 @@ def build(s):
     # ================================================== varactor column (centre)
     # SVaricap rotated by 270 deg: G1 comb bar on the left (VG1), G2 on the right
     # (VG2), well contact W on top; the devices are stacked downwards.
+    # Routing kept light on the tank nets (the comb metal inside the PCells is fixed):
+    #  * VG1 / VG2: one Metal2 strap per side on top of the G bars, grown outward only
+    #    (never over the other gate's fingers), Via1 row on the bar; no Metal1 widening
+    #    (Metal1 has the largest area cap).  One via stack per side, just above the
+    #    column, takes it to the TopMetal2 secondary lead, which is moved apart from the
+    #    other lead right at the coil.  No per-device stacks (each costs ~2.7 fF).
+    #  * VTUNE: each W pin gets a Metal1 bar in the gap above its device (crossing under
+    #    the gate straps), out to two Metal2 spines outside the straps, one per side, so
+    #    both gates see the same; joined below the column.  Nothing runs over the combs.
     vm1 = boxes_of(ly, var, "M1pin")
     nwb = boxes_of(ly, var, "NWell")[0]
     g1 = min(vm1, key=lambda b: b.center().y)          # bottom bar (local)
@@ -483,82 +460,91 @@ def build(s):
     # local (x,y) -> R270 -> (y, -x)
     rot = kdb.DCplxTrans(1.0, 270, False, kdb.DVector(0, 0))
     g1r, g2r, wr, nwr = (rot * g1, rot * g2, rot * wpin, rot * nwb)
-    # G1 bar local y-range [g1.bottom, g1.top] becomes x; choose x offset so that the
-    # W pin is centred on x = 0
-    vx = -wr.center().x
-    vpitch = nwr.height() + 1.2                        # nBuLay space (NBL.b 1.5)
+    comb_top = min(g1r.top, g2r.top)                    # the G bars span the combs
+    comb_bot = max(g1r.bottom, g2r.bottom)
+    vx = -wr.center().x                                 # W pin centred on x = 0
+    vpitch = nwr.height() + 1.2                         # nBuLay space (NBL.b 1.5)
     nvar = int(va["count"])
     y_var_top = y_e_h[0] - 4.0                          # top of the first NWell
-    vstub_top = y_var_top + 0.45                        # W stubs go up from each device
-    gstrap_w = 1.2
-    g1x = (vx + g1r.left - gstrap_w + g1r.width(), vx + g1r.right)
-    g2x = (vx + g2r.left, vx + g2r.right + gstrap_w - g2r.width())
+    bar = {-1: (vx + g1r.left, vx + g1r.right), 1: (vx + g2r.left, vx + g2r.right)}
+    strap_w = 1.6                                       # gate strap (M2) width, bar included
+    gx = {-1: (snap(bar[-1][1] - strap_w), bar[-1][1]), 1: (bar[1][0], snap(bar[1][0] + strap_w))}
+    spine = (snap(gx[1][1] + 1.0), snap(gx[1][1] + 1.6))   # |x| of the VTUNE spines (M2)
     vy = []
+    vbar = []                                           # VTUNE Metal1 bars (one per gap)
     for i in range(nvar):
         oy = y_var_top - nwr.top - i * vpitch
         vy.append(oy)
         top.insert(kdb.DCellInstArray(var.cell_index(),
                                       kdb.DCplxTrans(1.0, 270, False, kdb.DVector(snap(vx), snap(oy)))))
-        # W stub up into the gap and via to the VTUNE spine (M2)
-        w = B(vx + wr.left, oy + wr.bottom, vx + wr.right, oy + nwr.top + 0.45)
-        d.box("M1", w)
-        vv = B(w.left, oy + nwr.top + 0.45 - 0.4, w.right, oy + nwr.top + 0.45)
-        d.cuts("V1", vv, 0.19, 0.29, 0.05)
+        ct_, cb_ = oy + comb_top, oy + comb_bot
+        # Via1 row on each G bar (0.26 wide: >= 0.01 across, 0.05 at the ends)
+        for sgn in (-1, 1):
+            xa, xb = bar[sgn]
+            ex = snap((xb - xa - 0.19) / 2 - 0.0025)
+            d.cuts("V1", B(xa + ex - 0.05, cb_, xb - ex + 0.05, ct_), 0.19, 0.29, 0.05)
+        # W stub up into the gap, Metal1 bar across to both spines
+        ymid = ct_ + (vpitch - (comb_top - comb_bot)) / 2   # centre of the gap above
+        yb = (snap(ymid - 0.15), snap(ymid + 0.15))
+        d.rect("M1", vx + wr.left, oy + wr.bottom, vx + wr.right, yb[1])
+        vbar.append(d.rect("M1", -spine[1], yb[0], spine[1], yb[1]))
+        for sgn in (-1, 1):
+            xa, xb = sorted((sgn * spine[0], sgn * spine[1]))
+            pad = d.rect("M1", xa, ymid - 0.3, xb, ymid + 0.3)
+            d.cuts("V1", pad, 0.19, 0.29, 0.05)
     y_var_bot = vy[-1] + nwr.bottom
-    # G straps: M1 + M2 (+ via1) along both bars over the whole column
-    ys_top = y_var_top + 0.6
-    ys_bot = vy[-1] + min(g1r.bottom, g2r.bottom)
-    for gx in (g1x, g2x):
-        d.rect("M1", gx[0], ys_bot, gx[1], ys_top)
-        m2 = B(gx[0], ys_bot, gx[1], ys_top)
-        d.box("M2", m2)
-        # vias only on the strap part outside the device bar
-        if gx is g1x:
-            vz = B(gx[0], ys_bot, vx + g1r.left - 0.0, ys_top)
-        else:
-            vz = B(vx + g2r.right, ys_bot, gx[1], ys_top)
-        d.cuts("V1", vz, 0.19, 0.29, 0.05)
-    # VTUNE spine (M2) from the top stub to below the column
-    spw = 0.5                                           # half width of the VTUNE spine
-    sp = B(-spw, y_var_bot - 6.0, spw, vstub_top)
+    y_comb_bot = vy[-1] + comb_bot
+    # VTUNE spines (M2, both sides) from the top bar to a join bar below the column,
+    # then one spine down the centre to the pin
+    yj = (snap(y_var_bot - 1.5), snap(y_var_bot - 0.9))
+    for sgn in (-1, 1):
+        xa, xb = sorted((sgn * spine[0], sgn * spine[1]))
+        d.rect("M2", xa, yj[0], xb, vbar[0].top)
+    d.rect("M2", -spine[1], yj[0], spine[1], yj[1])
+    spw = 0.5                                           # half width of the VTUNE centre spine
+    sp = B(-spw, yj[0] - 1.0, spw, yj[1])
     d.box("M2", sp)
-    # secondary leads (TM2) down to the column top, stacks TM2 -> M1 onto the G straps
-    y_stack = (y_var_top + 0.6, y_var_top + 3.0)
-    for t, gx in ((s1, g1x), (s2, g2x)):
+    # gate straps (M2) over the whole column and up to the via stack above it
+    y_stk = (snap(vbar[0].top + 0.6), snap(vbar[0].top + 0.6 + 5.0))
+    stk_w = 2.0                                         # stack M2 -> TM2 (TV2 needs 1.9)
+    for sgn in (-1, 1):
+        d.rect("M2", gx[sgn][0], y_comb_bot, gx[sgn][1], y_stk[1])
+    # secondary leads (TM2): from the coil end, 2.4 um wide, straight down to the stack;
+    # the two leads are ~9 um apart (beyond the 8 um coupling halo of the extraction)
+    lead_w = 2.4
+    for sgn, t in ((-1, s1), (1, s2)):
         xa, xb = t["x"] - t["width"] / 2, t["x"] + t["width"] / 2
-        d.rect("TM2", xa, y_stack[0], xb, t["y"] + 0.5)
-        xa2, xb2 = min(xa, gx[0]), max(xb, gx[1])
-        sb = B(xa2, y_stack[0], xb2, y_stack[1])
-        d.stack(sb, "M1", "TM2", boxes={"TM2": B(xa, y_stack[0], xb, y_stack[1]),
-                                        "TM1": B(xa, y_stack[0], xb, y_stack[1]),
-                                        "M5": B(xa, y_stack[0], xb, y_stack[1]),
-                                        "M4": B(xa, y_stack[0], xb, y_stack[1]),
-                                        "M3": B(xa, y_stack[0], xb, y_stack[1])})
-        d.rect("M1", gx[0], ys_top - 0.1, gx[1], y_stack[0] + 0.1)
-        d.rect("M2", gx[0], ys_top - 0.1, gx[1], y_stack[0] + 0.1)
+        xin = bar[sgn][1] if sgn < 0 else bar[sgn][0]   # inner edge of the G bar
+        sb = B(xin, y_stk[0], xin + sgn * stk_w, y_stk[1])
+        lc = snap(sb.center().x - sgn * 0.2)
+        if abs(lc) - lead_w / 2 > abs(t["x"]) + t["width"] / 2 - 0.5:
+            raise RuntimeError("secondary lead does not meet its strap lead")
+        d.rect("TM2", xa, t["y"] - 3.0, xb, t["y"] + 0.5)
+        d.rect("TM2", lc - lead_w / 2, y_stk[0], lc + lead_w / 2, t["y"] - 0.5)
+        d.stack(sb, "M2", "TM2", boxes={"TM2": B(min(sb.left, lc - lead_w / 2), y_stk[0],
+                                                 max(sb.right, lc + lead_w / 2), y_stk[1])})
 
-    # RG1 / RG2 beside the column (top terminal -> G strap, bottom -> GND)
+    # RG1 / RG2 outside the VTUNE spines: top terminal level with the first device,
+    # joined to its G bar by a short Metal1 link; bottom -> GND frame
     rg_m1 = sorted(boxes_of(ly, rg, "M1"), key=lambda b: b.center().y)
     rg_psd = boxes_of(ly, rg, "pSD")[0]
-    rg_top_y = y_stack[1]
-    rgy = rg_top_y - rg_m1[-1].top
+    y_link = snap(vy[0] + (comb_top + comb_bot) / 2)
+    rgy = y_link + 0.2 - rg_m1[-1].top
     rg_bot = {}
-    for sgn, gx in ((-1, g1x), (1, g2x)):
+    for sgn in (-1, 1):
         if sgn < 0:
-            ox = gx[0] - 1.2 - rg_psd.right
+            ox = -spine[1] - 0.8 - rg_psd.right
         else:
-            ox = gx[1] + 1.2 - rg_psd.left
+            ox = spine[1] + 0.8 - rg_psd.left
         place(rg, ox, rgy)
         tt = B(ox + rg_m1[-1].left, rgy + rg_m1[-1].bottom, ox + rg_m1[-1].right, rgy + rg_m1[-1].top)
         bb = B(ox + rg_m1[0].left, rgy + rg_m1[0].bottom, ox + rg_m1[0].right, rgy + rg_m1[0].top)
-        # top terminal to the stack M1 pad
         if sgn < 0:
-            d.rect("M1", tt.left, tt.bottom, gx[1], tt.top)
+            d.rect("M1", tt.left, tt.bottom, bar[-1][0] + 0.1, tt.top)
         else:
-            d.rect("M1", gx[0], tt.bottom, tt.right, tt.top)
+            d.rect("M1", bar[1][1] - 0.1, tt.bottom, tt.right, tt.top)
         rg_bot[sgn] = bb
     rg_x = (min(b.left for b in rg_bot.values()) - 0.5, max(b.right for b in rg_bot.values()) + 0.5)
-
     # ======================================================= RB1 / RB2 (bias)
     rb_m1 = sorted(boxes_of(ly, rb, "M1"), key=lambda b: b.center().y)
     rb_psd = boxes_of(ly, rb, "pSD")[0]
@@ -588,11 +574,12 @@ def build(s):
         d.cuts("V2", B(rx - 0.4, ybus[0], rx + 0.4, ybus[1]), 0.19, 0.29, 0.05)
         rb_vb[sgn] = bb
     rb_right = rb_vb[1].right + (rb_psd.right - rb_m1[0].right)
-    # VB bus (M4) joining the bottom terminals, crossing the column
-    yvb = (min(b.bottom for b in rb_vb.values()) - 1.4, min(b.bottom for b in rb_vb.values()) - 0.6)
+    # VB bus (M4) joining the bottom terminals, crossing below the varactor column
+    # (clear of the gate straps)
+    yvb = (snap(yj[0] - 1.4), snap(yj[0] - 0.8))
     for sgn, bb in rb_vb.items():
         cx = bb.center().x
-        d.rect("M1", cx - 0.4, yvb[0], cx + 0.4, bb.top)
+        d.rect("M1", cx - 0.4, min(yvb[0], bb.bottom), cx + 0.4, max(yvb[1], bb.top))
         d.stack(B(cx - 0.4, yvb[0], cx + 0.4, yvb[1]), "M1", "M4")
     d.rect("M4", rb_vb[-1].center().x - 0.4, yvb[0], rb_vb[1].center().x + 0.4, yvb[1])
     d.pin("M4", "VB", B(rb_vb[-1].center().x - 0.4, yvb[0], rb_vb[-1].center().x + 0.4, yvb[1]))
@@ -688,11 +675,14 @@ def build(s):
     d.stack(est, "M4", "TM1", boxes={"TM1": B(est.left, est.bottom - 2.0, est.left + 2.0, est.top)})
     ct_ox = frame_x - 1.0 - ct_m5.right
     ct_oy = est.bottom - 1.0 - ct_m5.top
+    if ct_ox + ct_m5.left < rb_right + 1.0:
+        # no room beside the column (small coil): below the column and the resistors
+        ct_oy = min(yvb[0], rg_bot[-1].bottom, rg_bot[1].bottom) - 2.0 - ct_m5.top
+        if ct_ox + ct_m5.left < spw + 1.0:
+            raise RuntimeError("Ctail too wide for the frame")
     place(ct, ct_ox, ct_oy)
     ctm5 = B(ct_ox + ct_m5.left, ct_oy + ct_m5.bottom, ct_ox + ct_m5.right, ct_oy + ct_m5.top)
     cttm = B(ct_ox + ct_tm1.left, ct_oy + ct_tm1.bottom, ct_ox + ct_tm1.right, ct_oy + ct_tm1.top)
-    if ctm5.left < rb_right + 1.0:
-        raise RuntimeError("Ctail too wide for the space right of the varactor column")
     # TM1: emitter stack -> (horizontal) -> down into the CT top plate
     # (the vertical strip is either flush with a plate edge or >= TM1.b inside it)
     if est.left < cttm.left + 1.7:
@@ -709,7 +699,7 @@ def build(s):
     d.stack(B(frame_x, gy[0], frame_x + ring_w, gy[1]), "M1", "M5")
 
     # ======================================================= GND frame + pins
-    y_bot = min(y_var_bot, ctm5.bottom, tapb.bottom, rg_bot[-1].bottom, en.bottom) - 3.0
+    y_bot = min(yvb[0] - 1.0, ctm5.bottom, tapb.bottom, rg_bot[-1].bottom, rg_bot[1].bottom, en.bottom) - 3.0
     fb = (y_bot - ring_w, y_bot)
     for sgn in (-1, 1):
         xa, xb = sorted((sgn * frame_x, sgn * (frame_x + ring_w)))
@@ -755,8 +745,8 @@ def main():
     out = g.get("out") or os.environ.get("OUT")
     if not out:
         raise SystemExit("usage: klayout -zz -rd out=PATH.gds [-rd sizes_override=...] -r layout.py")
-    ov = _parse_overrides(g.get("sizes_override") or os.environ.get("SIZES_OVERRIDE"))
-    s = load_sizes(ov)
+    ov = _parse_overrides(g.get("sizes_override"))
+    s = sizes.load(BLOCK, ov)
     ly, top, ring, hooks = build(s)
     bb = top.dbbox()
     o, i = ring["outer"], ring["inner"]

@@ -38,6 +38,11 @@ def load(path: Path):
     return json.loads(path.read_text())
 
 
+def pytest_sessionstart(session):
+    # the unmet list must come from this run only, never from an earlier one
+    (SPINE / "measured.json").unlink(missing_ok=True)
+
+
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
     outcome = yield

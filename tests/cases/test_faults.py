@@ -5,7 +5,7 @@ import pytest
 from conftest import CI_RUN
 
 from blocks.vco_x import bench
-from deltatank import netlist
+from deltatank import sizes
 from signoff import drc, faults, lvs, ringcheck
 
 FAULTS = CI_RUN / "faults"
@@ -30,7 +30,7 @@ def test_deleted_guard_ring_is_caught_by_the_ring_check(spine):
 
 
 def test_quarter_size_tail_is_caught_by_the_startup_check(kit_root):
-    t = netlist.sizes("vco_x")["tail"]
+    t = sizes.load("vco_x")["tail"]
     r = bench.bench(FAULTS / "tail_quarter", overrides={"tail.mt_w": t["mt_w"] / 4})
     assert not r["ok"]
     assert any("no oscillation" in e or "amplitude" in e for e in r["errors"]), r["errors"]
