@@ -32,7 +32,10 @@ def ind(cls, model, n):
 new = [m for m in (ind("inductor", "inductor2", 2), ind("inductor3", "inductor3", 3))
        if m["lvs_device_class_name"] not in have]
 if new:
-    maps.extend(new); p.write_text(json.dumps(d, indent=1)); print("patched")
+    # new file, then rename: uv hard-links installed files from its cache, and an
+    # in-place write would patch the cache (and every venv linked to it) too
+    maps.extend(new); tmp = p.with_name(p.name + ".tmp")
+    tmp.write_text(json.dumps(d, indent=1)); tmp.replace(p); print("patched")
 else:
     print("ok")
 PY

@@ -36,19 +36,19 @@ T_START_MAX = 20e-9  # s, the brief's start-up figure (row 4)
 F_BAND = (15e9, 27e9)
 
 
-def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float, rshunt) -> str:
+def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return env.get_template("tb_startup.spice.j2").render(
         corner=corners.get(corner), temp=temp, vcc=VCC, vb=VB, vtune=vtune, tmax=tmax,
-        tstop=TSTOP, t_en=T_EN, dut=str(dut), rshunt=rshunt)
+        tstop=TSTOP, t_en=T_EN, dut=str(dut))
 
 
 def run_point(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float,
-              temp: float = 27.0, rshunt=None) -> dict:
+              temp: float = 27.0) -> dict:
     run_dir = runs.fresh(run_dir)
     deck = run_dir / "tb_startup.spice"
-    deck.write_text(deck_text(dut, corner, vtune, tmax, temp, rshunt))
+    deck.write_text(deck_text(dut, corner, vtune, tmax, temp))
     proc = runs.ngspice(deck)
     wave = run_dir / "wave.txt"
     if proc.returncode != 0 or not wave.exists():
@@ -69,9 +69,9 @@ def run_point(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float,
     return pt
 
 
-def bench(out: Path, dut: Path | None = None, corner: str = "tt", overrides: dict | None = None,
-          rshunt=None) -> dict:
+def bench(out: Path, dut: Path | None = None, corner: str = "tt", overrides: dict | None = None) -> dict:
     """All points in parallel, one run folder each; returns and writes results.json."""
+    corners.get(corner)                 # refuse a bad corner before any run folder is made
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     if dut is None:
@@ -79,7 +79,7 @@ def bench(out: Path, dut: Path | None = None, corner: str = "tt", overrides: dic
     dut = Path(dut).resolve()
     pts = [(v, tm) for v in VTUNE for tm in (TMAX, TMAX / 2)]
     res = runs.parallel(lambda p: run_point(out / f"{corner}_vt{p[0]:g}_tmax{p[1]*1e15:g}f",
-                                            dut, corner, p[0], p[1], rshunt=rshunt), pts)
+                                            dut, corner, p[0], p[1]), pts)
     fine = {r["vtune"]: r for r in res if r["tmax"] == TMAX}
     half = {r["vtune"]: r for r in res if r["tmax"] != TMAX}
     errors = [r["error"] for r in res if "error" in r]
@@ -120,10 +120,9 @@ def main(argv=None) -> int:
     ap.add_argument("--out", required=True, help="run folder of this bench")
     ap.add_argument("--dut", default=None, help="DUT netlist (default: pre-layout from sizes.toml)")
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--rshunt", default=None)
     a = ap.parse_args(argv)
     try:
-        s = bench(Path(a.out), Path(a.dut) if a.dut else None, a.corner, rshunt=a.rshunt)
+        s = bench(Path(a.out), Path(a.dut) if a.dut else None, a.corner)
     except (ValueError, RuntimeError, OSError) as exc:
         print(f"bench: {exc}", file=sys.stderr)
         return 2

@@ -64,7 +64,7 @@ def _parse_overrides(spec):
     for item in filter(None, (spec or "").split(",")):
         key, eq, value = item.partition("=")
         if not eq:
-            raise SystemExit(f"layout: bad sizes_override item {item!r} (want section.key=value)")
+            raise ValueError(f"bad sizes_override item {item!r} (want section.key=value)")
         try:
             out[key.strip()] = json.loads(value)
         except json.JSONDecodeError:
@@ -740,14 +740,23 @@ def build(s):
     return ly, top, ring, hooks
 
 
+def fail(msg):
+    """One line and a non-zero exit (KLayout exits 0 on SystemExit with a message)."""
+    print(f"layout: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
 def main():
     g = globals()
     out = g.get("out") or os.environ.get("OUT")
     if not out:
-        raise SystemExit("usage: klayout -zz -rd out=PATH.gds [-rd sizes_override=...] -r layout.py")
-    ov = _parse_overrides(g.get("sizes_override"))
-    s = sizes.load(BLOCK, ov)
-    ly, top, ring, hooks = build(s)
+        fail("usage: klayout -zz -rd out=PATH.gds [-rd sizes_override=...] -r layout.py")
+    try:
+        ov = _parse_overrides(g.get("sizes_override"))
+        s = sizes.load(BLOCK, ov)
+        ly, top, ring, hooks = build(s)
+    except (ValueError, RuntimeError) as exc:
+        fail(str(exc))
     bb = top.dbbox()
     o, i = ring["outer"], ring["inner"]
     gr = hooks["guard_ring"]

@@ -6,7 +6,7 @@
 .lib cornerRES.lib {{ corner.res }}
 .lib cornerCAP.lib {{ corner.cap }}
 .include {{ dut }}
-.option temp={{ temp }} tnom=27{% if rshunt %} rshunt={{ rshunt }}{% endif %}
+.option temp={{ temp }} tnom=27
 
 * ideal supplies and bias live only here, in the bench
 Vcc VCC 0 {{ vcc }}

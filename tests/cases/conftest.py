@@ -12,7 +12,8 @@ import pytest
 from deltatank import kit, spec
 
 REPO = Path(__file__).resolve().parents[2]
-CI_RUN = REPO / "runs" / "ci"
+# one run folder per test run (a nested run, as in test_nokit, gets its own)
+CI_RUN = Path(os.environ.get("DELTATANK_CI_RUN", REPO / "runs" / "ci")).resolve()
 SPINE = CI_RUN / "vco_x"
 
 
@@ -26,7 +27,7 @@ def kit_root():
 def spine(kit_root):
     """`make` on vco_x into runs/ci/vco_x, once per session (-k: every step runs, each test
     then judges its own step's result)."""
-    proc = subprocess.run(["make", "-k", f"RUN={SPINE.relative_to(REPO)}", "report"], cwd=REPO,
+    proc = subprocess.run(["make", "-k", f"RUN={SPINE}", "report"], cwd=REPO,
                           capture_output=True, text=True)
     (CI_RUN).mkdir(parents=True, exist_ok=True)
     (CI_RUN / "make_spine.out").write_text(proc.stdout + proc.stderr)
@@ -73,5 +74,5 @@ def pytest_terminal_summary(terminalreporter):
     m = SPINE / "measured.json"
     measured = json.loads(m.read_text()) if m.is_file() else []
     text, unmet = spec.report(measured)
-    terminalreporter.section("specification (spine run: runs/ci/vco_x)")
+    terminalreporter.section(f"specification (spine run: {SPINE})")
     terminalreporter.write_line(text)
