@@ -461,19 +461,6 @@ def cdl_params(xf: Transformer) -> dict:
                           "w": s["w"], "s": s["s"], "d": s["d"], "nr_r": 1, "nr_r_deck": s["nr_r"]}}
 
 
-def cdl_lines(xf: Transformer, p1="p1", p2="p2", pc="pc", s1="s1", s2="s2", sub="sub!",
-              names=("L1", "L2")) -> str:
-    """The two CDL device lines for LVS (nets in the deck's terminal order)."""
-    q = cdl_params(xf)
-    net = {"p1": p1, "p2": p2, "pc": pc, "s1": s1, "s2": s2, "sub": sub}
-    out = []
-    for nm, key in zip(names, ("primary", "secondary")):
-        d = q[key]
-        out.append(f"{nm} {' '.join(net[n] for n in d['nodes'])} {d['model']} "
-                   f"w={d['w']:g}u s={d['s']:g}u d={d['d']:g}u nr_r={d['nr_r']}")
-    return "\n".join(out) + "\n"
-
-
 # ----------------------------------------------------------------------------
 # CLI
 # ----------------------------------------------------------------------------
