@@ -173,9 +173,15 @@ def _caps(text: str) -> list[tuple[str, str, str, float]]:
     return [(m[1], m[2], m[3], float(m[4])) for m in map(_CEXT.match, text.splitlines()) if m]
 
 
-def _devices(text: str, models) -> list[Device]:
-    xs = (_parse_x(l) for l in _logical_lines(text) if l[:1] in ("X", "x"))
-    return [d for d in xs if d.model in models]
+def _devices(text: str, models) -> dict[tuple, list[Device]]:
+    """Devices of ``models`` grouped by (model, parameters), in netlist order."""
+    out: dict[tuple, list[Device]] = {}
+    for line in _logical_lines(text):
+        if line[:1] in ("X", "x"):
+            d = _parse_x(line)
+            if d.model in models:
+                out.setdefault((d.model, tuple(sorted(d.params.items()))), []).append(d)
+    return out
 
 
 def deembed(full_text: str, ref_text: str, models: Sequence[str]) -> tuple[str, dict]:
@@ -183,14 +189,7 @@ def deembed(full_text: str, ref_text: str, models: Sequence[str]) -> tuple[str, 
     between the terminals of each device of ``models``.  Devices pair up in order within
     each (model, parameters) group; the counts must agree.  Each net pair's Cext lines
     are scaled down together, never below zero.  Returns (text, {net pair: fF removed})."""
-    def key(d):
-        return (d.model, tuple(sorted(d.params.items())))
-    full = {}
-    for d in _devices(full_text, models):
-        full.setdefault(key(d), []).append(d)
-    ref = {}
-    for d in _devices(ref_text, models):
-        ref.setdefault(key(d), []).append(d)
+    full, ref = _devices(full_text, models), _devices(ref_text, models)
     if {k: len(v) for k, v in full.items()} != {k: len(v) for k, v in ref.items()}:
         raise ValueError("de-embedding: the reference extraction holds other devices than the layout")
     ref_caps = _caps(ref_text)
@@ -211,8 +210,9 @@ def deembed(full_text: str, ref_text: str, models: Sequence[str]) -> tuple[str, 
     out = []
     for line in full_text.splitlines():
         m = _CEXT.match(line)
-        if m and tuple(sorted((m[2], m[3]))) in scale:
-            line = f"{m[1]} {m[2]} {m[3]} {float(m[4]) * scale[tuple(sorted((m[2], m[3])))]:.6g}f"
+        pair = tuple(sorted((m[2], m[3]))) if m else None
+        if pair in scale:
+            line = f"{m[1]} {m[2]} {m[3]} {float(m[4]) * scale[pair]:.6g}f"
         out.append(line)
     removed = {f"{a}-{b}": min(r, total.get((a, b), 0.0)) for (a, b), r in remove.items()}
     return "\n".join(out) + "\n", removed

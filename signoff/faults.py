@@ -49,8 +49,7 @@ def plant_layout(fault: str, gds: Path, out: Path) -> Path:
         cut = kdb.Region(kdb.DBox(*ring["outer"]).to_itype(ly.dbu)) - \
             kdb.Region(kdb.DBox(*ring["inner"]).to_itype(ly.dbu))
         top.flatten(True)   # the ring may sit in a subcell; the copy is only ring-checked
-        layers = ring["layers"]
-        for ld in (layers.values() if isinstance(layers, dict) else layers):
+        for ld in ring["layers"].values():
             li = ly.find_layer(*ld)
             if li is None:
                 continue
