@@ -1,16 +1,19 @@
-"""Process corners: kit library sections for each named corner.
+"""Process corners: the kit library section of each named corner, from spec/spec.toml
+([corners.<name>]: hbt, mos_lv, mos_hv, res, cap -> cornerHBT/MOSlv/MOShv/RES/CAP.lib)."""
+from __future__ import annotations
 
-ss is the slow corner (worst-case HBT, slow MOS, high-R resistors, high-C caps);
-ff the fast one.  Sections from the kit's cornerHBT/MOSlv/MOShv/RES/CAP.lib.
-"""
-CORNERS = {
-    "tt": {"name": "tt", "hbt": "hbt_typ", "mos": "mos_tt", "res": "res_typ", "cap": "cap_typ"},
-    "ss": {"name": "ss", "hbt": "hbt_wcs", "mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs"},
-    "ff": {"name": "ff", "hbt": "hbt_bcs", "mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs"},
-}
+from . import spec
+
+LIBS = {"hbt": "cornerHBT.lib", "mos_lv": "cornerMOSlv.lib", "mos_hv": "cornerMOShv.lib",
+        "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
+
+
+def names() -> list[str]:
+    return list(spec.limits()["corners"])
 
 
 def get(name: str) -> dict:
-    if name not in CORNERS:
-        raise ValueError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}")
-    return CORNERS[name]
+    table = spec.limits()["corners"]
+    if name not in table:
+        raise ValueError(f"unknown corner {name!r}; known: {', '.join(table)}")
+    return {"name": name, **table[name]}

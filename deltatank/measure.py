@@ -37,6 +37,16 @@ def steady(t, vd, window: float, min_amp: float = 1e-3) -> dict:
     return {"freq": n / (tc[-1] - tc[0]), "amp": amp, "cycles": n}
 
 
+def settling(t, vd, window: float) -> dict:
+    """How far f and amplitude still move: the last window against the one before it.
+    Returns {"df", "da"} as fractions of the last window's figures."""
+    last = steady(t, vd, window)
+    m = t <= t[-1] - window
+    prev = steady(t[m], vd[m], window)
+    return {"df": abs(last["freq"] - prev["freq"]) / last["freq"],
+            "da": abs(last["amp"] - prev["amp"]) / last["amp"]}
+
+
 def startup_time(t, vd, t_enable: float, final_amp: float, frac: float = 0.9) -> float:
     """Time from enable until the cycle-peak envelope first reaches frac * final amplitude."""
     pk = cycle_peaks(t, vd)

@@ -33,6 +33,22 @@ def table(path: Path = TABLE) -> list[dict]:
     return rows
 
 
+def limits(path: Path = TABLE) -> dict:
+    """Everything in spec/spec.toml except the rows: supply, temperatures, corner
+    sections, bench and layout-check limits.  The one source every bench and check reads."""
+    with open(path, "rb") as fh:
+        d = tomllib.load(fh)
+    d.pop("row", None)
+    return d
+
+
+def row(rid: int, path: Path = TABLE) -> dict:
+    for r in table(path):
+        if r["id"] == rid:
+            return r
+    raise ValueError(f"no row {rid} in {path}")
+
+
 def limit(row: dict):
     """The limit in force: the revised one if the row was revised, else the brief's."""
     return row.get("revised", {}).get("limit", row["limit"])
@@ -48,17 +64,27 @@ def fmt(row: dict, v) -> str:
 
 
 def passes(row: dict, v) -> bool:
+    """Measured value ``v`` against the row's limit in force.  A row marked ``positive``
+    holds a physical magnitude (a current drawn, a time, an area, a frequency): a value
+    at or below zero is a sign or measurement error and fails, whatever the limit."""
     lim, chk = limit(row), row["check"]
-    if chk == "max":
-        return v <= lim
-    if chk == "min":
-        return v >= lim
-    if chk == "covers":
-        return v[0] <= lim[0] and v[1] >= lim[1]
     if chk == "true":
         return v is True
     if chk == "report":
         return True
+    if v is None or isinstance(v, bool):
+        return False
+    if chk == "covers":
+        lo, hi = v
+        if lo > hi or (row.get("positive") and lo <= 0):
+            return False
+        return lo <= lim[0] and hi >= lim[1]
+    if row.get("positive") and v <= 0:
+        return False
+    if chk == "max":
+        return v <= lim
+    if chk == "min":
+        return v >= lim
     raise ValueError(f"row {row['id']}: unknown check {chk!r}")
 
 

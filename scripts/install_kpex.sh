@@ -62,7 +62,7 @@ fi
 
 # uv resolves and installs much faster than pip; bootstrap it inside the venv.
 if [ ! -x "$VENV/bin/uv" ]; then
-    "$VENV/bin/python" -m pip install -q uv >/dev/null 2>&1 || fail "pip install uv"
+    "$VENV/bin/python" -m pip install -q --disable-pip-version-check "uv==0.13.15" >/dev/null 2>&1 || fail "pip install uv"
 fi
 "$VENV/bin/uv" pip install -q --python "$VENV/bin/python" "$KPEX_SPEC" >/dev/null 2>"$VENV/install.err" \
     || fail "uv pip install $KPEX_SPEC (see $VENV/install.err)"

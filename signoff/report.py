@@ -26,7 +26,7 @@ def measured(run: Path) -> list[dict]:
         r = _load(run / view / "results.json")
         if not r:
             continue
-        base = {"block": BLOCK, "corner": r["corner"], "temp": 27, "view": view}
+        base = {"block": BLOCK, "corner": r["corner"], "temp": r["temp"], "view": view}
         if r["f_min"] and r["f_max"]:
             out.append({**base, "row": 1, "value": [r["f_min"], r["f_max"]]})
         out.append({**base, "row": 3, "value": r["i_core"]})
@@ -74,7 +74,10 @@ def render(run: Path) -> tuple[str, list[dict]]:
             ("tmax/2 check: max |df| / |dA|", lambda r: " / ".join(
                 f"{max(p['tmax_check'][k] for p in r['points_by'].values() if 'tmax_check' in p):.2%}"
                 for k in ("df", "da")) if any('tmax_check' in p for p in r['points_by'].values()) else "-"),
-            ("bench verdict", lambda r: "pass" if r["ok"] else "FAIL: " + "; ".join(r["errors"]))]
+            ("settled: retries (tstop)", lambda r: ", ".join(
+                f"{p['retries']} ({p['tstop']*1e9:g} ns)" for p in r["points_by"].values())),
+            ("bench verdict", lambda r: "pass" if r["ok"] else "FAIL: " + "; ".join(
+                f"[{e['gate']}] {e['msg']}" for e in r["errors"]))]
     for r in (pre, post):
         if r:
             r["points_by"] = {p["vtune"]: p for p in r["points"] if p["tmax"] == max(q["tmax"] for q in r["points"])}

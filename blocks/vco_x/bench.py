@@ -1,7 +1,16 @@
 """vco_x bench: start-up from EN, steady-state frequency and amplitude at the lowest
-and highest VTUNE, core current.  Every point runs at tmax and again at tmax/2
-(the npn13G2 reverse-transit timestep trap, notes/toolchain.md); the bench fails if
-frequency moves more than 0.3 % or amplitude more than 3 % between the two.
+and highest VTUNE, core current.  Conditions and limits come from spec/spec.toml
+([supply], [temps], [corners.*], [bench.vco_x] and row 4), never from this file.
+
+Every point
+  * must reach tstop (convergence),
+  * must have settled: f and amplitude of the last two windows agree within the settle
+    tolerances; an unsettled point is run again with tstop longer by a counted number of
+    windows, up to a counted number of retries, and then fails as not settled,
+  * is run again at tmax/2 with the same tstop (the npn13G2 reverse-transit timestep trap,
+    notes/toolchain.md), and f and amplitude must agree within the tmax tolerances,
+  * must oscillate in the low-mode band, above the amplitude floor, and reach 90 % of its
+    final amplitude within the start-up limit.
 
   python -m blocks.vco_x.bench --out runs/vco_x/pre                 # pre-layout
   python -m blocks.vco_x.bench --out runs/vco_x/post --dut NET.spice # post-layout
@@ -15,102 +24,177 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from deltatank import corners, measure, netlist, runs, tools
+from deltatank import corners, measure, netlist, runs, spec, tools
 
 HERE = Path(__file__).resolve().parent
-VCC = 1.2            # V, the brief's supply
-VB = 1.0             # V, base bias: keeps the tail nmos saturated (E ~ 0.25 V) with Vbc < ~0.6 V
-VTUNE = (0.0, VCC)   # tuning range ends: the varactor well swings from ground to the supply
-T_EN = 0.2e-9        # s, enable edge
-TSTOP = 12e-9        # s
-WINDOW = 2e-9        # s, steady-state window at the end
-TMAX = 0.1e-12       # s, <= 0.1 ps at 21 GHz (toolchain trap)
-TOL_F, TOL_A = 0.003, 0.03
-# Start-up check: from enable the oscillator must reach a usable differential amplitude
-# within the brief's start-up time.  A_MIN is what the npn CML divider needs to switch
-# fully (~0.2 V differential) with a factor 2 of margin.
-A_MIN = 0.4          # V, differential peak
-T_START_MAX = 20e-9  # s, the brief's start-up figure (row 4)
-# The transformer tank has two modes; the wanted low mode sits near 21 GHz, the unwanted
-# high mode near 35-45 GHz.  A frequency outside this band means the tank jumped modes.
-F_BAND = (15e9, 27e9)
+LIM = spec.limits()["bench"]["vco_x"]
+VCC = spec.limits()["supply"]["vcc"]
+TEMP = spec.limits()["temps"]["nominal"]
+T_START_MAX = spec.limit(spec.row(LIM["startup_row"]))
+GATES = ("convergence", "startup", "settle", "tmax", "mode_band", "amplitude")
 
 
-def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float) -> str:
+def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float, tstop: float) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return env.get_template("tb_startup.spice.j2").render(
-        corner=corners.get(corner), temp=temp, vcc=VCC, vb=VB, vtune=vtune, tmax=tmax,
-        tstop=TSTOP, t_en=T_EN, dut=str(dut))
+        corner=corners.get(corner), temp=temp, vcc=VCC, vb=LIM["vb"], vtune=vtune, tmax=tmax,
+        tstop=tstop, window=LIM["window"], t_en=LIM["t_en"], dut=str(dut))
 
 
-def run_point(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float,
-              temp: float = 27.0) -> dict:
-    run_dir = runs.fresh(run_dir)
-    deck = run_dir / "tb_startup.spice"
-    deck.write_text(deck_text(dut, corner, vtune, tmax, temp))
-    proc = runs.ngspice(deck)
-    wave = run_dir / "wave.txt"
-    if proc.returncode != 0 or not wave.exists():
-        raise RuntimeError(f"ngspice failed in {run_dir} (see ngspice.log)")
-    d = np.loadtxt(wave, skiprows=1)
-    # source currents flow into the + node: negate for the current drawn
-    t, vd, icc, ien = d[:, 0], d[:, 1], -d[:, 2], -d[:, 3]
-    pt = {"vtune": vtune, "tmax": tmax, "corner": corner, "temp": temp}
-    try:
-        st = measure.steady(t, vd, WINDOW)
-        pt.update(freq=st["freq"], amp=st["amp"],
-                  startup=measure.startup_time(t, vd, T_EN, st["amp"]))
-    except measure.NoOscillation as exc:
-        pt.update(freq=None, amp=float(0.5 * np.ptp(vd[t >= t[-1] - WINDOW])), startup=None,
-                  error=str(exc))
-    t0 = t[-1] - WINDOW
+def measure_point(t, vd, icc, ien, tstop: float) -> dict:
+    """The figures of one waveform: f, amplitude, start-up, current, settling, and whether
+    the transient reached tstop.  icc and ien are the currents drawn from VCC and EN."""
+    w = LIM["window"]
+    pt = {"t_end": float(t[-1]), "reached": bool(t[-1] >= tstop * (1 - 1e-9)),
+          "freq": None, "amp": None, "startup": None, "settle": None}
+    if len(t) < 2:
+        return pt
+    t0 = t[-1] - w
     pt["i_core"] = measure.average(t, icc, t0) + measure.average(t, ien, t0)
+    try:
+        st = measure.steady(t, vd, w)
+    except measure.NoOscillation:
+        pt["amp"] = float(0.5 * np.ptp(vd[t >= t0]))
+        return pt
+    pt.update(freq=st["freq"], amp=st["amp"])
+    try:
+        pt["startup"] = measure.startup_time(t, vd, LIM["t_en"], st["amp"], LIM["startup_frac"])
+    except measure.NoOscillation:
+        pass
+    try:
+        pt["settle"] = measure.settling(t, vd, w)
+    except measure.NoOscillation:      # oscillating only in the last window: still growing
+        pt["settle"] = {"df": 1.0, "da": 1.0}
     return pt
 
 
-def bench(out: Path, dut: Path | None = None, corner: str = "tt", overrides: dict | None = None) -> dict:
+def settled(pt: dict) -> bool:
+    s = pt.get("settle")
+    return bool(s) and s["df"] <= LIM["settle_tol_f"] and s["da"] <= LIM["settle_tol_a"]
+
+
+def simulate(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float, temp: float,
+             tstop: float) -> dict:
+    run_dir = runs.fresh(run_dir)
+    deck = run_dir / "tb_startup.spice"
+    deck.write_text(deck_text(dut, corner, vtune, tmax, temp, tstop))
+    proc = runs.ngspice(deck)
+    wave = run_dir / "wave.txt"
+    base = {"vtune": vtune, "tmax": tmax, "corner": corner, "temp": temp, "tstop": tstop,
+            "dir": str(run_dir)}
+    if proc.returncode != 0 or not wave.exists() or wave.stat().st_size == 0:
+        return {**base, "t_end": 0.0, "reached": False, "freq": None, "amp": None,
+                "startup": None, "settle": None, "exit": proc.returncode}
+    d = np.loadtxt(wave, skiprows=1, ndmin=2)
+    # source currents flow into the + node: negate for the current drawn
+    return {**base, **measure_point(d[:, 0], d[:, 1], -d[:, 2], -d[:, 3], tstop)}
+
+
+def run_point(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float,
+              temp: float = TEMP, tstop: float | None = None) -> dict:
+    """One point, run longer (by settle_extend windows, at most settle_retries times)
+    until it has settled; the last run's figures, with the count of retries."""
+    tstop = LIM["tstop"] if tstop is None else tstop
+    for retry in range(LIM["settle_retries"] + 1):
+        pt = simulate(run_dir, dut, corner, vtune, tmax, temp, tstop)
+        pt["retries"] = retry
+        if not pt["reached"] or pt["freq"] is None or settled(pt) or retry == LIM["settle_retries"]:
+            return pt
+        tstop += LIM["settle_extend"] * LIM["window"]
+    raise AssertionError("unreachable")
+
+
+def judge(points: list[dict]) -> list[dict]:
+    """Every gate on every point: a list of {"gate", "vtune", "msg"}; empty means pass.
+    ``points`` holds each VTUNE at tmax and at tmax/2 (pairs by VTUNE)."""
+    errors = []
+
+    def err(gate, p, msg):
+        errors.append({"gate": gate, "vtune": p["vtune"], "tmax": p["tmax"],
+                       "msg": f"VTUNE={p['vtune']:g} tmax={p['tmax']*1e15:g}fs: {msg}"})
+
+    tmax = max(p["tmax"] for p in points)
+    for p in points:
+        if not p["reached"]:
+            err("convergence", p, f"ngspice stopped at {p['t_end']*1e9:.3f} ns of "
+                                  f"{p['tstop']*1e9:.3f} ns")
+            continue
+        if p["freq"] is None:
+            err("startup", p, f"no oscillation by {p['tstop']*1e9:g} ns "
+                              f"(amplitude {p['amp']*1e3:.2f} mV)")
+            continue
+        if not settled(p):
+            s = p["settle"]
+            err("settle", p, f"not settled after {p['retries']} retries (tstop "
+                             f"{p['tstop']*1e9:g} ns): the last two windows differ by f "
+                             f"{s['df']:.3%} / amplitude {s['da']:.2%} (limits "
+                             f"{LIM['settle_tol_f']:.1%} / {LIM['settle_tol_a']:.0%})")
+        if p["tmax"] != tmax:
+            continue
+        lo, hi = LIM["mode_band"]
+        if not lo <= p["freq"] <= hi:
+            err("mode_band", p, f"oscillates at {p['freq']/1e9:.3f} GHz, outside "
+                                f"{lo/1e9:g}-{hi/1e9:g} GHz (the tank jumped modes)")
+        if p["amp"] < LIM["amp_min"]:
+            err("amplitude", p, f"amplitude {p['amp']*1e3:.1f} mV below the "
+                                f"{LIM['amp_min']*1e3:.0f} mV floor")
+        if p["startup"] is None:
+            err("startup", p, f"never reached {LIM['startup_frac']:.0%} of its final amplitude")
+        elif p["startup"] > T_START_MAX:
+            err("startup", p, f"start-up {p['startup']*1e9:.2f} ns > {T_START_MAX*1e9:g} ns")
+    fine = {p["vtune"]: p for p in points if p["tmax"] == tmax}
+    for p in points:
+        a = fine.get(p["vtune"])
+        if p["tmax"] == tmax or a is None or not a["freq"] or not p["freq"]:
+            continue
+        df = abs(a["freq"] - p["freq"]) / a["freq"]
+        da = abs(a["amp"] - p["amp"]) / a["amp"]
+        a["tmax_check"] = {"df": df, "da": da}
+        if df > LIM["tmax_tol_f"] or da > LIM["tmax_tol_a"]:
+            err("tmax", a, f"tmax/2 moves f by {df:.3%} / amplitude by {da:.2%} "
+                           f"(limits {LIM['tmax_tol_f']:.1%} / {LIM['tmax_tol_a']:.0%})")
+    return errors
+
+
+def aggregate(points: list[dict]) -> dict:
+    """Worst cases over the tmax points: lowest and highest f, lowest amplitude, highest
+    current, slowest start-up (None unless every point started up)."""
+    tmax = max(p["tmax"] for p in points)
+    pts = [p for p in points if p["tmax"] == tmax]
+    fs = [p["freq"] for p in pts if p["freq"]]
+    amps = [p["amp"] for p in pts if p["amp"] is not None]
+    cur = [p["i_core"] for p in pts if "i_core" in p]
+    st = [p["startup"] for p in pts]
+    return {"f_min": min(fs, default=None), "f_max": max(fs, default=None),
+            "amp_min": min(amps, default=None), "i_core": max(cur, default=None),
+            "startup": max(st) if st and all(s is not None for s in st) else None}
+
+
+def bench(out: Path, dut: Path | None = None, corner: str = "tt", overrides: dict | None = None,
+          temp: float = TEMP) -> dict:
     """All points in parallel, one run folder each; returns and writes results.json."""
     corners.get(corner)                 # refuse a bad corner before any run folder is made
-    out = Path(out)
+    out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    (out / "results.json").unlink(missing_ok=True)
     if dut is None:
         dut = netlist.write("vco_x", "sim", out / "vco_x.spice", overrides)
     dut = Path(dut).resolve()
-    pts = [(v, tm) for v in VTUNE for tm in (TMAX, TMAX / 2)]
-    res = runs.parallel(lambda p: run_point(out / f"{corner}_vt{p[0]:g}_tmax{p[1]*1e15:g}f",
-                                            dut, corner, p[0], p[1]), pts)
-    fine = {r["vtune"]: r for r in res if r["tmax"] == TMAX}
-    half = {r["vtune"]: r for r in res if r["tmax"] != TMAX}
-    errors = [r["error"] for r in res if "error" in r]
-    for v in VTUNE:
-        a, b = fine[v], half[v]
-        if a["freq"] and b["freq"]:
-            df = abs(a["freq"] - b["freq"]) / a["freq"]
-            da = abs(a["amp"] - b["amp"]) / a["amp"]
-            a["tmax_check"] = {"df": df, "da": da}
-            if df > TOL_F or da > TOL_A:
-                errors.append(f"VTUNE={v:g}: tmax/2 moves f by {df:.2%} / amplitude by {da:.2%} "
-                              f"(limits {TOL_F:.1%} / {TOL_A:.0%})")
-    pts_fine = [fine[v] for v in VTUNE]
-    for p in pts_fine:
-        if p["freq"] and not F_BAND[0] <= p["freq"] <= F_BAND[1]:
-            errors.append(f"VTUNE={p['vtune']:g}: oscillates at {p['freq']/1e9:.2f} GHz, outside "
-                          f"{F_BAND[0]/1e9:g}-{F_BAND[1]/1e9:g} GHz (high mode of the transformer tank)")
-        if p["freq"] and p["amp"] < A_MIN:
-            errors.append(f"VTUNE={p['vtune']:g}: amplitude {p['amp']*1e3:.0f} mV below {A_MIN*1e3:.0f} mV")
-        if p["startup"] and p["startup"] > T_START_MAX:
-            errors.append(f"VTUNE={p['vtune']:g}: start-up {p['startup']*1e9:.1f} ns > {T_START_MAX*1e9:g} ns")
-    ok = not errors
-    summary = {
-        "corner": corner, "dut": str(dut), "ok": ok, "errors": errors, "points": res,
-        "f_min": min((p["freq"] for p in pts_fine if p["freq"]), default=None),
-        "f_max": max((p["freq"] for p in pts_fine if p["freq"]), default=None),
-        "amp_min": min(p["amp"] for p in pts_fine),
-        "i_core": max(p["i_core"] for p in pts_fine),
-        "startup": (max(p["startup"] for p in pts_fine) if all(p["startup"] for p in pts_fine)
-                    else None),
-    }
+    tmax, vts = LIM["tmax"], LIM["vtune"]
+    name = lambda v, tm: out / f"{corner}_vt{v:g}_tmax{tm*1e15:g}f"
+    pts = runs.parallel(lambda a: run_point(name(*a), dut, corner, a[0], a[1], temp),
+                        [(v, tm) for tm in (tmax, tmax / 2) for v in vts])
+    # the tmax/2 run compares at the tstop its tmax point settled at: a point that needed
+    # a longer run than its twin runs again from there
+    fine = {p["vtune"]: p for p in pts if p["tmax"] == tmax}
+    redo = [p for p in pts if p["tmax"] != tmax and p["tstop"] != fine[p["vtune"]]["tstop"]]
+    again = runs.parallel(lambda p: run_point(name(p["vtune"], p["tmax"]), dut, corner, p["vtune"],
+                                              p["tmax"], temp, fine[p["vtune"]]["tstop"]), redo)
+    pts = [p for p in pts if p not in redo] + again
+    errors = judge(pts)
+    summary = {"corner": corner, "temp": temp, "dut": str(dut), "ok": not errors,
+               "errors": errors, "points": pts, **aggregate(pts)}
     tools.write_json(out / "results.json", summary)
     return summary
 
@@ -122,6 +206,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="tt")
     a = ap.parse_args(argv)
     try:
+        if a.dut and not Path(a.dut).is_file():
+            raise ValueError(f"no DUT netlist {a.dut}")
         s = bench(Path(a.out), Path(a.dut) if a.dut else None, a.corner)
     except (ValueError, RuntimeError, OSError) as exc:
         print(f"bench: {exc}", file=sys.stderr)
@@ -129,10 +215,11 @@ def main(argv=None) -> int:
     for p in s["points"]:
         f = f"{p['freq']/1e9:.3f} GHz" if p["freq"] else "no osc."
         su = f"{p['startup']*1e9:.2f} ns" if p["startup"] else "-"
-        print(f"VTUNE={p['vtune']:.1f} tmax={p['tmax']*1e15:.0f}fs  f={f}  A={p['amp']*1e3:.0f} mV  "
-              f"I={p['i_core']*1e3:.2f} mA  startup={su}")
+        amp = f"{p['amp']*1e3:.0f} mV" if p["amp"] is not None else "-"
+        print(f"VTUNE={p['vtune']:.1f} tmax={p['tmax']*1e15:.0f}fs tstop={p['tstop']*1e9:g}ns  f={f}  "
+              f"A={amp}  I={p.get('i_core', float('nan'))*1e3:.2f} mA  startup={su}")
     for e in s["errors"]:
-        print(f"FAIL: {e}")
+        print(f"FAIL [{e['gate']}]: {e['msg']}")
     return 0 if s["ok"] else 1
 
 

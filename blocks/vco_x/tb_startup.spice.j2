@@ -1,8 +1,8 @@
 * tb_startup: vco_x start-up from EN, steady-state frequency and amplitude, core current
-* corner {{ corner.name }}, {{ temp }} C, VCC {{ vcc }} V, VTUNE {{ vtune }} V, tmax {{ tmax }}
+* corner {{ corner.name }}, {{ temp }} C, VCC {{ vcc }} V, VTUNE {{ vtune }} V, tmax {{ tmax }}, tstop {{ tstop }}
 .lib cornerHBT.lib {{ corner.hbt }}
-.lib cornerMOSlv.lib {{ corner.mos }}
-.lib cornerMOShv.lib {{ corner.mos }}
+.lib cornerMOSlv.lib {{ corner.mos_lv }}
+.lib cornerMOShv.lib {{ corner.mos_hv }}
 .lib cornerRES.lib {{ corner.res }}
 .lib cornerCAP.lib {{ corner.cap }}
 .include {{ dut }}
@@ -24,6 +24,12 @@ set wr_singlescale
 set wr_vecnames
 let vd = v(OUTP) - v(OUTN)
 wrdata wave.txt vd i(Vcc) i(Ven)
+* ngspice's own figures over the last window, for the cross-check of the Python ones
+meas tran vd_max max vd from={{ tstop - window }} to={{ tstop }}
+meas tran vd_min min vd from={{ tstop - window }} to={{ tstop }}
+meas tran icc_avg avg i(Vcc) from={{ tstop - window }} to={{ tstop }}
+meas tran ien_avg avg i(Ven) from={{ tstop - window }} to={{ tstop }}
+print vd_max vd_min icc_avg ien_avg > meas.txt
 quit
 .endc
 .end

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import json
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -40,8 +41,11 @@ def load(path: Path):
 
 
 def pytest_sessionstart(session):
-    # the unmet list must come from this run only, never from an earlier one
-    (SPINE / "measured.json").unlink(missing_ok=True)
+    # the CI run folder starts empty: no results.json, measured.json or view of an earlier
+    # run can reach this run's checks or its unmet list
+    if CI_RUN.exists():
+        shutil.rmtree(CI_RUN)
+    CI_RUN.mkdir(parents=True)
 
 
 @pytest.hookimpl(hookwrapper=True)

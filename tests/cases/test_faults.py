@@ -1,41 +1,61 @@
-"""Planted faults, each on a copy in its own run folder: CI fails unless the step that
-must catch it does."""
-
+"""The brief's planted faults on the circuit (the layout faults are in
+test_layout_faults.py), each on a copy in its own run folder: CI fails unless the bench or
+the specification catches each with its own, named failure."""
 import pytest
 from conftest import CI_RUN
 
 from blocks.vco_x import bench
-from deltatank import sizes
-from signoff import drc, faults, lvs, ringcheck
+from deltatank import runs, sizes, spec
 
 FAULTS = CI_RUN / "faults"
+S = sizes.load("vco_x")
+# Cbias = 30 fF: cap_cmim is cap_carea 1.5 fF/um2 x area + 0.04 fF/um x perimeter
+# (capacitors_mod.lib, cmim_core); a 4.42 um square gives 29.3 + 0.7 = 30.0 fF
+CB30 = 4.42
+PLANTS = {
+    "nominal": {},
+    "tail_quarter": {"tail.mt_w": S["tail"]["mt_w"] / 4},
+    "varactor_half_width": {"varactor.w": S["varactor"]["w"] / 2},
+    "cbias_30f": {"bias.cb_w": CB30, "bias.cb_l": CB30},
+}
 
 
-def planted(spine, fault):
-    return faults.plant_layout(fault, spine / "vco_x.gds", FAULTS / fault / "vco_x.gds")
+@pytest.fixture(scope="module")
+def benches(kit_root):
+    """The pre-layout bench on every plant at tt, all at once (each in its own folder)."""
+    out = runs.parallel(lambda k: (k, bench.bench(FAULTS / k, overrides=PLANTS[k])), list(PLANTS),
+                        n=len(PLANTS))
+    return dict(out)
 
 
-def test_tm2_spacing_cut_is_caught_by_drc(spine):
-    r = drc.run(planted(spine, "tm2_spacing"), "vco_x", FAULTS / "tm2_spacing" / "drc")
-    assert r["errors"] > 0 and any(k.startswith("TM2") for k in r["categories"]), r["categories"]
+def test_cbias_30_fF_is_what_the_fault_plants():
+    c = 1.5 * CB30 ** 2 + 0.04 * 4 * CB30
+    assert c == pytest.approx(30.0, abs=0.1)
+    assert S["bias"]["cb_w"] * S["bias"]["cb_l"] > 2 * CB30 ** 2     # a real cut, not a trim
 
 
-def test_vtune_shorted_to_ground_is_caught_by_lvs(spine):
-    r = lvs.run(planted(spine, "vtune_short"), spine / "vco_x.cdl", "vco_x", FAULTS / "vtune_short" / "lvs")
-    assert not r["match"]
+def test_the_nominal_design_passes_the_bench(benches):
+    assert benches["nominal"]["ok"], benches["nominal"]["errors"]
 
 
-def test_deleted_guard_ring_is_caught_by_the_ring_check(spine):
-    assert not ringcheck.check(planted(spine, "ring_deleted"), "vco_x")["ok"]
+def test_quarter_size_tail_fails_startup_or_amplitude_not_the_timestep_check(benches):
+    r = benches["tail_quarter"]
+    g = {e["gate"] for e in r["errors"]}
+    assert not r["ok"] and g and g <= {"startup", "amplitude"}, r["errors"]
 
 
-def test_quarter_size_tail_is_caught_by_the_startup_check(kit_root):
-    t = sizes.load("vco_x")["tail"]
-    r = bench.bench(FAULTS / "tail_quarter", overrides={"tail.mt_w": t["mt_w"] / 4})
-    assert not r["ok"]
-    assert any("no oscillation" in e or "amplitude" in e for e in r["errors"]), r["errors"]
+def test_cbias_cut_to_30_fF_fails_startup(benches):
+    r = benches["cbias_30f"]
+    g = {e["gate"] for e in r["errors"]}
+    assert not r["ok"] and g and g <= {"startup", "amplitude"}, r["errors"]
 
 
-def test_an_unknown_fault_is_refused(spine):
-    with pytest.raises(ValueError):
-        faults.plant_layout("nope", spine / "vco_x.gds", FAULTS / "nope" / "vco_x.gds")
+def test_halved_varactor_width_fails_the_tuning_row(benches):
+    """Row 1 is not yet met by the nominal design either (it stands in the unmet list), so
+    the fault must also show its own signature: the tuning span collapses."""
+    nom, half = benches["nominal"], benches["varactor_half_width"]
+    row = spec.row(1)
+    assert not spec.passes(row, [half["f_min"], half["f_max"]])
+    span = lambda r: r["f_max"] / r["f_min"] - 1
+    assert span(half) < 0.6 * span(nom), (span(half), span(nom))
+    assert half["f_min"] > nom["f_min"]

@@ -7,9 +7,9 @@ from conftest import REPO
 
 
 def test_a_kit_test_without_a_kit_is_nokit_and_fails_the_run(tmp_path):
-    env = dict(os.environ, PDK_ROOT=str(tmp_path / "no-kit-here"), DELTATANK_CI_RUN=str(tmp_path / "ci"))
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"), DELTATANK_CI_RUN=str(tmp_path / "ci"))
     proc = subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "-rA",
-                           "tests/cases/test_faults.py::test_quarter_size_tail_is_caught_by_the_startup_check"],
+                           "tests/cases/test_faults.py::test_the_nominal_design_passes_the_bench"],
                           cwd=REPO, env=env, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     assert "1 nokit" in out, out

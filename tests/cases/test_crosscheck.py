@@ -1,0 +1,139 @@
+"""Every reported figure against an independent computation, tight enough to catch a factor
+of 2, a swapped edge or sense, and min reported for max:
+  frequency   zero crossings (bench)      vs  Hann-windowed FFT peak          0.1 %
+  amplitude   numpy peak-to-peak / 2      vs  ngspice meas max/min in the deck 1 %
+  current     numpy trapezoid, negated    vs  ngspice meas avg in the deck     1 %, sign included
+  start-up    cycle-peak envelope         vs  analytic-signal (Hilbert) envelope
+  area        layout generator's bbox     vs  KLayout's bbox of the written GDS
+The independent methods are checked first on synthetic waveforms whose answer is known."""
+import numpy as np
+import pytest
+from conftest import load
+
+import independent as ind
+from blocks.vco_x import bench
+from deltatank import measure, spec
+
+LIM = spec.limits()["bench"]["vco_x"]
+W = LIM["window"]
+
+
+def startup_tol(f, t):
+    """Two periods or 5 %: the two envelopes differ by their ripple and by where the final
+    level is taken (cycle peaks vs the mean analytic envelope), ~1 period at 1-3 ns.  A wrong
+    edge (from t=0 instead of EN: 0.2 ns) or a factor of 2 is well outside."""
+    return max(2 / f, 0.05 * t)
+
+
+def freq_agrees(reported, independent):
+    return abs(reported / independent - 1) <= 1e-3
+
+
+def startup_agrees(reported, independent, f):
+    return abs(reported - independent) <= startup_tol(f, independent)
+
+
+def meas_agrees(reported, independent):
+    """1 %, sign included."""
+    return abs(reported - independent) <= 0.01 * abs(independent)
+
+
+# ---------------------------------------------------------------- the methods themselves
+def synth(f=21.3e9, a=0.75, tau=0.3e-9, t_en=0.2e-9, tstop=12e-9):
+    t = np.cumsum(np.r_[0, np.random.default_rng(7).uniform(0.05e-12, 0.1e-12, int(tstop / 0.075e-12))])
+    t = t[t <= tstop]
+    env = a / (1 + 1e3 * np.exp(-np.clip(t - t_en, 0, None) / tau))
+    return t, env * np.sin(2 * np.pi * f * t)
+
+
+def test_fft_frequency_on_a_known_tone():
+    t, v = synth()
+    assert ind.fft_freq(t, v, t[-1] - W, t[-1]) == pytest.approx(21.3e9, rel=1e-4)
+    assert measure.steady(t, v, W)["freq"] == pytest.approx(21.3e9, rel=1e-4)
+
+
+def test_envelope_startup_on_a_known_envelope():
+    t, v = synth()
+    expect = 0.3e-9 * np.log(9e3)       # 1e3 exp(-x/tau) = 1/9
+    assert ind.envelope_startup(t, v, 0.2e-9, 0.9, W) == pytest.approx(expect, abs=2 / 21.3e9)
+    su = measure.startup_time(t, v, 0.2e-9, measure.steady(t, v, W)["amp"])
+    assert abs(su - expect) < startup_tol(21.3e9, expect)
+
+
+def test_each_comparison_fails_on_a_factor_of_two_a_wrong_edge_and_a_sign():
+    t, v = synth()
+    f = ind.fft_freq(t, v, t[-1] - W, t[-1])
+    fz = measure.steady(t, v, W)["freq"]
+    assert freq_agrees(fz, f)
+    assert not freq_agrees(2 * fz, f) and not freq_agrees(0.5 * fz, f)
+    assert not freq_agrees(fz * (1 + 2e-3), f)
+    su_env = ind.envelope_startup(t, v, 0.2e-9, 0.9, W)
+    su = measure.startup_time(t, v, 0.2e-9, measure.steady(t, v, W)["amp"])
+    assert startup_agrees(su, su_env, f)
+    assert not startup_agrees(su + 0.2e-9, su_env, f)        # timed from t=0, not from EN
+    assert not startup_agrees(2 * su, su_env, f)
+    assert not startup_agrees(measure.startup_time(t, v, 0.2e-9, measure.steady(t, v, W)["amp"], 0.5),
+                              su_env, f)                    # 50 % taken for 90 %
+    assert meas_agrees(4.7e-3, 4.7e-3) and not meas_agrees(-4.7e-3, 4.7e-3)
+    assert not meas_agrees(4.7e-3 * 1.011, 4.7e-3)
+
+
+# ---------------------------------------------------------------- the spine's figures
+def points(spine):
+    out = []
+    for view in ("pre", "post"):
+        r = load(spine / view / "results.json")
+        out += [(view, p) for p in r["points"]]
+    return out
+
+
+def test_frequency_zero_crossings_agree_with_the_fft(spine):
+    for view, p in points(spine):
+        t, vd, _, _ = ind.read_wave(p["dir"])
+        f = ind.fft_freq(t, vd, t[-1] - W, t[-1])
+        assert freq_agrees(p["freq"], f), (view, p["vtune"], p["tmax"], p["freq"], f)
+
+
+def test_amplitude_and_current_agree_with_ngspice_meas(spine):
+    for view, p in points(spine):
+        m = ind.read_meas(f"{p['dir']}/meas.txt")
+        assert meas_agrees(p["amp"], 0.5 * (m["vd_max"] - m["vd_min"])), (view, p["vtune"], p["amp"], m)
+        # ngspice gives the current into the source's + node: the core draws the negative
+        assert meas_agrees(p["i_core"], -(m["icc_avg"] + m["ien_avg"])), (view, p["vtune"], p["i_core"], m)
+        assert p["i_core"] > 0
+
+
+def test_startup_agrees_with_the_analytic_signal_envelope(spine):
+    for view, p in points(spine):
+        t, vd, _, _ = ind.read_wave(p["dir"])
+        su = ind.envelope_startup(t, vd, LIM["t_en"], LIM["startup_frac"], W)
+        assert startup_agrees(p["startup"], su, p["freq"]), (view, p["vtune"], p["startup"], su)
+
+
+def test_reported_worst_cases_are_the_extremes_of_the_points(spine):
+    for view in ("pre", "post"):
+        r = load(spine / view / "results.json")
+        pts = [p for p in r["points"] if p["tmax"] == LIM["tmax"]]
+        assert r["f_min"] == min(p["freq"] for p in pts) < r["f_max"] == max(p["freq"] for p in pts)
+        assert r["i_core"] == max(p["i_core"] for p in pts)
+        assert r["amp_min"] == min(p["amp"] for p in pts)
+        assert r["startup"] == max(p["startup"] for p in pts)
+
+
+def test_area_agrees_with_the_gds_bounding_box(spine):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(spine / "vco_x.gds"))
+    bb = ly.cell("vco_x").dbbox()
+    meas = load(spine / "measured.json")
+    area = next(m["value"] for m in meas if m["row"] == 6)
+    assert area == pytest.approx(bb.width() * bb.height() * 1e-12, rel=1e-6)
+
+
+def test_report_rows_carry_the_bench_figures(spine):
+    meas = load(spine / "measured.json")
+    post = load(spine / "post" / "results.json")
+    by = {m["row"]: m for m in meas if m.get("view") == "post"}
+    assert by[1]["value"] == [post["f_min"], post["f_max"]]
+    assert by[3]["value"] == post["i_core"]
+    assert by[4]["value"] == post["startup"]

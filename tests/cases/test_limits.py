@@ -1,0 +1,87 @@
+"""One source for every limit: what the code uses (the rendered deck, the bench's values,
+the corner sections) is what spec/spec.toml says, and the corner sections exist in the
+kit's library files."""
+import re
+import tomllib
+
+import pytest
+
+from blocks.vco_x import bench
+from deltatank import corners, kit, spec
+from conftest import REPO
+
+with open(REPO / "spec" / "spec.toml", "rb") as fh:
+    RAW = tomllib.load(fh)        # read here on its own, not through deltatank.spec
+B = RAW["bench"]["vco_x"]
+
+
+def deck(corner="tt", vtune=0.0, tmax=None, temp=None, tstop=None):
+    return bench.deck_text(REPO / "dut.spice", corner, vtune, tmax or B["tmax"],
+                           RAW["temps"]["nominal"] if temp is None else temp, tstop or B["tstop"])
+
+
+def test_brief_conditions():
+    assert RAW["supply"]["vcc"] == 1.2                 # "Supply is 1.2 V"
+    assert RAW["temps"]["all"] == [-40, 27, 125]       # row 4: "from -40 to 125 C"
+    assert set(RAW["corners"]) >= {"tt", "ss", "ff"}
+
+
+def test_the_bench_uses_the_specs_values():
+    assert bench.LIM == B
+    assert bench.VCC == RAW["supply"]["vcc"]
+    assert bench.TEMP == RAW["temps"]["nominal"]
+    row4 = next(r for r in RAW["row"] if r["id"] == B["startup_row"])
+    assert bench.T_START_MAX == row4.get("revised", {}).get("limit", row4["limit"])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_rendered_deck_carries_the_specs_conditions(corner):
+    text = deck(corner, temp=125)
+    libs = dict(re.findall(r"^\.lib\s+(\S+)\s+(\S+)", text, re.M))
+    want = RAW["corners"][corner]
+    assert libs == {"cornerHBT.lib": want["hbt"], "cornerMOSlv.lib": want["mos_lv"],
+                    "cornerMOShv.lib": want["mos_hv"], "cornerRES.lib": want["res"],
+                    "cornerCAP.lib": want["cap"]}
+    assert re.search(rf"^Vcc VCC 0 {RAW['supply']['vcc']}$", text, re.M)
+    assert re.search(rf"^Vb VB 0 {B['vb']}$", text, re.M)
+    assert re.search(r"^\.option temp=125 tnom=27$", text, re.M)
+    tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+    assert [float(x) for x in tran.groups()] == [B["tmax"], B["tstop"], B["tmax"]]
+    ven = re.search(r"^Ven EN 0 pwl\(0 0 (\S+) 0", text, re.M)
+    assert float(ven[1]) == B["t_en"]
+    frm = [float(x) for x in re.findall(r"from=(\S+)", text)]
+    assert len(frm) == 4 and frm == pytest.approx([B["tstop"] - B["window"]] * 4)
+
+
+@pytest.mark.parametrize("vtune", B["vtune"])
+def test_vtune_ends_reach_the_deck(vtune):
+    assert re.search(rf"^Vt VTUNE 0 {vtune}$", deck(vtune=vtune), re.M)
+
+
+def test_corner_sections_are_the_specs_and_pair_slow_with_slow():
+    for name in ("tt", "ss", "ff"):
+        c = corners.get(name)
+        assert {k: v for k, v in c.items() if k != "name"} == RAW["corners"][name]
+    # tt typical everywhere; ss the worst-case HBT with slow MOS, high R and C; ff the reverse
+    assert RAW["corners"]["tt"] == {"hbt": "hbt_typ", "mos_lv": "mos_tt", "mos_hv": "mos_tt",
+                                    "res": "res_typ", "cap": "cap_typ"}
+    assert RAW["corners"]["ss"] == {"hbt": "hbt_wcs", "mos_lv": "mos_ss", "mos_hv": "mos_ss",
+                                    "res": "res_wcs", "cap": "cap_wcs"}
+    assert RAW["corners"]["ff"] == {"hbt": "hbt_bcs", "mos_lv": "mos_ff", "mos_hv": "mos_ff",
+                                    "res": "res_bcs", "cap": "cap_bcs"}
+    with pytest.raises(ValueError):
+        corners.get("nokit")
+
+
+def test_every_corner_section_exists_in_the_kits_library(kit_root):
+    models = kit_root / "libs.tech" / "ngspice" / "models"
+    for name, sec in RAW["corners"].items():
+        for key, lib in corners.LIBS.items():
+            text = (models / lib).read_text(errors="replace")
+            have = set(re.findall(r"^\.lib\s+(\S+)", text, re.M | re.I))
+            assert sec[key] in have, f"{name}: {sec[key]} not a section of {lib} ({sorted(have)})"
+
+
+def test_the_ring_check_reads_its_limit_from_spec():
+    from signoff import ringcheck
+    assert ringcheck.max_contact_gap() == RAW["layout"]["ringcheck"]["max_contact_gap"]
