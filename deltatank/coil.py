@@ -5,13 +5,24 @@ Geometry (all um, origin at the coil centre, leads toward -y):
   * primary  = outer square single-turn loop on TopMetal2 (od1, w1), gap g1 at the
     bottom; its ends drop to TopMetal1 (TopVia2 array) and leave downward as the
     LVS ports LA (p1, x<0) and LB (p2, x>0).  The centre tap LC (pc) leaves the top
-    arm upward on TopMetal2.  -> extracts as kit device ``inductor3``.
+    arm upward on TopMetal2; its port sits in a shallow notch (TAP_NOTCH deep) cut into
+    the marker's top edge, and the arm carries an equal bump inward under the notch so
+    that the arm inside the marker keeps its width w1 there.  -> extracts as kit device
+    ``inductor3``.
   * secondary = inner square single-turn loop on TopMetal2 (od2, w2), gap g2 at the
     bottom; its TopMetal2 leads (s1 x<0 = LA, s2 x>0 = LB) run down through the
     primary's gap.  -> extracts as kit device ``inductor`` (inductor2 recognition).
   * IND markers: inner box (text ``inductor2``) = secondary outline; outer ring
     (text ``inductor3``) = primary outline with a notch where the secondary leads
-    pass.  PWell:block + no-fill layers under both markers, as the kit PCell does.
+    pass and the centre-tap notch.  PWell:block + no-fill layers under both markers,
+    as the kit PCell does.
+
+Why the centre-tap notch: the kit deck's d is the summed length of the device core's
+bbox edges that touch no port (and no bbox edge that touches such an edge), minus 2w
+for one turn.  LA/LB at the bottom take out the bottom, left and right edges; with LC
+on the top edge all four went and the primary came out d = 0 (LVS blind to its size).
+With LC below the top edge, the top edge counts: d = od1 - 2*w1 (secondary: od2 - 2*w2),
+so a 5 % change of either outer dimension moves d by more than the deck's 5 %.
 
 Only ``klayout.db`` and the standard library are used (no numpy).
 """
@@ -51,6 +62,8 @@ CNT_SIZE, CNT_SPACE, CNT_ENC_ACT = 0.16, 0.18, 0.07  # Cnt.a/b/c
 CNT_SPACE_BIG = 0.20    # Cnt.b1 (arrays >= 4x4)
 PSD_ENC_ACT = 0.03      # pSD.c1 (as the kit's ptap1 PCell: pSD_c1)
 GRID = 0.005            # manufacturing grid
+TAP_NOTCH = 0.5         # depth of the centre-tap notch in the primary's marker (= inward
+                        # bump of the top arm; needs coil spacing >= TM2.b + TAP_NOTCH)
 
 
 # ----------------------------------------------------------------------------
@@ -121,12 +134,21 @@ class Transformer:
             raise ValueError(f"widths must be >= {TM2_MIN_WIDTH} um (TM2.a)")
         if min(self.g2, self.clr) < TM2_MIN_SPACE:
             raise ValueError(f"g2 and clr must be >= {TM2_MIN_SPACE} um (TM2.b)")
-        if self.spacing < TM2_MIN_SPACE + 0.0 or self.spacing < 1.5:
-            raise ValueError(f"coil spacing {self.spacing:.3g} um below TM2.b / marker gap (>= 2 um)")
+        if self.spacing < TM2_MIN_SPACE + TAP_NOTCH - 1e-9:
+            raise ValueError(f"coil spacing {self.spacing:.3g} um below TM2.b + centre-tap bump "
+                             f"(>= {TM2_MIN_SPACE + TAP_NOTCH:g} um)")
         if self.d2 - 2 * self.w2 < 2 * self.w2:
             raise ValueError("secondary too small for its width (inner hole < 2*w2)")
         if self.g1 / 2 + self.w1 + 2 * TV2_ENC > self.od1 / 2 - self.w1:
             raise ValueError("primary too small for the lead gap")
+        if self.tap_notch_half + TM2_MIN_WIDTH > self.od1 / 2 - self.w1:
+            raise ValueError("primary too small for the centre-tap notch")
+
+    @property
+    def tap_notch_half(self) -> float:
+        """Half width of the centre-tap notch/bump: at least the tap lead (w1), and at
+        least the primary gap g1 so that the deck's s (min space in the marker) stays g1."""
+        return max(self.w1, self.g1) / 2
 
 
 # ----------------------------------------------------------------------------
@@ -281,6 +303,10 @@ def draw(layout: kdb.Layout, cell: kdb.Cell, xf: Transformer) -> dict:
     # centre tap stub (TM2) up from the top arm
     wc = xf.w1
     r1 += kdb.Region(_box(-wc / 2, A1 - 0.01, wc / 2, A1 + xf.lead).to_itype(layout.dbu))
+    # bump inward under the centre-tap notch of the marker (see module docstring): the
+    # arm inside the marker stays w1 wide there, so the deck's w stays w1
+    tn, nch = TAP_NOTCH, xf.tap_notch_half
+    r1 += kdb.Region(_box(-nch, A1i - tn, nch, A1i + 0.01).to_itype(layout.dbu))
     cell.shapes(_L(layout, "TopMetal2")).insert(r1.merged())
     # primary ends: TopVia2 arrays + TM1 stubs down to the lead end
     wl1 = xf.w1
@@ -300,13 +326,15 @@ def draw(layout: kdb.Layout, cell: kdb.Cell, xf: Transformer) -> dict:
     cell.shapes(_L(layout, "TopMetal2")).insert(r2.merged())
 
     # IND markers: box = secondary outline; ring = primary outline, hole halfway in
-    # the coil gap, notch where the secondary leads pass
+    # the coil gap, notch where the secondary leads pass, shallow notch for the
+    # centre tap (its port LC then lies below the core's bbox top edge)
     nh = g2h + xf.wl2 + xf.clr / 2
     hole = A2 + xf.spacing / 2
     box_mk = kdb.Region(_box(-A2, -A2, A2, A2).to_itype(layout.dbu))
     ring_mk = kdb.Region(_box(-A1, -A1, A1, A1).to_itype(layout.dbu)) - \
         kdb.Region(_box(-hole, -hole, hole, hole).to_itype(layout.dbu)) - \
-        kdb.Region(_box(-nh, -A1, nh, -hole).to_itype(layout.dbu))
+        kdb.Region(_box(-nh, -A1, nh, -hole).to_itype(layout.dbu)) - \
+        kdb.Region(_box(-nch, A1 - tn, nch, A1).to_itype(layout.dbu))
     mk = (box_mk + ring_mk).merged()
     cell.shapes(_L(layout, "IND")).insert(mk)
     cell.shapes(_L(layout, "PWell.block")).insert(mk)
@@ -321,7 +349,7 @@ def draw(layout: kdb.Layout, cell: kdb.Cell, xf: Transformer) -> dict:
     pins = {
         "p1": (-(g1h + wl1 / 2), -A1, wl1, "LA"),
         "p2": (+(g1h + wl1 / 2), -A1, wl1, "LB"),
-        "pc": (0.0, A1, wc, "LC"),
+        "pc": (0.0, A1 - tn, wc, "LC"),
         "s1": (-(g2h + xf.wl2 / 2), -A2, xf.wl2, "LA"),
         "s2": (+(g2h + xf.wl2 / 2), -A2, xf.wl2, "LB"),
     }
@@ -441,10 +469,13 @@ def cdl_params(xf: Transformer) -> dict:
     """w, s, d, nr_r (um) the kit LVS extracts for this drawing, and the node order.
     The deck (custom_extractor.lvs) measures: w = min projected width of the coil's
     TopMetal2 inside its marker; s = min projected space there (= the coil's end
-    gap: g1 / g2); d = summed length of the device-layer bbox edges not touching a
-    port, minus 2(n-1)s + 2nw with n = number of TopMetal2 pieces of *all* cores of
-    that device type in the cell (a deck quirk: for the secondary the bbox and n
-    include the primary, because the primary also carries LA/LB ports).  nr_r is not
+    gap: g1 / g2); d = summed length of the bbox edges of the coil's core (its
+    metal inside its marker) that touch no port and no port-touching bbox edge, minus
+    2(n-1)s + 2nw with n = number of TopMetal2 pieces of that core.  With the centre
+    tap's port in its marker notch only the top edge counts for either coil:
+    d = od1 - 2*w1 (primary), od2 - 2*w2 (secondary), so LVS (w, s, d within 5 %)
+    sees both outer dimensions; tests/cases/test_coil_lvs.py holds these numbers
+    against what the kit deck extracts.  nr_r is not
     compared by LVS; the physical turn count 1 is written.  Terminal order is the
     deck's geometric sort (first polygon point, x then y): primary LA(p1) LC(pc)
     LB(p2) - the same order as the kit's xschem inductor3 symbol - and secondary

@@ -5,9 +5,11 @@ among parallel runs by count (``jobs``), never by time.
 """
 from __future__ import annotations
 
+import json
 import os
 import shutil
 import subprocess
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -39,6 +41,34 @@ def ngspice(deck: Path) -> subprocess.CompletedProcess:
     with open(deck.parent / "ngspice.log", "w") as log:
         return subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=kit.env(),
                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+
+def layout(block: str, out_gds: Path, overrides: dict | None = None) -> Path:
+    """The block's layout generator (blocks/<block>/layout.py, a KLayout batch run, as the
+    Makefile's layout step) with size overrides {"section.key": value} into ``out_gds``
+    and its sidecar JSON.  Each run gets a TMPDIR of its own: the kit's PCell library
+    writes and deletes a fixed-name file there ($TMPDIR/via_stack_code_pre.py) while it
+    loads, so two runs started together in one TMPDIR can lose their PCells."""
+    out_gds = Path(out_gds).resolve()
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    side = out_gds.with_suffix(".json")
+    for old in (out_gds, side):                    # never judge a stale copy
+        old.unlink(missing_ok=True)
+    ov = overrides or {}
+    arg = ",".join(f"{k}={json.dumps(v)}" for k, v in ov.items())
+    with tempfile.TemporaryDirectory(dir=out_gds.parent) as tmp:
+        p = subprocess.run(["klayout", "-zz", "-rd", f"out={out_gds}", "-rd", f"sizes_override={arg}",
+                            "-r", str(REPO / "blocks" / block / "layout.py")],
+                           cwd=REPO, env=dict(kit.env(), TMPDIR=tmp), capture_output=True, text=True)
+    (out_gds.parent / "layout.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not out_gds.is_file() or not side.is_file():
+        msg = (p.stderr or p.stdout).strip().splitlines()
+        raise RuntimeError(f"layout of {block} with {arg or 'no overrides'} failed: "
+                           f"{msg[-1] if msg else 'exit ' + str(p.returncode)}")
+    got = json.loads(side.read_text())["overrides"]
+    if got != ov:
+        raise RuntimeError(f"the layout generator took {got}, not {ov}")
+    return out_gds
 
 
 def parallel(fn, items, n: int | None = None) -> list:

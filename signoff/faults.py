@@ -1,12 +1,17 @@
 """Planted faults: each is planted on a copy in its own run folder, never on the real
 views, and the sign-off step that must catch it is run on that copy.
 
-  tm2_spacing   a TopMetal2 shape closer than TM2.b to another    -> DRC must fail
-  vtune_short   VTUNE shorted to GND in the layout                -> LVS must fail
+  tm2_spacing   a TopMetal2 square closer than TM2.b to the VCC lead -> DRC must fail,
+                with TM2.b and nothing else (``gap`` sets the distance; default: the
+                hook's own 1 um)
+  vtune_short   VTUNE shorted to GND in the layout                -> LVS must fail,
+                naming both nets
   ring_deleted  the substrate ring around the tank removed        -> ringcheck must fail
+                (DRC and LVS stay clean: the coil stays in its subcell)
   tail_quarter  tail device at a quarter of its width             -> start-up check must fail
 
 The layout generator writes the geometry hooks (boxes, layers) into <gds>.json.
+``clip`` and ``swap_texts`` edit copies the same way for the gate edge cases.
 """
 from __future__ import annotations
 
@@ -16,16 +21,25 @@ from pathlib import Path
 import klayout.db as kdb
 
 FAULTS = ("tm2_spacing", "vtune_short", "ring_deleted", "tail_quarter")
+LAYOUT_FAULTS = FAULTS[:3]
+GRID = 0.005            # um, the kit's manufacturing grid
 
 
 def _load(gds: Path):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise ValueError(f"no layout {gds}")
+    side = gds.with_suffix(".json")
+    if not side.is_file():
+        raise ValueError(f"no sidecar {side} (the layout generator writes it beside the GDS)")
     ly = kdb.Layout()
     ly.read(str(gds))
-    hooks = json.loads(Path(str(gds)[:-4] + ".json").read_text())
-    return ly, ly.top_cell(), hooks
+    return ly, ly.top_cell(), json.loads(side.read_text())
 
 
 def _save(ly: kdb.Layout, out: Path) -> Path:
+    """Write to a temporary file, then rename: nothing half-written under ``out``."""
+    out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.stem + ".tmp.gds")
     ly.write(str(tmp))
@@ -33,29 +47,120 @@ def _save(ly: kdb.Layout, out: Path) -> Path:
     return out
 
 
-def _add(ly, top, hook) -> None:
-    """Add the hook's rectangle (layer [l, d], box [x1, y1, x2, y2] in um) to the top cell."""
-    li = ly.layer(*hook["layer"])
-    top.shapes(li).insert(kdb.DBox(*hook["box"]))
+def _on_grid(v: float) -> bool:
+    return abs(v / GRID - round(v / GRID)) < 1e-6
 
 
-def plant_layout(fault: str, gds: Path, out: Path) -> Path:
-    """Write a copy of ``gds`` with ``fault`` planted to ``out``."""
+def _layer(ly: kdb.Layout, ld) -> int | None:
+    return ly.find_layer(int(ld[0]), int(ld[1]))
+
+
+def _clip_cell(ly: kdb.Layout, cell: kdb.Cell, li: int, cut: kdb.Region) -> int:
+    """Remove ``cut`` from the shapes of layer ``li`` in ``cell`` only (no flattening:
+    subcells and texts stay as they are).  Returns the number of shapes touched."""
+    shapes = cell.shapes(li)
+    hit = []
+    for sh in shapes.each_overlapping(cut.bbox()):
+        if sh.is_text() or not (sh.is_box() or sh.is_polygon() or sh.is_path()):
+            continue
+        if not (kdb.Region(sh.polygon) & cut).is_empty():
+            hit.append(sh)
+    for sh in hit:
+        rest = kdb.Region(sh.polygon) - cut
+        shapes.erase(sh)
+        shapes.insert(rest)
+    return len(hit)
+
+
+def _tm2_square(hook: dict, gap: float | None) -> list[float]:
+    """The hook's TopMetal2 square placed ``gap`` um from the lead edge it names."""
+    box = [float(v) for v in hook["box"]]
+    if gap is None:
+        return box
+    if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not gap > 0:
+        raise ValueError(f"tm2_spacing gap must be a positive number of um, not {gap!r}")
+    if not _on_grid(gap):
+        raise ValueError(f"tm2_spacing gap {gap} um is off the {GRID} um grid")
+    if "edge" not in hook:
+        raise ValueError("sidecar tm2_spacing_cut hook has no lead edge (regenerate the layout)")
+    dx = float(hook["edge"]) + float(gap) - box[0]
+    return [box[0] + dx, box[1], box[2] + dx, box[3]]
+
+
+def plant_layout(fault: str, gds: Path, out: Path, gap: float | None = None) -> Path:
+    """Write a copy of ``gds`` with ``fault`` planted to ``out``.  ``gap`` (um, on the
+    grid) moves the tm2_spacing square to that distance from the VCC lead."""
+    if fault not in LAYOUT_FAULTS:
+        raise ValueError(f"unknown layout fault {fault!r}; known: {', '.join(LAYOUT_FAULTS)}")
+    if gap is not None and fault != "tm2_spacing":
+        raise ValueError(f"gap applies to tm2_spacing only, not to {fault}")
     ly, top, hooks = _load(Path(gds))
-    if fault in ("tm2_spacing", "vtune_short"):
-        _add(ly, top, hooks[{"tm2_spacing": "tm2_spacing_cut", "vtune_short": "vtune_short"}[fault]])
-    elif fault == "ring_deleted":
+    if fault == "tm2_spacing":
+        hook = hooks["tm2_spacing_cut"]
+        top.shapes(ly.layer(*hook["layer"])).insert(kdb.DBox(*_tm2_square(hook, gap)))
+    elif fault == "vtune_short":
+        hook = hooks["vtune_short"]
+        top.shapes(ly.layer(*hook["layer"])).insert(kdb.DBox(*hook["box"]))
+    else:   # ring_deleted: the ring is drawn in the top cell; the coil stays in its subcell
         ring = hooks["guard_ring"]
-        cut = kdb.Region(kdb.DBox(*ring["outer"]).to_itype(ly.dbu)) - \
-            kdb.Region(kdb.DBox(*ring["inner"]).to_itype(ly.dbu))
-        top.flatten(True)   # the ring may sit in a subcell; the copy is only ring-checked
-        for ld in ring["layers"].values():
-            li = ly.find_layer(*ld)
-            if li is None:
-                continue
-            keep = kdb.Region(top.shapes(li)) - cut
-            top.shapes(li).clear()
-            top.shapes(li).insert(keep)
-    else:
-        raise ValueError(f"unknown layout fault {fault!r}; known: {', '.join(FAULTS[:3])}")
+        m = float(ring.get("psd_margin", 0.0))
+        outer, inner = kdb.DBox(*ring["outer"]), kdb.DBox(*ring["inner"])
+        dbu = ly.dbu
+        annulus = kdb.Region(outer.to_itype(dbu)) - kdb.Region(inner.to_itype(dbu))
+        psd = kdb.Region(outer.enlarged(m, m).to_itype(dbu)) - \
+            kdb.Region(inner.enlarged(-m, -m).to_itype(dbu))
+        for name, ld in ring["layers"].items():
+            li = _layer(ly, ld)
+            if li is not None:
+                _clip_cell(ly, top, li, psd if name == "pSD" else annulus)
+    return _save(ly, Path(out))
+
+
+def clip(gds: Path, out: Path, boxes, layers) -> Path:
+    """Copy of ``gds`` with ``boxes`` (one (x1, y1, x2, y2) in um, or a list of them) cut
+    out of ``layers`` (names from the sidecar's guard-ring layers, e.g. "Activ", or
+    [layer, datatype]) in the top cell only."""
+    ly, top, hooks = _load(Path(gds))
+    names = hooks["guard_ring"]["layers"]
+    if boxes and not isinstance(boxes[0], (list, tuple)):
+        boxes = [boxes]
+    cut = kdb.Region()
+    for box in boxes:
+        if len(box) != 4:
+            raise ValueError(f"clip box {box!r} is not (x1, y1, x2, y2)")
+        x1, y1, x2, y2 = (float(v) for v in box)
+        if not (x2 > x1 and y2 > y1):
+            raise ValueError(f"empty clip box {box!r}")
+        cut += kdb.Region(kdb.DBox(x1, y1, x2, y2).to_itype(ly.dbu))
+    if cut.is_empty():
+        raise ValueError("no clip box given")
+    lis = []
+    for ld in layers:
+        if isinstance(ld, str):
+            if ld not in names:
+                raise ValueError(f"unknown layer {ld!r}; known: {', '.join(names)}")
+            ld = names[ld]
+        lis.append(_layer(ly, ld))
+    for li in lis:
+        if li is not None:
+            _clip_cell(ly, top, li, cut.merged())
+    return _save(ly, Path(out))
+
+
+def swap_texts(gds: Path, out: Path, a: str, b: str) -> Path:
+    """Copy of ``gds`` with the top-cell label texts ``a`` and ``b`` swapped (each keeps
+    its layer and position: the two pins trade net names)."""
+    ly, top, _ = _load(Path(gds))
+    if a == b:
+        raise ValueError(f"nothing to swap: both labels are {a!r}")
+    hits = [sh for li in ly.layer_indexes() for sh in top.shapes(li).each()
+            if sh.is_text() and sh.text_string in (a, b)]
+    found = {a: 0, b: 0}
+    for sh in hits:
+        old = sh.text_string
+        found[old] += 1
+        sh.text_string = b if old == a else a
+    missing = [k for k, n in found.items() if n == 0]
+    if missing:
+        raise ValueError(f"no label {', '.join(missing)} in the top cell of {gds}")
     return _save(ly, Path(out))

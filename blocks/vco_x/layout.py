@@ -363,7 +363,9 @@ def build(s):
     lead_half = p1["width"] / 2
     x_lead = abs(p1["x"])
     x_lead_out = x_lead + lead_half                     # outer edge of the TM1 leads
-    cf_x_in = max(x_lead_out + 2.0, hr - 6.0)           # inner edge of CF M5
+    # inner edge of CF M5: clear of the leads, and with its outer edge level with the
+    # CB's outer edge, so the CF-CB top-plate strap has the full plate overlap
+    cf_x_in = max(x_lead_out + 2.0, hr + 1.0 + cb_m5.width() - cf_m5.width())
     cf_pos = {}
     for sgn, nm in ((-1, "CF1"), (1, "CF2")):
         if sgn < 0:
@@ -730,10 +732,15 @@ def build(s):
         d.pin("TM1", nm, B(t["x"] - 1.0, t["y"] - 1.0, t["x"] + 1.0, t["y"] + 1.0))
     for t, nm in ((s1, "VG1"), (s2, "VG2")):
         d.pin("TM2", nm, B(t["x"] - 1.0, t["y"] - 2.0, t["x"] + 1.0, t["y"]))
-    # fault hook: a TM2 square 1 um beside the VCC lead (TM2.b = 2 um)
-    hx = pc["x"] + pc["width"] / 2 + 1.0
+    # fault hook: a TM2 square 1 um beside the VCC lead (TM2.b = 2 um); "edge" is the
+    # lead's right edge (x) and "gap" the square's distance from it, so a fault planter
+    # can move the square to any gap along +x (signoff.faults, tm2_spacing)
+    hedge = pc["x"] + pc["width"] / 2
+    hgap = 1.0
+    hx = hedge + hgap
     hooks["tm2_spacing_cut"] = {"layer": list(LY["TM2"]), "layer_name": "TopMetal2",
-                                "box": [hx, pc["y"] - 5.0, hx + 2.0, pc["y"] - 3.0]}
+                                "box": [hx, pc["y"] - 5.0, hx + 2.0, pc["y"] - 3.0],
+                                "edge": hedge, "gap": hgap, "dir": "+x"}
     # ring stack; Via1 only as the cuts of the Metal2 ties that land on the ring
     hooks["guard_ring"] = {"layers": {"Activ": [1, 0], "pSD": [14, 0], "Cont": [6, 0], "Metal1": [8, 0],
                                       "Via1": [19, 0]}}

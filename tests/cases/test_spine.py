@@ -4,6 +4,8 @@ from conftest import load
 
 from deltatank import spec
 
+TMAX = spec.limits()["bench"]["vco_x"]["tmax"]
+
 
 def test_drc_full_deck_has_zero_errors(spine):
     r = load(spine / "drc" / "drc.json")
@@ -20,10 +22,11 @@ def test_substrate_ring_encloses_the_tank(spine):
     assert r["ok"], r["why"]
 
 
-def test_pre_layout_bench_oscillates_and_converges_in_tmax(spine):
+def test_pre_layout_bench_oscillates_settles_and_converges_in_tmax(spine):
     r = load(spine / "pre" / "results.json")
     assert r["ok"], r["errors"]
-    assert all("tmax_check" in p for p in r["points"] if p["tmax"] == 1e-13)
+    assert all("tmax_check" in p for p in r["points"] if p["tmax"] == TMAX)
+    assert all(p["settle"] is not None for p in r["points"])
 
 
 def test_post_layout_bench_oscillates_near_the_pre_layout_figures(spine):

@@ -1,0 +1,298 @@
+"""Layout gates at their edges, each on a copy of the spine's views in its own run folder
+(CI_RUN/gates/<case>): for every gate a case just past its limit that fails — with the
+specific failure it must cause — and one just inside that passes.
+
+  DRC        TopMetal2 square one grid step closer than TM2.b to the VCC lead -> TM2.b
+             only; at TM2.b exactly -> clean.
+  LVS        each device kind 1 % off (nmos W, rppd l, cmim l, npn Nx + 1) in the CDL,
+             and nmos W and cmim l in the layout (regenerated with sizes_override)
+             -> mismatch naming that device (CDL instance), parameter and both values;
+             the nominal pair (the spine) -> match.  VB and EN labels swapped -> fails,
+             naming both nets.
+  ringcheck  a cut one grid step wide -> fails (closed); a notch leaving one grid step
+             of ring -> passes the ring check (closedness only; DRC fails the neck);
+             all contacts removed -> fails (max_contact_gap); the largest contact gap
+             just past / just inside spec [layout.ringcheck] max_contact_gap.
+
+DRC and LVS runs go two at a time (deltatank.runs.parallel).
+"""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+from conftest import CI_RUN
+
+from deltatank import kit, netlist, runs, sizes, spec, tools
+from signoff import drc, faults, lvs, ringcheck
+
+GATES = CI_RUN / "gates"
+GRID = faults.GRID
+TOP = "vco_x"
+RING_LAYERS = ["Activ", "pSD", "Metal1", "Cont"]
+
+
+# ---------------------------------------------------------------- helpers
+def tm2_b() -> float:
+    """TM2.b from the kit's own rule values (the deck reads the same file)."""
+    f = kit.klayout_path() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    return float(json.loads(f.read_text())["drc_rules"]["TM2_b"])
+
+
+def one_percent(v: float) -> float:
+    """v + 1 %, on the layout grid."""
+    return round(round(v * 1.01 / GRID) * GRID, 6)
+
+
+def pool(jobs: dict) -> dict:
+    """Run {name: callable} at most two at a time; each result, or the exception it raised
+    (re-raised by the test that asks for it)."""
+    def one(item):
+        name, fn = item
+        try:
+            return name, fn()
+        except Exception as exc:    # noqa: BLE001 - handed to the test that owns the job
+            return name, exc
+    return dict(runs.parallel(one, list(jobs.items()), min(2, runs.jobs())))
+
+
+def result(results: dict, name: str):
+    r = results[name]
+    if isinstance(r, BaseException):
+        raise r
+    return r
+
+
+def device_diffs(r: dict) -> dict:
+    """{CDL instance: [(parameter, schematic value, layout value), ...]} from the findings."""
+    out = {}
+    for f in r["findings"]:
+        m = re.match(r"\S+: device (\S+) \([^)]*\): (.*)$", f)
+        if m:
+            out[m.group(1)] = [(p, float(a), float(b)) for p, a, b in re.findall(
+                r"(\w+) ([-+\d.eE]+) in the schematic, ([-+\d.eE]+) in the layout", m.group(2))]
+    return out
+
+
+def ring_geometry(gds: Path) -> dict:
+    """Guard ring from the sidecar, and the x centres of the contacts in its top side."""
+    ring = json.loads(gds.with_suffix(".json").read_text())["guard_ring"]
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    o, i = ring["outer"], ring["inner"]
+    side = kdb.DBox(o[0], i[3], o[2], o[3])
+    xs = sorted({round(s.dbbox().center().x, 4)
+                 for s in top.shapes(ly.find_layer(*ring["layers"]["Cont"])).each_overlapping(side)
+                 if side.contains(s.dbbox().center())})
+    assert len(xs) > 10, "no contact row in the ring's top side"
+    pitch = min(b - a for a, b in zip(xs, xs[1:]))
+    return {"outer": o, "inner": i, "m": float(ring["psd_margin"]), "xs": xs, "pitch": pitch}
+
+
+def between(a: float, b: float) -> float:
+    return round((a + b) / 2 / GRID) * GRID
+
+
+# ---------------------------------------------------------------- the runs
+LVS_CASES = {
+    # name: (side, size key, device kind, CDL instances, compared parameter)
+    "nmos_w_cdl": ("cdl", "tail.mt_w", "nmos W", {"MT"}, "W"),
+    "rppd_l_cdl": ("cdl", "bias.rb_l", "rppd l", {"RB1", "RB2"}, "l"),
+    "cmim_l_cdl": ("cdl", "tank.cf_l", "cmim l", {"CF1", "CF2"}, "A"),
+    "npn_nx_cdl": ("cdl", "pair.nx_half", "npn Nx", {"Q1A", "Q1B", "Q2A", "Q2B", "QD1", "QD2"}, "Nx"),
+    "cmim_l_layout": ("layout", "bias.cb_l", "cmim l", {"CB1", "CB2"}, "A"),
+    "nmos_w_layout": ("layout", "tail.mt_w", "nmos W", {"MT"}, "W"),
+}
+
+
+def off_size(nominal: dict, key: str):
+    """Nominal and off value of a size: +1 % on the grid, or +1 for an integer count."""
+    nom = nominal[key]
+    return nom, (int(nom) + 1 if key == "pair.nx_half" else one_percent(nom))
+
+
+@pytest.fixture(scope="module")
+def nominal(spine) -> dict:
+    """Every size of the spine as {"section.key": value}: sizes.toml now, held to the
+    spine's CDL (the nominal of these gates is the spine's).  The variants pass all of
+    them as overrides, so an edit of sizes.toml during the runs cannot leak in."""
+    s = sizes.load("vco_x")
+    flat = {f"{sec}.{k}": v for sec, d in s.items() for k, v in d.items()}
+    assert netlist.render("vco_x", "cdl", flat) == (spine / "vco_x.cdl").read_text(), \
+        "blocks/vco_x/sizes.toml (or the netlister) changed after the spine run: run again"
+    return flat
+
+
+@pytest.fixture(scope="module")
+def gates(spine, nominal):
+    gds, cdl = spine / "vco_x.gds", spine / "vco_x.cdl"
+    jobs = {}
+    b = tm2_b()
+    for name, gap in (("tm2_past", b - GRID), ("tm2_inside", b)):
+        def job(name=name, gap=gap):
+            return drc.run(faults.plant_layout("tm2_spacing", gds, GATES / name / "vco_x.gds", gap=gap),
+                           TOP, GATES / name / "drc")
+        jobs[name] = job
+    jobs["lvs_nominal"] = lambda: lvs.run(gds, cdl, TOP, GATES / "lvs_nominal" / "lvs")
+    for name, (side, key, _, _, _) in LVS_CASES.items():
+        def job(name=name, side=side, key=key):
+            d = GATES / name
+            ov = {**nominal, key: off_size(nominal, key)[1]}
+            if side == "cdl":
+                return lvs.run(gds, netlist.write("vco_x", "cdl", d / "vco_x.cdl", ov), TOP, d / "lvs")
+            return lvs.run(runs.layout("vco_x", d / "vco_x.gds", ov), cdl, TOP, d / "lvs")
+        jobs[name] = job
+    jobs["pin_swap"] = lambda: lvs.run(faults.swap_texts(gds, GATES / "pin_swap" / "vco_x.gds", "VB", "EN"),
+                                       cdl, TOP, GATES / "pin_swap" / "lvs")
+    jobs["ring_notch_drc"] = lambda: drc.run(ring_notch(spine), TOP, GATES / "ring_notch" / "drc")
+    return pool(jobs)
+
+
+def ring_notch(spine) -> Path:
+    """A 1-um-long notch in the ring's top side from its inner edge (pSD margin included)
+    up to one grid step below its outer edge, bounds between contact columns."""
+    g = ring_geometry(spine / "vco_x.gds")
+    xs, i, o = g["xs"], g["inner"], g["outer"]
+    k0 = min(range(len(xs) - 1), key=lambda k: abs(xs[k] - 10.0))
+    k1 = min(range(k0 + 1, len(xs) - 1), key=lambda k: abs(xs[k] - xs[k0] - 1.0))
+    box = (between(xs[k0], xs[k0 + 1]), i[3] - g["m"], between(xs[k1], xs[k1 + 1]), o[3] - GRID)
+    return faults.clip(spine / "vco_x.gds", GATES / "ring_notch" / "vco_x.gds", box, RING_LAYERS)
+
+
+# ---------------------------------------------------------------- DRC edge
+def test_tm2_one_grid_step_closer_than_TM2b_fails_with_TM2b_only(gates):
+    r = result(gates, "tm2_past")
+    assert set(r["categories"]) == {"TM2.b"}, r["categories"]
+    assert r["exit"] == 1
+
+
+def test_tm2_at_TM2b_exactly_is_drc_clean(gates):
+    r = result(gates, "tm2_inside")
+    assert r["errors"] == 0 and r["exit"] == 0, r["categories"]
+
+
+# ---------------------------------------------------------------- LVS edges
+def test_nominal_pair_matches(gates):
+    """The just-inside case of every LVS size gate: the spine's exact layout and CDL."""
+    r = result(gates, "lvs_nominal")
+    assert r["match"] and r["deck"] is True, r["problems"]
+    assert r["problems"] == []
+
+
+@pytest.mark.parametrize("case", list(LVS_CASES))
+def test_device_one_percent_off_fails_lvs_naming_the_device(gates, nominal, case):
+    side, key, kind, instances, param = LVS_CASES[case]
+    nom, off = off_size(nominal, key)
+    if key != "pair.nx_half":
+        assert abs(off / nom - 1.01) <= GRID / nom + 1e-12, (nom, off)   # 1 % (on the grid)
+    r = result(gates, case)
+    assert not r["match"]
+    diffs = device_diffs(r)
+    assert diffs, f"{kind} {nom} -> {off} on the {side} side: no device named in {r['problems']}"
+    # every device the findings name is one of the changed ones, each with the changed parameter
+    assert set(diffs) <= instances, (kind, diffs)
+    sch, lay = (off, nom) if side == "cdl" else (nom, off)
+    for inst, ds in diffs.items():
+        p = {d[0]: d[1:] for d in ds}
+        assert param in p, (inst, ds)
+        if param == "A":
+            # cmim: the deck compares area and perimeter, so l shows as A = w * l
+            w = nominal[key[:-1] + "w"]
+            sch, lay = (w * off, w * nom) if side == "cdl" else (w * nom, w * off)
+        # W, l, Nx are compared as such (Nx per device; parallel twins combine into m)
+        assert p[param] == (pytest.approx(sch), pytest.approx(lay)), (inst, ds)
+    if key == "pair.nx_half":
+        assert diffs.keys() & {"Q1A", "Q1B", "Q2A", "Q2B"}, diffs
+
+
+def test_swapped_pin_labels_fail_lvs_naming_both_nets(gates):
+    r = result(gates, "pin_swap")
+    assert not r["match"]
+    labels = [f for f in r["findings"] if ": label:" in f]
+    assert labels and all("VB" in f and "EN" in f for f in labels), r["problems"]
+    assert {re.search(r"labelled (\S+)", f).group(1) for f in labels} == {"VB", "EN"}
+
+
+# ---------------------------------------------------------------- ring check edges
+def ring_case(spine, name, boxes, layers) -> dict:
+    out = faults.clip(spine / "vco_x.gds", GATES / name / "vco_x.gds", boxes, layers)
+    r = ringcheck.check(out, TOP)
+    tools.write_json(GATES / name / "ringcheck.json", r)
+    return r
+
+
+def test_spine_ring_passes_with_its_contact_gap_inside_the_limit(spine):
+    r = ringcheck.check(spine / "vco_x.gds", TOP)
+    lim = spec.limits()["layout"]["ringcheck"]["max_contact_gap"]
+    assert r["ok"] and r["limit"]["max_contact_gap"] == lim, r
+    assert 0 < r["contact_gap"] <= lim
+
+
+def test_ring_cut_one_grid_step_wide_fails_closedness(spine):
+    g = ring_geometry(spine / "vco_x.gds")
+    xs, i, o, m = g["xs"], g["inner"], g["outer"], g["m"]
+    k = len(xs) // 2
+    x = between(xs[k], xs[k + 1])
+    r = ring_case(spine, "ring_cut", (x, i[3] - m, x + GRID, o[3] + m), RING_LAYERS)
+    assert not r["ok"] and r["failed"] == "closed", r
+    assert r["why"].startswith("closed:")
+
+
+def test_ring_notch_leaving_one_grid_step_passes_the_ring_check_and_fails_drc(spine, gates):
+    """The ring check judges closedness and contact spacing, not width: a neck one grid
+    step wide still closes the ring, so the ring check PASSES this copy.  The neck is
+    DRC's: Activ and Metal1 width (Act.a, M1.a) fail on the same copy."""
+    notched = GATES / "ring_notch" / "vco_x.gds"
+    d = result(gates, "ring_notch_drc")      # the pool wrote the notched copy first
+    r = ringcheck.check(notched, TOP)
+    assert r["ok"], r
+    assert r["contacts"] < ringcheck.check(spine / "vco_x.gds", TOP)["contacts"]   # the notch took some
+    assert {"Act.a", "M1.a"} <= set(d["categories"]), d["categories"]
+
+
+def test_ring_without_contacts_fails_the_contact_limit(spine):
+    g = ring_geometry(spine / "vco_x.gds")
+    o, i = g["outer"], g["inner"]
+    sides = [(o[0], o[1], o[2], i[1]), (o[0], i[3], o[2], o[3]),
+             (o[0], i[1], i[0], i[3]), (i[2], i[1], o[2], i[3])]
+    r = ring_case(spine, "ring_no_contacts", sides, ["Cont"])
+    assert not r["ok"] and r["failed"] == "max_contact_gap" and r["contacts"] == 0, r
+    assert "max_contact_gap" in r["why"] and "no contacts" in r["why"]
+
+
+def _gap_case(spine, name, past: bool) -> tuple[dict, float, float, float]:
+    """Remove the contacts of the ring's top side between two columns x0 < x1 (all rows),
+    so the largest gap is x1 - x0.  Contacts are discrete, so "just" means within one
+    contact pitch of the limit: past = the first column pair above the limit
+    (limit < gap <= limit + pitch), inside = the last at or below it
+    (limit - pitch < gap <= limit)."""
+    lim = spec.limits()["layout"]["ringcheck"]["max_contact_gap"]
+    g = ring_geometry(spine / "vco_x.gds")
+    xs, i, o, pitch = g["xs"], g["inner"], g["outer"], g["pitch"]
+    k0 = min(range(len(xs)), key=lambda k: abs(xs[k] + lim / 2))
+    inside = [k for k in range(k0 + 1, len(xs)) if xs[k] - xs[k0] <= lim + 1e-9]
+    beyond = [k for k in range(k0 + 1, len(xs)) if xs[k] - xs[k0] > lim + 1e-9]
+    assert inside and beyond, f"the ring's top side is too short for a {lim} um gap"
+    k1 = beyond[0] if past else inside[-1]
+    box = (between(xs[k0], xs[k0 + 1]), i[3], between(xs[k1 - 1], xs[k1]), o[3])
+    r = ring_case(spine, name, box, ["Cont"])
+    return r, xs[k1] - xs[k0], lim, pitch
+
+
+def test_ring_contact_gap_just_past_the_limit_fails(spine):
+    r, gap, lim, pitch = _gap_case(spine, "ring_gap_past", past=True)
+    assert lim < gap <= lim + pitch + 1e-9
+    assert not r["ok"] and r["failed"] == "max_contact_gap", r
+    assert r["contact_gap"] == pytest.approx(gap, abs=1e-3)
+    assert "max_contact_gap" in r["why"] and f"> {lim:g} um" in r["why"]
+
+
+def test_ring_contact_gap_just_inside_the_limit_passes(spine):
+    r, gap, lim, pitch = _gap_case(spine, "ring_gap_inside", past=False)
+    assert lim - pitch - 1e-9 < gap <= lim
+    assert r["ok"], r
+    assert r["contact_gap"] == pytest.approx(gap, abs=1e-3)

@@ -13,9 +13,12 @@ make          # the whole vco_x flow, ending in runs/vco_x/report.md
 make test     # the tests (CI runs this through .ci/run)
 ```
 
-Both install what they need first (`scripts/bootstrap.sh`: a Python 3.11 venv `.venv` with
-numpy, scipy, klayout, jinja2, pytest, and `scripts/install_kpex.sh`: klayout-pex in a Python
-3.12 venv `.venv-kpex`), and both are safe to run twice.
+Both install what they need first, and both are safe to run twice (`scripts/bootstrap.sh`):
+ngspice 45 and KLayout 0.30 are checked on PATH and installed with apt when missing (a wrong
+version stops with one line); a Python 3.11 venv `.venv` gets the versions pinned in
+`pyproject.toml` (numpy, scipy, jinja2, pytest, and the klayout module at the binary's minor
+version); `scripts/install_kpex.sh` puts klayout-pex 0.6.12 in a Python 3.12 venv `.venv-kpex`.
+No HOME of its own is needed.
 
 ## The flow (`make` targets)
 
@@ -27,7 +30,7 @@ numpy, scipy, klayout, jinja2, pytest, and `scripts/install_kpex.sh`: klayout-pe
 | `lvs` | kit's run_lvs.py, deep mode; result read from the .lvsdb cross-reference | `signoff/lvs.py` |
 | `ringcheck` | own check: a closed substrate ring encloses the tank | `signoff/ringcheck.py` |
 | `pex` | kpex 2.5D CC, devices as black boxes; project transformer model put where the coils are | `signoff/pex.py` |
-| `sim`, `postsim` | bench at tt, 27 C, 1.2 V: start-up, f and amplitude at VTUNE 0 / 1.2 V, current; every point again at tmax/2 | `blocks/vco_x/bench.py` |
+| `sim`, `postsim` | bench at tt, 27 C, 1.2 V: start-up, f and amplitude at VTUNE 0 / 1.2 V, current; every point settled and again at tmax/2 | `blocks/vco_x/bench.py` |
 | `report` | pre/post figures side by side, spec table, unmet list | `signoff/report.py` |
 
 `RUN=dir` puts a flow's outputs in another run folder (default `runs/vco_x`); runs are never
@@ -43,8 +46,39 @@ one thread each).
 - `blocks/vco_x/` — `sizes.toml` (every size, in one place), `vco_x.spice.j2` (the one
   description: simulation netlist and CDL), `tb_startup.spice.j2`, `bench.py`, `layout.py`.
 - `signoff/` — DRC, LVS, ring check, PEX, report, planted faults.
-- `spec/spec.toml` — the brief's ten specification rows (six binding, four stretch).
+- `spec/spec.toml` — the brief's ten specification rows (six binding, four stretch), and the
+  conditions and limits every bench and check reads, each with its reason.
 - `tests/cases/` — the project's tests; `tests/fixtures/` — files taken from elsewhere.
+
+## The bench and its gates
+
+`blocks/vco_x/bench.py` reads every condition and limit from `spec/spec.toml` (`[supply]`,
+`[temps]`, `[corners.*]`, `[bench.vco_x]`, row 4 for the start-up limit); nothing is a
+constant in the code, and `tests/cases/test_limits.py` holds the rendered decks to the spec.
+Each point of the bench (VTUNE 0 and 1.2 V) passes these gates, each named in the result:
+
+| gate | fails when |
+|---|---|
+| convergence | the transient stops before tstop |
+| settle | f or amplitude of the last two 2 ns windows differ by more than 0.1 % / 1 %; an unsettled point is first run longer, 2 windows at a time, at most 3 times |
+| tmax | the same point at tmax/2 moves f by more than 0.3 % or amplitude by more than 3 % |
+| mode_band | f outside 15-27 GHz (the transformer tank's high mode) |
+| amplitude | differential peak below 0.4 V |
+| startup | no oscillation, or 90 % of the final amplitude later than 20 ns after EN |
+
+Every reported figure is also computed a second, independent way in the tests
+(`tests/cases/test_crosscheck.py`): f by FFT against zero crossings (0.1 %), amplitude and
+current by ngspice's own `meas` in the deck (1 %, sign included), start-up by the
+analytic-signal envelope, area by KLayout's bounding box of the GDS.
+
+## Planted faults
+
+The brief's six faults, each on a copy in its own run folder, each with its own failure:
+tail at a quarter -> start-up/amplitude; varactor width halved -> tuning row (and its span
+collapses); Cbias cut to 30 fF -> start-up; VTUNE shorted to GND in the layout -> LVS names
+both nets; a TopMetal2 spacing cut -> DRC TM2.b and nothing else; the guard ring deleted ->
+the ring check fails while DRC and LVS stay clean (`tests/cases/test_faults.py`,
+`tests/cases/test_layout_faults.py`).
 
 ## Specification and the unmet list
 
