@@ -93,3 +93,12 @@ which `make test` prints on every run.  No release is cut while it holds a row.
 - klayout-pex 0.6.12 has no device mapping for the kit's inductors; `scripts/install_kpex.sh`
   adds one to its tech file in `.venv-kpex` so layouts holding coils extract.
 - A test that finds no kit reports `nokit` and the run does not pass.
+- The kit's varactor card (`sg13_hv_svaricap`, mosvar with `swigate = 1`) carries gate
+  tunnelling: the RF swing on the gates rectifies into a DC gate current (~11 uA
+  post-layout at VTUNE 0) that flows out through the gates' DC-return resistors RG.  With
+  RG = 21 kohm the gates' common mode crept up by 0.115 V with a ~10 ns time constant
+  (f -0.5 %, amplitude -5 % from 12 to 40 ns); RG is now ~2.1 kohm (+13 mV, ~1 ns), and
+  the bench's settling gate catches a point that has not settled.
+- Two KLayout runs that load the kit's PCell library at the same time must not share a
+  TMPDIR: the library writes and deletes `$TMPDIR/via_stack_code_pre.py` while it loads
+  ("PCell npn13G2 not found").  `deltatank.runs.layout` gives each run its own.
