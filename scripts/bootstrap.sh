@@ -7,30 +7,9 @@ set -euo pipefail
 REPO=$(cd "$(dirname "$0")/.." && pwd)
 die() { echo "bootstrap: $*" >&2; exit 1; }
 
-# --- tools: the versions the flow was verified with (notes/toolchain.md) -------------
-tool_version() {   # prints the version of $1 or nothing
-    case "$1" in
-        ngspice) ngspice -v 2>/dev/null | sed -n 's/.*ngspice-\([0-9][0-9]*\).*/\1/p' | head -1 ;;
-        klayout) klayout -v 2>/dev/null | sed -n 's/^KLayout \([0-9.]*\).*/\1/p' | head -1 ;;
-    esac
-}
-need() {           # tool, Debian package, wanted version prefix
-    local v; v=$(tool_version "$1")
-    if [ -z "$v" ]; then
-        echo "bootstrap: $1 missing: apt-get install $2" >&2
-        command -v apt-get >/dev/null || die "$1 is missing and there is no apt-get to install it"
-        apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "$2" >/dev/null \
-            || die "apt-get install $2 failed"
-        v=$(tool_version "$1")
-    fi
-    case "$v" in
-        "$3"|"$3".*) ;;
-        *) die "$1 ${v:-not found} on PATH; the project needs $1 $3 (notes/toolchain.md)" ;;
-    esac
-}
-need ngspice ngspice 45
-need klayout klayout 0.30
-KLAYOUT_MINOR=$(tool_version klayout | cut -d. -f1,2)
+# --- tools: ngspice 45 and KLayout 0.30 (apt installs one that is missing) ----------
+bash "$REPO/scripts/check_tools.sh" || exit 1
+KLAYOUT_MINOR=$(klayout -v 2>/dev/null | sed -n 's/^KLayout \([0-9]*\.[0-9]*\).*/\1/p' | head -1)
 
 # --- Python 3.11 venv with the pinned packages ----------------------------------------
 PY311=${PY311:-}

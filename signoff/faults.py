@@ -1,6 +1,7 @@
-"""Planted faults: each is planted on a copy in its own run folder, never on the real
-views, and the sign-off step that must catch it is run on that copy.
+"""Planted faults (the brief's six): each is planted on a copy in its own run folder,
+never on the real views, and the step that must catch it is run on that copy.
 
+  layout (plant_layout):
   tm2_spacing   a TopMetal2 square closer than TM2.b to the VCC lead -> DRC must fail,
                 with TM2.b and nothing else (``gap`` sets the distance; default: the
                 hook's own 1 um)
@@ -8,7 +9,10 @@ views, and the sign-off step that must catch it is run on that copy.
                 naming both nets
   ring_deleted  the substrate ring around the tank removed        -> ringcheck must fail
                 (DRC and LVS stay clean: the coil stays in its subcell)
-  tail_quarter  tail device at a quarter of its width             -> start-up check must fail
+  circuit (circuit(): size overrides for the bench):
+  tail_quarter         tail device at a quarter of its width      -> start-up / amplitude
+  varactor_half_width  varactor width halved                      -> the tuning row
+  cbias_30f            Cbias cut to 30 fF                         -> start-up
 
 The layout generator writes the geometry hooks (boxes, layers) into <gds>.json.
 ``clip`` and ``swap_texts`` edit copies the same way for the gate edge cases.
@@ -20,9 +24,24 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-FAULTS = ("tm2_spacing", "vtune_short", "ring_deleted", "tail_quarter")
-LAYOUT_FAULTS = FAULTS[:3]
+LAYOUT_FAULTS = ("tm2_spacing", "vtune_short", "ring_deleted")
+CIRCUIT_FAULTS = ("tail_quarter", "varactor_half_width", "cbias_30f")
+FAULTS = LAYOUT_FAULTS + CIRCUIT_FAULTS
 GRID = 0.005            # um, the kit's manufacturing grid
+# Cbias = 30 fF: cap_cmim is cap_carea 1.5 fF/um2 x area + 0.04 fF/um x perimeter
+# (capacitors_mod.lib, cmim_core); a 4.42 um square gives 29.3 + 0.7 = 30.0 fF
+CBIAS_30F_SIDE = 4.42
+
+
+def circuit(fault: str, s: dict) -> dict:
+    """The size overrides ({"section.key": value}) that plant a circuit fault on sizes ``s``."""
+    if fault == "tail_quarter":
+        return {"tail.mt_w": s["tail"]["mt_w"] / 4}
+    if fault == "varactor_half_width":
+        return {"varactor.w": s["varactor"]["w"] / 2}
+    if fault == "cbias_30f":
+        return {"bias.cb_w": CBIAS_30F_SIDE, "bias.cb_l": CBIAS_30F_SIDE}
+    raise ValueError(f"unknown circuit fault {fault!r}; known: {', '.join(CIRCUIT_FAULTS)}")
 
 
 def _load(gds: Path):

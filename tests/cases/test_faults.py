@@ -1,23 +1,18 @@
 """The brief's planted faults on the circuit (the layout faults are in
 test_layout_faults.py), each on a copy in its own run folder: CI fails unless the bench or
 the specification catches each with its own, named failure."""
+import re
+
 import pytest
 from conftest import CI_RUN
 
 from blocks.vco_x import bench
 from deltatank import runs, sizes, spec
+from signoff import faults
 
 FAULTS = CI_RUN / "faults"
 S = sizes.load("vco_x")
-# Cbias = 30 fF: cap_cmim is cap_carea 1.5 fF/um2 x area + 0.04 fF/um x perimeter
-# (capacitors_mod.lib, cmim_core); a 4.42 um square gives 29.3 + 0.7 = 30.0 fF
-CB30 = 4.42
-PLANTS = {
-    "nominal": {},
-    "tail_quarter": {"tail.mt_w": S["tail"]["mt_w"] / 4},
-    "varactor_half_width": {"varactor.w": S["varactor"]["w"] / 2},
-    "cbias_30f": {"bias.cb_w": CB30, "bias.cb_l": CB30},
-}
+PLANTS = {"nominal": {}, **{k: faults.circuit(k, S) for k in faults.CIRCUIT_FAULTS}}
 
 
 @pytest.fixture(scope="module")
@@ -28,10 +23,21 @@ def benches(kit_root):
     return dict(out)
 
 
-def test_cbias_30_fF_is_what_the_fault_plants():
-    c = 1.5 * CB30 ** 2 + 0.04 * 4 * CB30
-    assert c == pytest.approx(30.0, abs=0.1)
-    assert S["bias"]["cb_w"] * S["bias"]["cb_l"] > 2 * CB30 ** 2     # a real cut, not a trim
+def test_each_circuit_fault_plants_what_the_brief_says(kit_root):
+    assert PLANTS["tail_quarter"] == {"tail.mt_w": S["tail"]["mt_w"] / 4}
+    assert PLANTS["varactor_half_width"] == {"varactor.w": S["varactor"]["w"] / 2}
+    # Cbias: the kit's own cmim card at typical, read here, at the planted size
+    # (cmim_core takes l and w in um: CJ per um2, CJSW per um)
+    models = kit_root / "libs.tech" / "ngspice" / "models"
+    typ = re.search(r"^\.LIB cap_typ\s*$(.*?)^\.ENDL", (models / "cornerCAP.lib").read_text(), re.M | re.S)[1]
+    carea = float(re.search(r"cap_carea\s*=\s*(\S+)", typ)[1])
+    cjsw = float(re.search(r"cmim_core C \(.*CJSW=([0-9.eE+-]+)", (models / "capacitors_mod.lib").read_text())[1])
+    a = PLANTS["cbias_30f"]["bias.cb_w"]
+    assert PLANTS["cbias_30f"]["bias.cb_l"] == a
+    assert carea * a * a + cjsw * 4 * a == pytest.approx(30e-15, abs=0.1e-15)
+    assert S["bias"]["cb_w"] * S["bias"]["cb_l"] > 2 * a * a     # a real cut, not a trim
+    with pytest.raises(ValueError):
+        faults.circuit("nokit", S)
 
 
 def test_the_nominal_design_passes_the_bench(benches):

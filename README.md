@@ -17,7 +17,7 @@ Both install what they need first, and both are safe to run twice (`scripts/boot
 ngspice 45 and KLayout 0.30 are checked on PATH and installed with apt when missing (a wrong
 version stops with one line); a Python 3.11 venv `.venv` gets the versions pinned in
 `pyproject.toml` (numpy, scipy, jinja2, pytest, and the klayout module at the binary's minor
-version); `scripts/install_kpex.sh` puts klayout-pex 0.6.12 in a Python 3.12 venv `.venv-kpex`.
+version); `scripts/check_tools.sh` is the tool check alone; `scripts/install_kpex.sh` puts klayout-pex 0.6.12 in a Python 3.12 venv `.venv-kpex`.
 No HOME of its own is needed.
 
 ## The flow (`make` targets)
