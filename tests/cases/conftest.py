@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from deltatank import kit, spec
+from deltatank import kit, runs, spec
 
 REPO = Path(__file__).resolve().parents[2]
 # one run folder per test run (a nested run, as in test_nokit, gets its own)
@@ -33,6 +33,25 @@ def spine(kit_root):
     (CI_RUN).mkdir(parents=True, exist_ok=True)
     (CI_RUN / "make_spine.out").write_text(proc.stdout + proc.stderr)
     return SPINE
+
+
+def pool(jobs: dict) -> dict:
+    """Run {name: callable} (DRC / LVS / layout runs) at most two at a time; each result,
+    or the exception it raised, which ``result`` re-raises in the test that owns the job."""
+    def one(item):
+        name, fn = item
+        try:
+            return name, fn()
+        except Exception as exc:    # noqa: BLE001 - handed to the test that owns the job
+            return name, exc
+    return dict(runs.parallel(one, list(jobs.items()), min(2, runs.jobs())))
+
+
+def result(results: dict, name: str):
+    r = results[name]
+    if isinstance(r, BaseException):
+        raise r
+    return r
 
 
 def load(path: Path):

@@ -12,9 +12,9 @@ from __future__ import annotations
 
 import klayout.db as kdb
 import pytest
-from conftest import CI_RUN
+from conftest import CI_RUN, pool, result
 
-from deltatank import runs, tools
+from deltatank import tools
 from signoff import drc, faults, lvs, ringcheck
 
 FAULTS = CI_RUN / "faults"
@@ -36,21 +36,7 @@ def caught(spine):
         "vtune_lvs": lambda: lvs.run(vt, cdl, TOP, FAULTS / "vtune_short" / "lvs"),
         "ring_lvs": lambda: lvs.run(ring, cdl, TOP, FAULTS / "ring_deleted" / "lvs"),
     }
-
-    def one(item):
-        name, fn = item
-        try:
-            return name, fn()
-        except Exception as exc:    # noqa: BLE001 - re-raised by the test that owns the job
-            return name, exc
-    return dict(runs.parallel(one, list(jobs.items()), min(2, runs.jobs())))
-
-
-def result(caught, name):
-    r = caught[name]
-    if isinstance(r, BaseException):
-        raise r
-    return r
+    return pool(jobs)
 
 
 def test_tm2_spacing_cut_is_caught_by_drc_as_TM2b_only(caught):

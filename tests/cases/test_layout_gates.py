@@ -24,7 +24,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from conftest import CI_RUN
+from conftest import CI_RUN, pool, result
 
 from deltatank import kit, netlist, runs, sizes, spec, tools
 from signoff import drc, faults, lvs, ringcheck
@@ -45,25 +45,6 @@ def tm2_b() -> float:
 def one_percent(v: float) -> float:
     """v + 1 %, on the layout grid."""
     return round(round(v * 1.01 / GRID) * GRID, 6)
-
-
-def pool(jobs: dict) -> dict:
-    """Run {name: callable} at most two at a time; each result, or the exception it raised
-    (re-raised by the test that asks for it)."""
-    def one(item):
-        name, fn = item
-        try:
-            return name, fn()
-        except Exception as exc:    # noqa: BLE001 - handed to the test that owns the job
-            return name, exc
-    return dict(runs.parallel(one, list(jobs.items()), min(2, runs.jobs())))
-
-
-def result(results: dict, name: str):
-    r = results[name]
-    if isinstance(r, BaseException):
-        raise r
-    return r
 
 
 def device_diffs(r: dict) -> dict:
