@@ -8,10 +8,6 @@ LIBS = {"hbt": "cornerHBT.lib", "mos_lv": "cornerMOSlv.lib", "mos_hv": "cornerMO
         "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
 
 
-def names() -> list[str]:
-    return list(spec.limits()["corners"])
-
-
 def get(name: str) -> dict:
     table = spec.limits()["corners"]
     if name not in table:

@@ -27,11 +27,11 @@ import numpy as np
 from deltatank import corners, measure, netlist, runs, spec, tools
 
 HERE = Path(__file__).resolve().parent
-LIM = spec.limits()["bench"]["vco_x"]
-VCC = spec.limits()["supply"]["vcc"]
-TEMP = spec.limits()["temps"]["nominal"]
+_SPEC = spec.limits()
+LIM = _SPEC["bench"]["vco_x"]
+VCC = _SPEC["supply"]["vcc"]
+TEMP = _SPEC["temps"]["nominal"]
 T_START_MAX = spec.limit(spec.row(LIM["startup_row"]))
-GATES = ("convergence", "startup", "settle", "tmax", "mode_band", "amplitude")
 
 
 def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float, tstop: float) -> str:
