@@ -1,44 +1,65 @@
-"""Project-own single-turn coplanar transformer for the delta-tank VCO.
+"""Project-own transformer of the delta-tank VCO: three concentric single turns on
+TopMetal2, primary - secondary - primary (P-S-P), drawn with klayout.db, and its lumped
+model from a PEEC of the drawn bars (deltatank.peec).
 
-Geometry (all um, origin at the coil centre, leads toward -y):
+Geometry (um, origin at the coil centre, leads toward -y):
 
-  * primary  = outer square single-turn loop on TopMetal2 (od1, w1), gap g1 at the
-    bottom; its ends drop to TopMetal1 (TopVia2 array) and leave downward as the
-    LVS ports LA (p1, x<0) and LB (p2, x>0).  The centre tap LC (pc) leaves the top
-    arm upward on TopMetal2; its port sits in a shallow notch (TAP_NOTCH deep) cut into
-    the marker's top edge, and the arm carries an equal bump inward under the notch so
-    that the arm inside the marker keeps its width w1 there.  -> extracts as kit device
-    ``inductor3``.
-  * secondary = inner square single-turn loop on TopMetal2 (od2, w2), gap g2 at the
-    bottom; its TopMetal2 leads (s1 x<0 = LA, s2 x>0 = LB) run down through the
-    primary's gap.  -> extracts as kit device ``inductor`` (inductor2 recognition).
-  * IND markers: inner box (text ``inductor2``) = secondary outline; outer ring
-    (text ``inductor3``) = primary outline with a notch where the secondary leads
-    pass and the centre-tap notch.  PWell:block + no-fill layers under both markers,
-    as the kit PCell does.
+  * outer primary ring (od1, w1), gap g1 at the bottom.  Its ends drop to TopMetal1
+    (TopVia2 arrays) and leave downward as the primary ports p1 (x<0) and p2 (x>0).  The
+    centre tap pc leaves the top arm upward on TopMetal2; its LVS port sits in a shallow
+    notch (TAP_NOTCH) of the marker's top edge, and the arm carries an equal bump inward
+    under the notch, so the arm keeps its width w1 inside the marker.  -> kit ``inductor3``.
+  * secondary ring (od2, w2), gap g2: TopMetal2 leads s1/s2 straight down through the
+    outer ring's gap.  -> kit ``inductor`` (inductor2 recognition).
+  * inner primary ring (od3, w3), gap g3: TopMetal2 leads down through both outer gaps to
+    just below the outer ring, then TopVia2 onto a TopMetal1 bar that runs outward under
+    the secondary lead into the outer ring's TopMetal1 lead: the two primary rings are in
+    parallel, joined outside every marker.  -> a second kit ``inductor``.
+  * IND markers: inner box (inner ring outline), a ring for the secondary and a ring for
+    the outer primary, each notched where the inner leads pass (every crossover lies in
+    the lead channel, outside all markers), texts ``inductor2``/``inductor3``, IND pins
+    LA/LB (LC) across the marker edges; PWell:block + no-fill under the markers.
+
+Why P-S-P in parallel (issue 6): LVS must see every coil (stacked TM2/TM1 coils never
+extract as two devices; concentric single rings, each its own marker, do), and two
+concentric rings alone stop near k = 0.57.  A secondary between two primary rings
+couples to both: PEEC k ~ 0.69 at L1 ~ 155 pH.  The price is L2/L1 ~ 1.4 (the parallel
+primaries have less inductance than the ring between them): the varactor sees ~0.8 of
+the primary swing, which the thick-oxide MOS varactor tolerates; its C-V flattening at
+that swing is weighed in the milestone-1 analysis.
 
 Why the centre-tap notch: the kit deck's d is the summed length of the device core's
 bbox edges that touch no port (and no bbox edge that touches such an edge), minus 2w
 for one turn.  LA/LB at the bottom take out the bottom, left and right edges; with LC
 on the top edge all four went and the primary came out d = 0 (LVS blind to its size).
-With LC below the top edge, the top edge counts: d = od1 - 2*w1 (secondary: od2 - 2*w2),
-so a 5 % change of either outer dimension moves d by more than the deck's 5 %.
+With LC below the top edge, the top edge counts: d = od - 2w for every ring.
 
-Only ``klayout.db`` and the standard library are used (no numpy).
+The electrical model (``electrical``/``spice_model``) is a PEEC of exactly the bars that
+``draw`` draws (``segments``): arms to the corner centres, leads, TopVia2 stacks and the
+TopMetal1 join, each bar split into filaments across width and thickness, kit sheet
+resistance and thicknesses from the ITF.  Skin and proximity effect follow from the
+filaments (the "stated formula" is the filament PEEC itself: R and L from
+Zb = R + jwLp, Ruehli 1972); the one-sided skin formula t/delta / (1 - exp(-t/delta))
+doubled R of an 8 x 3 um strip against it.  The optional guard ring (a shorted turn
+when its metal is closed) is a further conductor of the same PEEC.
+
+Only ``klayout.db`` and the standard library at import (KLayout's own Python reads this
+module); numpy (deltatank.peec) is imported where the model is computed.
 """
 from __future__ import annotations
 
 import argparse
+import functools
+import hashlib
+import json
 import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, asdict
 from typing import Optional
 
 import klayout.db as kdb
-
-MU0 = 4e-7 * math.pi
 
 # --- sg13g2 layer numbers (layer, datatype), read from
 # $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs
@@ -63,191 +84,401 @@ CNT_SPACE_BIG = 0.20    # Cnt.b1 (arrays >= 4x4)
 PSD_ENC_ACT = 0.03      # pSD.c1 (as the kit's ptap1 PCell: pSD_c1)
 GRID = 0.005            # manufacturing grid
 TAP_NOTCH = 0.5         # depth of the centre-tap notch in the primary's marker (= inward
-                        # bump of the top arm; needs coil spacing >= TM2.b + TAP_NOTCH)
+                        # bump of the top arm; needs ring spacing >= TM2.b + TAP_NOTCH)
+MARGIN = 1.0            # the TopMetal1 join stays this far below the outer marker
+JOIN_H = 10.0           # height of the join bar: 2 x 5 TopVia2 on a 4-um lead (~0.11 ohm)
+BRIDGE_H = 2.0          # field-solve port bridges (em_geometry only)
+SLIT_MIN = 0.5          # guard-ring slit: Act.b 0.21, M1.e 0.22, pSD cut 0.06 narrower
 
 
 # ----------------------------------------------------------------------------
-# Kit process data: TopMetal2 sheet resistance and thickness
+# Kit process data from the ITF: conductor heights, thicknesses, sheet resistances
 # ----------------------------------------------------------------------------
-# Source: $PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf, line
+# Source: $PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf, e.g.
 #   CONDUCTOR TopMetal2 {THICKNESS=3.0 WMIN=2.0 SMIN=2.0 RPSQ=0.011 }
+#   VIA TopVia2 { FROM=TopMetal1 TO=TopMetal2  AREA=0.81   RPV=1.1 }
 # (the LVS deck res_extraction.lvs has the same RSH_RES_TOPMETAL2 = 0.011).
-# Read at run time; the constants below are the fallback when the kit is absent.
 ITF_REL = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
-FALLBACK = {"TopMetal2": (0.011, 3.0e-6), "TopMetal1": (0.018, 2.0e-6)}
+
+
+class NoITF(ValueError):
+    pass
+
+
+@functools.lru_cache(maxsize=None)
+def kit_stack(pdk_root: Optional[str] = None) -> dict:
+    """{conductor: {"z": bottom [um], "t": thickness [um], "rpsq": ohm/sq},
+    "vias": {name: rpv}}.  The ITF lists layers top-down; dielectric thicknesses stack
+    from the substrate up, and each conductor sits on the dielectric listed just below
+    it (the ITF convention; its thickness does not add to the stack)."""
+    path = os.path.join(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), ITF_REL)
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as exc:
+        raise NoITF(f"kit ITF not found: {path}") from exc
+    items, vias = [], {}
+    for line in lines:
+        m = re.match(r"\s*(DIELECTRIC|CONDUCTOR|VIA)\s+(\S+)\s*\{(.*)\}", line)
+        if not m:
+            continue
+        kv = dict(re.findall(r"(\w+)\s*=\s*([-+.\w]+)", m.group(3)))
+        if m.group(1) == "VIA":
+            vias[m.group(2)] = float(kv["RPV"])
+        else:
+            items.append((m.group(1), m.group(2), kv))
+    z, out = 0.0, {}
+    for kind, name, kv in reversed(items):
+        if kind == "DIELECTRIC":
+            z += float(kv["THICKNESS"])
+        else:
+            out[name] = {"z": round(z, 6), "t": float(kv["THICKNESS"]), "rpsq": float(kv["RPSQ"])}
+    # a conductor sits on the dielectric below it: z above counted that dielectric
+    out["vias"] = vias
+    out["source"] = path
+    return out
 
 
 def kit_metal(metal: str = "TopMetal2"):
-    """Return (Rsheet [ohm/sq], thickness [m], source) for a metal from the kit ITF."""
-    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), ITF_REL)
-    try:
-        with open(path) as fh:
-            for line in fh:
-                m = re.match(r"\s*CONDUCTOR\s+(\S+)\s*\{(.*)\}", line)
-                if m and m.group(1) == metal:
-                    kv = dict(re.findall(r"(\w+)\s*=\s*([-+.\deE]+)", m.group(2)))
-                    return float(kv["RPSQ"]), float(kv["THICKNESS"]) * 1e-6, path
-    except OSError:
-        pass
-    rs, t = FALLBACK[metal]
-    return rs, t, "fallback constant (" + ITF_REL + ")"
+    """(Rsheet [ohm/sq], thickness [m], source) of a metal from the kit ITF."""
+    st = kit_stack()
+    return st[metal]["rpsq"], st[metal]["t"] * 1e-6, st["source"]
 
 
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
-@dataclass
+@dataclass(frozen=True)
 class Transformer:
-    od1: float = 90.0        # primary outer dimension [um]
-    w1: float = 8.0          # primary width [um]
-    od2: Optional[float] = None  # secondary outer dimension [um]; None -> od1-2*w1-2*gap12
-    w2: float = 10.0         # secondary width [um]
-    gap12: float = 3.0       # edge-to-edge spacing primary/secondary [um] (TM2.b = 2.0)
+    od1: float = 90.0            # outer primary ring: outer dimension [um]
+    w1: float = 8.0              # outer primary ring: width
+    od2: Optional[float] = None  # secondary ring; None -> od1 - 2 w1 - 2 s12
+    w2: float = 10.0
+    od3: Optional[float] = None  # inner primary ring; None -> od2 - 2 w2 - 2 s23
+    w3: float = 8.0
+    s12: float = 2.5             # default ring spacings (TM2.b = 2.0; outer pair also
+    s23: float = 2.5             # holds the centre-tap bump TAP_NOTCH)
     metal: str = "TopMetal2"
-    lead: float = 10.0       # lead length beyond the coil outline [um]
-    wl2: float = 4.0         # secondary lead width [um]
-    g2: float = 4.0          # secondary gap = spacing of its two leads [um]
-    clr: float = 3.0         # TM2 clearance secondary lead <-> primary end [um]
-    freq: float = 21e9       # design frequency for the skin-effect factor [Hz]
+    lead: float = 16.0           # lead length below the outer ring / tap above it
+    wl: float = 4.0              # width of the leads in the channel (inner primary, secondary)
+    g3: float = 2.5              # inner ring's gap = spacing of its two leads
+    clr: float = 2.5             # spacing between neighbouring leads in the channel
+    freq: float = 21e9           # frequency of the lumped model [Hz]
+    # guard ring around the coil, as blocks/vco_x/layout.py draws it (None: no ring)
+    ring_gap: Optional[float] = None   # coil outline -> ring inner edge
+    ring_w: float = 2.0
+    ring_slit: float = 0.0       # slit through the ring at its top middle (0: closed)
+    ring_closed: str = ""        # field-solve study only: "Metal1" closes the slit in Metal1
 
     # derived ------------------------------------------------------------
     @property
     def d2(self) -> float:
-        return self.od2 if self.od2 is not None else self.od1 - 2 * self.w1 - 2 * self.gap12
+        return self.od2 if self.od2 is not None else self.od1 - 2 * self.w1 - 2 * self.s12
+
+    @property
+    def d3(self) -> float:
+        return self.od3 if self.od3 is not None else self.d2 - 2 * self.w2 - 2 * self.s23
+
+    @property
+    def g2(self) -> float:
+        """Secondary gap: the inner leads and their clearances pass through it."""
+        return self.g3 + 2 * self.wl + 2 * self.clr
 
     @property
     def g1(self) -> float:
-        """Primary gap: secondary leads + clearances pass through it."""
-        return self.g2 + 2 * self.wl2 + 2 * self.clr
+        """Outer gap: inner and secondary leads pass through it."""
+        return self.g2 + 2 * self.wl + 2 * self.clr
 
     @property
-    def spacing(self) -> float:
+    def spacing12(self) -> float:
         return (self.od1 / 2 - self.w1) - self.d2 / 2
 
-    def check(self) -> None:
-        if self.metal != "TopMetal2":
-            raise ValueError("only TopMetal2 is supported (the kit's LVS measures inductors on TopMetal2)")
-        for n in ("od1", "w1", "w2", "lead", "wl2", "g2", "clr", "freq"):
-            if not getattr(self, n) > 0:
-                raise ValueError(f"{n} must be > 0")
-        if min(self.w1, self.w2, self.wl2) < TM2_MIN_WIDTH:
-            raise ValueError(f"widths must be >= {TM2_MIN_WIDTH} um (TM2.a)")
-        if min(self.g2, self.clr) < TM2_MIN_SPACE:
-            raise ValueError(f"g2 and clr must be >= {TM2_MIN_SPACE} um (TM2.b)")
-        if self.spacing < TM2_MIN_SPACE + TAP_NOTCH - 1e-9:
-            raise ValueError(f"coil spacing {self.spacing:.3g} um below TM2.b + centre-tap bump "
-                             f"(>= {TM2_MIN_SPACE + TAP_NOTCH:g} um)")
-        if self.d2 - 2 * self.w2 < 2 * self.w2:
-            raise ValueError("secondary too small for its width (inner hole < 2*w2)")
-        if self.g1 / 2 + self.w1 + 2 * TV2_ENC > self.od1 / 2 - self.w1:
-            raise ValueError("primary too small for the lead gap")
-        if self.tap_notch_half + TM2_MIN_WIDTH > self.od1 / 2 - self.w1:
-            raise ValueError("primary too small for the centre-tap notch")
+    @property
+    def spacing23(self) -> float:
+        return (self.d2 / 2 - self.w2) - self.d3 / 2
 
     @property
     def tap_notch_half(self) -> float:
         """Half width of the centre-tap notch/bump: at least the tap lead (w1), and at
-        least the primary gap g1 so that the deck's s (min space in the marker) stays g1."""
+        least the outer gap g1 so that the deck's s (min space in the marker) stays g1."""
         return max(self.w1, self.g1) / 2
 
+    def rings(self):
+        """(tag, half outer dimension, width, gap) from the outside in."""
+        return [("o", self.od1 / 2, self.w1, self.g1), ("s", self.d2 / 2, self.w2, self.g2),
+                ("i", self.d3 / 2, self.w3, self.g3)]
+
+    def check(self) -> None:
+        if self.metal != "TopMetal2":
+            raise ValueError(f"metal {self.metal!r}: only TopMetal2 is supported "
+                             "(the kit's LVS measures inductors on TopMetal2)")
+        for n in ("od1", "w1", "w2", "w3", "lead", "wl", "g3", "clr", "freq"):
+            v = getattr(self, n)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0 or math.isinf(v):
+                raise ValueError(f"{n} must be a positive number, not {v!r}")
+        if min(self.w1, self.w2, self.w3, self.wl) < TM2_MIN_WIDTH:
+            raise ValueError(f"widths must be >= {TM2_MIN_WIDTH} um (TM2.a)")
+        if min(self.g3, self.clr) < TM2_MIN_SPACE:
+            raise ValueError(f"g3 and clr must be >= {TM2_MIN_SPACE} um (TM2.b)")
+        if self.spacing12 < TM2_MIN_SPACE + TAP_NOTCH - 1e-9:
+            raise ValueError(f"outer/secondary spacing {self.spacing12:.3g} um below TM2.b + "
+                             f"centre-tap bump (>= {TM2_MIN_SPACE + TAP_NOTCH:g} um)")
+        if self.spacing23 < TM2_MIN_SPACE - 1e-9:
+            raise ValueError(f"secondary/inner spacing {self.spacing23:.3g} um below TM2.b")
+        for tag, A, w, g in self.rings():
+            if 2 * A - 2 * w < 2 * w:
+                raise ValueError(f"ring {tag} too small for its width (inner hole < 2 w)")
+            if g / 2 + w + 2 * TV2_ENC > A - w:
+                raise ValueError(f"ring {tag} too small for its lead gap ({g:g} um)")
+        if self.tap_notch_half + TM2_MIN_WIDTH > self.od1 / 2 - self.w1:
+            raise ValueError("outer ring too small for the centre-tap notch")
+        if self.lead < MARGIN + JOIN_H + 2.0:
+            raise ValueError(f"lead must be >= {MARGIN + JOIN_H + 2.0:g} um (room for the primary join)")
+        if self.ring_gap is not None and not self.ring_gap > 0:
+            raise ValueError("ring_gap must be > 0")
+        if self.ring_closed not in ("", "Metal1"):
+            raise ValueError(f"ring_closed must be '' or 'Metal1', not {self.ring_closed!r}")
+
 
 # ----------------------------------------------------------------------------
-# Electrical model (closed form)
+# Geometry: one list of bars that both the drawing and the PEEC use
 # ----------------------------------------------------------------------------
-def mohan_L(dout_um: float, w_um: float, n: int = 1, shape: str = "square") -> float:
-    """Self inductance [H].  Mohan, del Mar Hershenson, Boyd, Lee, "Simple accurate
-    expressions for planar spiral inductances", IEEE JSSC 34(10), 1999, current-sheet
-    expression:  L = mu0 n^2 d_avg c1/2 * (ln(c2/rho) + c3 rho + c4 rho^2),
-    d_avg = (dout+din)/2, rho = (dout-din)/(dout+din), din = dout - 2 n w (s = 0 for
-    one turn).  Coefficients (Table 1): square c1..c4 = 1.27, 2.07, 0.18, 0.13;
-    octagonal 1.07, 2.29, 0.00, 0.19.  We draw squares."""
-    c1, c2, c3, c4 = {"square": (1.27, 2.07, 0.18, 0.13),
-                      "octagon": (1.07, 2.29, 0.00, 0.19)}[shape]
-    dout = dout_um * 1e-6
-    din = (dout_um - 2 * n * w_um) * 1e-6
-    davg = (dout + din) / 2
-    rho = (dout - din) / (dout + din)
-    return MU0 * n * n * davg * c1 / 2 * (math.log(c2 / rho) + c3 * rho + c4 * rho * rho)
+@dataclass(frozen=True)
+class Seg:
+    """A drawn rectangle that is also one PEEC bar.  axis: current direction (x, y; z for
+    a via array); n_lo / n_hi: the nodes at its low / high coordinate end; box in um."""
+    layer: str
+    box: tuple
+    axis: str
+    n_lo: str
+    n_hi: str
+    nw: int = 8
+    nt: int = 4
+    cuts: int = 0            # via arrays: number of cuts (resistance RPV / cuts)
 
 
-def _m_parallel(a1: float, a2: float, b1: float, b2: float, d: float) -> float:
-    """Mutual inductance [H] of two parallel straight filaments (metres) at distance d,
-    spanning [a1,a2] and [b1,b2] along the common direction.  Grover, "Inductance
-    Calculations" (1946), ch. 4, parallel filaments of unequal length with offset:
-    M = mu0/(4 pi) * [F(a2-b1) + F(a1-b2) - F(a1-b1) - F(a2-b2)],
-    F(u) = u asinh(u/d) - sqrt(u^2 + d^2).  (For equal aligned filaments this reduces
-    to Grover's M = mu0 l/(2pi) [ln(l/d + sqrt(1+l^2/d^2)) - sqrt(1+d^2/l^2) + d/l].)"""
-    def F(u):
-        return u * math.asinh(u / d) - math.sqrt(u * u + d * d)
-    return MU0 / (4 * math.pi) * (F(a2 - b1) + F(a1 - b2) - F(a1 - b1) - F(a2 - b2))
+def _s(v: float) -> float:
+    return round(round(v / GRID) * GRID, 6)
 
 
-def mutual_M(xf: Transformer) -> float:
-    """Mutual inductance [H] of the two concentric square loops: Grover's parallel
-    filament formula summed over all side pairs at the conductors' centre lines
-    (perpendicular sides contribute nothing; same-side pairs add, opposite-side
-    pairs carry opposite current and subtract).  Gaps and leads neglected."""
-    a = (xf.od1 - xf.w1) / 2 * 1e-6   # primary centre-line half side
-    b = (xf.d2 - xf.w2) / 2 * 1e-6    # secondary centre-line half side
-    near = _m_parallel(-a, a, -b, b, a - b)
-    far = _m_parallel(-a, a, -b, b, a + b)
-    return 4 * (near - far)
+def _ring_segments(tag, A, w, g, layer, tap=None):
+    """Square single-turn ring, gap g centred at the bottom: arms run between corner
+    centres (centre-line lengths); the corners' outer quarters are drawn as fills that
+    carry no bar (current crowds to the inner corner).  tap = (half width of the bump,
+    bump depth) splits the top arm at x = 0 (node <tag>TC) and widens it inward there."""
+    c = A - w / 2
+    segs, fills = [], []
+    if tap:
+        nch, tn = tap
+        segs += [Seg(layer, (-c, A - w, -nch, A), "x", tag + "TL", tag + "TNL"),
+                 Seg(layer, (-nch, A - w - tn, 0, A), "x", tag + "TNL", tag + "TC"),
+                 Seg(layer, (0, A - w - tn, nch, A), "x", tag + "TC", tag + "TNR"),
+                 Seg(layer, (nch, A - w, c, A), "x", tag + "TNR", tag + "TR")]
+    else:
+        segs.append(Seg(layer, (-c, A - w, c, A), "x", tag + "TL", tag + "TR"))
+    segs += [Seg(layer, (A - w, -c, A, c), "y", tag + "BR", tag + "TR"),
+             Seg(layer, (-A, -c, -A + w, c), "y", tag + "BL", tag + "TL"),
+             Seg(layer, (-c, -A, -g / 2, -A + w), "x", tag + "BL", tag + "EL"),
+             Seg(layer, (g / 2, -A, c, -A + w), "x", tag + "ER", tag + "BR")]
+    for sx in (-1, 1):
+        for sy in (-1, 1):
+            xa, xb = sorted((sx * c, sx * A))
+            ya, yb = sorted((sy * c, sy * A))
+            fills.append((layer, (xa, ya, xb, yb)))
+    return segs, fills
 
 
-def skin_factor(freq: float, metal: str = "TopMetal2") -> float:
-    """R_ac/R_dc = (t/delta) / (1 - exp(-t/delta)), delta = sqrt(rho/(pi f mu0)),
-    rho = Rsheet * t (Rsheet, t from the kit ITF, see kit_metal)."""
-    rs, t, _ = kit_metal(metal)
-    delta = math.sqrt(rs * t / (math.pi * freq * MU0))
-    x = t / delta
-    return x / (1 - math.exp(-x))
-
-
-def electrical(xf: Transformer) -> dict:
-    """Return L1, L2 [H], M [H], k, R1, R2 [ohm at xf.freq], plus R_dc and sources."""
+def segments(xf: Transformer, bridges: bool = False):
+    """(segs, fills) of the transformer: every TopMetal2/TopMetal1 rectangle and TopVia2
+    array that ``draw`` draws, with its PEEC nodes.  Terminal nodes: P1, P2 (primary
+    lead ends, TopMetal1), PC (centre-tap end), S1, S2 (secondary lead ends).  With
+    ``bridges`` (field-solve geometry): the lead ends are joined by bars with a 1-um
+    gap at x = 0 (the ports PGL-PGR and SGL-SGR)."""
     xf.check()
-    rs, t, src = kit_metal(xf.metal)
-    L1 = mohan_L(xf.od1, xf.w1)
-    L2 = mohan_L(xf.d2, xf.w2)
-    M = mutual_M(xf)
-    k = M / math.sqrt(L1 * L2)
-    # DC: Rsheet * (centre-line length minus the gap) / width  (loop only; leads,
-    # TopVia2 array and TopMetal1 stubs are routing and not included)
-    len1 = 4 * (xf.od1 - xf.w1) - xf.g1
-    len2 = 4 * (xf.d2 - xf.w2) - xf.g2
-    r1dc, r2dc = rs * len1 / xf.w1, rs * len2 / xf.w2
-    f = skin_factor(xf.freq, xf.metal)
-    return {"L1": L1, "L2": L2, "M": M, "k": k, "R1": r1dc * f, "R2": r2dc * f,
-            "R1dc": r1dc, "R2dc": r2dc, "skin": f, "Rsheet": rs, "t": t,
-            "source": src, "freq": xf.freq}
+    T1, T2 = "TopMetal1", xf.metal
+    segs, fills = [], []
+    (_, A1, w1, g1), (_, A2, w2, g2), (_, A3, w3, g3) = xf.rings()
+    for tag, A, w, g in xf.rings():
+        tap = (xf.tap_notch_half, TAP_NOTCH) if tag == "o" else None
+        s_, f_ = _ring_segments(tag, A, w, g, T2, tap)
+        segs += s_
+        fills += f_
+    wl, yl = xf.wl, -A1 - xf.lead
+    yj = (-A1 - MARGIN - JOIN_H, -A1 - MARGIN)         # TopMetal1 join bar (y range)
+    segs.append(Seg(T2, (-w1 / 2, A1, w1 / 2, A1 + xf.lead), "y", "oTC", "PC", 4, 3))
+    for sgn, side, P, S in ((-1, "L", "P1", "S1"), (1, "R", "P2", "S2")):
+        def xs(a, b):
+            return tuple(sorted((sgn * a, sgn * b)))
+        lo_hi = (lambda a, b: (a, b)) if sgn < 0 else (lambda a, b: (b, a))
+        # outer ring end: TopVia2 array under the arm's last w1, TopMetal1 lead down
+        x0, x1 = xs(g1 / 2, g1 / 2 + w1)
+        nv = len(_via_array(x0, -A1, x1, -A1 + w1, TV2_SIZE, TV2_SPACE, TV2_ENC))
+        segs.append(Seg("TopVia2", (x0, -A1, x1, -A1 + w1), "z", "oV" + side, "oE" + side, cuts=nv))
+        ym = (yj[0] + yj[1]) / 2
+        segs.append(Seg(T1, (x0, ym, x1, -A1 + w1), "y", "J" + side, "oV" + side, 6, 3))
+        segs.append(Seg(T1, (x0, yl, x1, ym), "y", P, "J" + side, 6, 3))
+        # secondary lead (TopMetal2) from the ring straight down to the lead end
+        x0, x1 = xs(g2 / 2, g2 / 2 + wl)
+        segs.append(Seg(T2, (x0, yl, x1, -A2), "y", S, "sE" + side, 4, 3))
+        # inner primary lead down to the join, TopVia2 array, TopMetal1 join outward
+        x0, x1 = xs(g3 / 2, g3 / 2 + wl)
+        segs.append(Seg(T2, (x0, yj[0], x1, -A3), "y", "iD" + side, "iE" + side, 4, 3))
+        nv = len(_via_array(x0, yj[0], x1, yj[1], TV2_SIZE, TV2_SPACE, TV2_ENC))
+        segs.append(Seg("TopVia2", (x0, yj[0], x1, yj[1]), "z", "iV" + side, "iD" + side, cuts=nv))
+        xa, xb = xs(g3 / 2, g1 / 2)
+        a, b = lo_hi("J" + side, "iV" + side)
+        segs.append(Seg(T1, (xa, yj[0], xb, yj[1]), "x", a, b, 4, 3))
+        if bridges:
+            # primary: TopMetal1 bar under the lead ends; secondary: leads extended by
+            # 2 BRIDGE_H, TopMetal2 bar below the primary's
+            xa, xb = xs(0.5, g1 / 2 + w1)
+            a, b = lo_hi(P, "PG" + side)
+            segs.append(Seg(T1, (xa, yl - BRIDGE_H, xb, yl), "x", a, b, 4, 3))
+            x0, x1 = xs(g2 / 2, g2 / 2 + wl)
+            segs.append(Seg(T2, (x0, yl - 2 * BRIDGE_H, x1, yl), "y", "SX" + side, S, 4, 3))
+            xa, xb = xs(0.5, g2 / 2 + wl)
+            a, b = lo_hi("SX" + side, "SG" + side)
+            segs.append(Seg(T2, (xa, yl - 3 * BRIDGE_H, xb, yl - 2 * BRIDGE_H), "x", a, b, 4, 3))
+    # the join bar's two ends sit on the outer lead (J) and the inner via (iV); the
+    # orientation above follows the low/high x convention
+    return [Seg(s.layer, tuple(_s(v) for v in s.box), s.axis, s.n_lo, s.n_hi, s.nw, s.nt, s.cuts)
+            for s in segs], [(l, tuple(_s(v) for v in b)) for l, b in fills]
 
 
-def spice_model(xf: Transformer, name: str = "xfmr") -> str:
-    """ngspice subckt  .subckt <name> p1 p2 pc s1 s2  (simulation only: K lines).
-    Primary = two halves p1-pc and pc-p2, each L1/2 + R1/2; the mutual between the
-    halves is neglected (so L(p1,p2) = L1).  Each half couples to the secondary
-    (L2 + R2) with k_half = k/sqrt(2), which keeps the differential mutual
-    M = 2 * k_half * sqrt(L1/2 * L2) = k sqrt(L1 L2).  Dots: p1, pc, s1 (same
-    rotation sense in the layout)."""
-    e = electrical(xf)
-    kh = e["k"] / math.sqrt(2)
-    return "\n".join([
-        f"* delta-tank transformer: od1={xf.od1}u w1={xf.w1}u od2={xf.d2:g}u w2={xf.w2}u "
-        f"gap={xf.spacing:g}u {xf.metal}",
-        f"* L1={e['L1']*1e12:.2f}p L2={e['L2']*1e12:.2f}p k={e['k']:.4f} "
-        f"R1={e['R1']:.4f} R2={e['R2']:.4f} ohm at {xf.freq/1e9:g} GHz "
-        f"(Rsheet={e['Rsheet']} ohm/sq, t={e['t']*1e6:g}u, skin x{e['skin']:.3f})",
-        f".subckt {name} p1 p2 pc s1 s2",
-        f"Lpa p1 npa {e['L1']/2:.6e}",
-        f"Rpa npa pc {e['R1']/2:.6e}",
-        f"Lpb pc npb {e['L1']/2:.6e}",
-        f"Rpb npb p2 {e['R1']/2:.6e}",
-        f"Ls s1 ns {e['L2']:.6e}",
-        f"Rs ns s2 {e['R2']:.6e}",
-        f"Ka Lpa Ls {kh:.6f}",
-        f"Kb Lpb Ls {kh:.6f}",
-        f".ends {name}",
-        ""])
+def ring_segments(xf: Transformer):
+    """The guard ring as PEEC bars, as ``draw_guard_ring`` draws it for blocks/vco_x:
+    inner edge ring_gap outside the coil outline, width ring_w, Metal1 and the p+ Activ
+    as parallel conductors joined at the corners and at the slit's ends (the contacts
+    join them), the slit (ring_slit) through both at the middle of the top side.  An open
+    ring carries no current in this quasi-static PEEC; with ring_closed = "Metal1" (the
+    field-solve study of the shorted turn) the Metal1 bridges the slit."""
+    if xf.ring_gap is None:
+        return []
+    rin = xf.od1 / 2 + xf.ring_gap
+    w, h = xf.ring_w, xf.ring_slit / 2
+    c = rin + w / 2
+    segs = []
+    for layer in ("Metal1", "Activ"):
+        segs += [Seg(layer, (-c, -rin - w, c, -rin), "x", "gBL", "gBR", 2, 1),
+                 Seg(layer, (-rin - w, -c, -rin, c), "y", "gBL", "gTL", 2, 1),
+                 Seg(layer, (rin, -c, rin + w, c), "y", "gBR", "gTR", 2, 1)]
+        if h > 0 and not (layer == "Metal1" and xf.ring_closed == "Metal1"):
+            segs += [Seg(layer, (-c, rin, -h, rin + w), "x", "gTL", "gSL", 2, 1),
+                     Seg(layer, (h, rin, c, rin + w), "x", "gSR", "gTR", 2, 1)]
+        else:
+            segs.append(Seg(layer, (-c, rin, c, rin + w), "x", "gTL", "gTR", 2, 1))
+    return [Seg(s.layer, tuple(_s(v) for v in s.box), s.axis, s.n_lo, s.n_hi, s.nw, s.nt, s.cuts)
+            for s in segs]
+
+
+# ----------------------------------------------------------------------------
+# Electrical model: PEEC of the drawn bars
+# ----------------------------------------------------------------------------
+def peec_bars(segs):
+    """Seg list -> deltatank.peec.Bar list (metres), heights and sheet resistances from
+    the kit ITF; a via array is one z bar of resistance RPV / cuts."""
+    from . import peec
+    st = kit_stack()
+    out = []
+    for s in segs:
+        x0, y0, x1, y1 = (v * 1e-6 for v in s.box)
+        if s.axis == "z":
+            lo_m, hi_m = {"TopVia2": ("TopMetal1", "TopMetal2")}[s.layer]
+            za = (st[lo_m]["z"] + st[lo_m]["t"]) * 1e-6
+            zb = st[hi_m]["z"] * 1e-6
+            out.append(peec.Bar("z", (x0, y0, za), (x1, y1, zb), s.n_lo, s.n_hi,
+                                r=st["vias"][s.layer] / max(s.cuts, 1), tag=s.layer))
+        else:
+            m = st[s.layer]
+            z0, z1 = m["z"] * 1e-6, (m["z"] + m["t"]) * 1e-6
+            out.append(peec.Bar(s.axis, (x0, y0, z0), (x1, y1, z1), s.n_lo, s.n_hi,
+                                rsheet=m["rpsq"], nw=s.nw, nt=s.nt, tag=s.layer))
+    return out
+
+
+def _figures(Z, w):
+    """L1, L2, M, k, R1, R2, Q1, Q2 of a 2x2 port impedance matrix (ports P, S)."""
+    L = Z.imag / w
+    return {"L1": L[0, 0], "L2": L[1, 1], "M": L[0, 1], "k": L[0, 1] / math.sqrt(L[0, 0] * L[1, 1]),
+            "R1": Z[0, 0].real, "R2": Z[1, 1].real, "Q1": Z[0, 0].imag / Z[0, 0].real,
+            "Q2": Z[1, 1].imag / Z[1, 1].real, "Rm": Z[0, 1].real}
+
+
+@functools.lru_cache(maxsize=16)
+def electrical(xf: Transformer, bridges: bool = False) -> dict:
+    """PEEC of the drawn transformer (and of its guard ring, when xf has one) at xf.freq
+    and at DC (1 kHz).  Returns the two-port figures at the lead ends (P = p1-p2, S =
+    s1-s2; with ``bridges``, at the field solve's bridge gaps), the three-port
+    (p1-pc, pc-p2, s1-s2) L matrix and resistances for the SPICE model, and R at DC."""
+    from . import peec
+    import numpy as np
+    segs, _ = segments(xf, bridges)
+    bars = peec_bars(segs + ring_segments(xf))
+    solver = peec.Solver(bars)
+    p1, p2, s1, s2 = ("PGL", "PGR", "SGL", "SGR") if bridges else ("P1", "P2", "S1", "S2")
+    P, S = (p1, p2), (s1, s2)
+    w = 2 * math.pi * xf.freq
+    out = {"freq": xf.freq, "filaments": int(len(solver.f.r))}
+    out.update(_figures(solver.zports(xf.freq, [P, S]), w))
+    zdc = solver.zports(1e3, [P, S])
+    out["R1dc"], out["R2dc"] = float(zdc[0, 0].real), float(zdc[1, 1].real)
+    out["L1dc"], out["L2dc"] = float(zdc[0, 0].imag / (2 * math.pi * 1e3)), float(zdc[1, 1].imag / (2 * math.pi * 1e3))
+    # three-port for the model: half windings of the primary through the centre tap
+    Z3 = solver.zports(xf.freq, [(p1, "PC"), ("PC", p2), (s1, s2)])
+    out["L3"] = (Z3.imag / w).tolist()
+    out["R3"] = np.diag(Z3.real).tolist()
+    out["Rm3"] = (Z3.real - np.diag(np.diag(Z3.real))).tolist()
+    return {k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in out.items()}
+
+
+def spice_model(xf: Transformer, name: str = "xfmr", caps: Optional[dict] = None,
+                bridges: bool = False) -> str:
+    """ngspice subckt  .subckt <name> p1 p2 pc s1 s2 sub.
+
+    The primary is two half windings p1-pc and pc-p2 (the P-S-P rings in parallel, as
+    the PEEC solved them through the centre tap), the secondary one winding; the 3x3
+    inductance matrix at xf.freq becomes three L and three K lines.  The halves' K is
+    negative: the centre tap sits on the outer ring only, so a half winding's current
+    also returns through the inner ring and the other half (L(p1,pc) > L1/2).
+    Resistance: the halves share much of their loss (mutual resistance), which K lines
+    cannot hold, so each half gets R1/2 and the secondary R2: the differential figures
+    (L1, L2, k, R1, R2) are the PEEC's exactly; the common-mode R (centre tap to both
+    ends) is then lower than the PEEC's (header).  The secondary's sense only sets the
+    sign of M, on which the tank's mode frequencies do not depend; it is written so that
+    K(pa, s) > 0.  ``caps``: the coil's
+    capacitances {("p1","sub"): F, ("p1","s1"): F, ...} as lumped C lines.  ``bridges``:
+    the model of the field-solve geometry, ports at its bridge gaps (signoff/xfmrcheck)."""
+    e = electrical(xf, bridges)
+    L, R3, Rm = e["L3"], e["R3"], e["Rm3"]
+    R = [e["R1"] / 2, e["R1"] / 2, e["R2"]]
+    rcm_peec = (R3[0] - Rm[0][1]) / 2
+    flip = L[0][2] < 0                    # secondary sense opposite: write it s2 -> s1
+    sa, sb = ("s2", "s1") if flip else ("s1", "s2")
+    sign = -1.0 if flip else 1.0
+    las, lbs = sign * L[0][2], sign * L[1][2]
+    k = lambda m, a, b: m / math.sqrt(L[a][a] * L[b][b])
+    lines = [
+        f"* delta-tank transformer (P-S-P): od {xf.od1:g}/{xf.d2:g}/{xf.d3:g} u, "
+        f"w {xf.w1:g}/{xf.w2:g}/{xf.w3:g} u, {xf.metal}"
+        + (f", guard ring {xf.ring_gap:g} u out, slit {xf.ring_slit:g} u" if xf.ring_gap else ""),
+        f"* PEEC at {xf.freq / 1e9:g} GHz: L1={e['L1'] * 1e12:.2f}p L2={e['L2'] * 1e12:.2f}p "
+        f"k={e['k']:.4f} R1={e['R1']:.4f} R2={e['R2']:.4f} Q1={e['Q1']:.1f} Q2={e['Q2']:.1f} "
+        f"(Rdc {e['R1dc']:.4f}/{e['R2dc']:.4f}; P-S mutual R {e['Rm']:.4f} left out; "
+        f"common-mode R {R[0] / 2:.4f} here, {rcm_peec:.4f} in the PEEC)",
+        f".subckt {name} p1 p2 pc s1 s2 sub",
+        f"Lpa p1 npa {L[0][0]:.6e}",
+        f"Rpa npa pc {R[0]:.6e}",
+        f"Lpb pc npb {L[1][1]:.6e}",
+        f"Rpb npb p2 {R[1]:.6e}",
+        f"Ls {sa} ns {L[2][2]:.6e}",
+        f"Rs ns {sb} {R[2]:.6e}",
+        f"Kab Lpa Lpb {k(L[0][1], 0, 1):.6f}",
+        f"Kas Lpa Ls {k(las, 0, 2):.6f}",
+        f"Kbs Lpb Ls {k(lbs, 1, 2):.6f}",
+    ]
+    for i, ((a, b), c) in enumerate(sorted((caps or {}).items())):
+        lines.append(f"Cc{i} {a} {b} {c:.6e}")
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -283,59 +514,48 @@ def _L(layout: kdb.Layout, name_or_ld) -> int:
     return layout.layer(*ld)
 
 
+def metal_regions(layout: kdb.Layout, segs, fills) -> dict:
+    """{layer: merged Region} of the segments and fills (TopVia2: the cut arrays)."""
+    out = {}
+    for s in segs:
+        if s.axis == "z":
+            r = out.setdefault(s.layer, kdb.Region())
+            for v in _via_array(*s.box, TV2_SIZE, TV2_SPACE, TV2_ENC):
+                r.insert(v.to_itype(layout.dbu))
+        else:
+            out.setdefault(s.layer, kdb.Region()).insert(_box(*s.box).to_itype(layout.dbu))
+    for layer, b in fills:
+        out.setdefault(layer, kdb.Region()).insert(_box(*b).to_itype(layout.dbu))
+    return {k: v.merged() for k, v in out.items()}
+
+
 def draw(layout: kdb.Layout, cell: kdb.Cell, xf: Transformer) -> dict:
     """Draw the transformer into ``cell`` (origin = coil centre, leads to -y, centre
-    tap to +y).  Returns terminal ends {name: {x, y, layer, width, dir}} in um; the
-    ends lie ``xf.lead`` beyond the coil outline (p1/p2 on TopMetal1, pc/s1/s2 on
-    TopMetal2; dir is the outward direction of the lead)."""
-    xf.check()
-    A1 = xf.od1 / 2
-    A1i = A1 - xf.w1
-    A2 = xf.d2 / 2
-    A2i = A2 - xf.w2
-    g1h, g2h = xf.g1 / 2, xf.g2 / 2
+    tap to +y): the metal of ``segments`` (so the model's bars are the drawing), the IND
+    markers, their texts and pins.  Returns terminal ends {name: {x, y, layer, width,
+    dir}} in um: p1/p2 on TopMetal1, pc/s1/s2 on TopMetal2, ``xf.lead`` beyond the outer
+    ring; dir is the outward direction of the lead."""
+    segs, fills = segments(xf)
+    for layer, reg in metal_regions(layout, segs, fills).items():
+        cell.shapes(_L(layout, layer)).insert(reg)
+    (_, A1, w1, g1), (_, A2, w2, g2), (_, A3, w3, g3) = xf.rings()
+    wl, tn, nch = xf.wl, TAP_NOTCH, xf.tap_notch_half
     ins = lambda name, b: cell.shapes(_L(layout, name)).insert(b)
+    R = lambda *b: kdb.Region(_box(*b).to_itype(layout.dbu))
 
-    # primary loop on TM2 with a gap of g1 centred at the bottom
-    r1 = kdb.Region(_box(-A1, -A1, A1, A1).to_itype(layout.dbu)) - \
-        kdb.Region(_box(-A1i, -A1i, A1i, A1i).to_itype(layout.dbu)) - \
-        kdb.Region(_box(-g1h, -A1, g1h, -A1i).to_itype(layout.dbu))
-    # centre tap stub (TM2) up from the top arm
-    wc = xf.w1
-    r1 += kdb.Region(_box(-wc / 2, A1 - 0.01, wc / 2, A1 + xf.lead).to_itype(layout.dbu))
-    # bump inward under the centre-tap notch of the marker (see module docstring): the
-    # arm inside the marker stays w1 wide there, so the deck's w stays w1
-    tn, nch = TAP_NOTCH, xf.tap_notch_half
-    r1 += kdb.Region(_box(-nch, A1i - tn, nch, A1i + 0.01).to_itype(layout.dbu))
-    cell.shapes(_L(layout, "TopMetal2")).insert(r1.merged())
-    # primary ends: TopVia2 arrays + TM1 stubs down to the lead end
-    wl1 = xf.w1
-    for sgn in (-1, 1):
-        xa, xb = sorted((sgn * g1h, sgn * (g1h + wl1)))
-        ins("TopMetal1", _box(xa, -A1 - xf.lead, xb, -A1i))
-        for v in _via_array(xa, -A1, xb, -A1i, TV2_SIZE, TV2_SPACE, TV2_ENC):
-            ins("TopVia2", v)
-
-    # secondary loop on TM2, gap g2 at the bottom, leads down through the primary gap
-    r2 = kdb.Region(_box(-A2, -A2, A2, A2).to_itype(layout.dbu)) - \
-        kdb.Region(_box(-A2i, -A2i, A2i, A2i).to_itype(layout.dbu)) - \
-        kdb.Region(_box(-g2h, -A2, g2h, -A2i).to_itype(layout.dbu))
-    for sgn in (-1, 1):
-        xa, xb = sorted((sgn * g2h, sgn * (g2h + xf.wl2)))
-        r2 += kdb.Region(_box(xa, -A1 - xf.lead, xb, -A2i).to_itype(layout.dbu))
-    cell.shapes(_L(layout, "TopMetal2")).insert(r2.merged())
-
-    # IND markers: box = secondary outline; ring = primary outline, hole halfway in
-    # the coil gap, notch where the secondary leads pass, shallow notch for the
-    # centre tap (its port LC then lies below the core's bbox top edge)
-    nh = g2h + xf.wl2 + xf.clr / 2
-    hole = A2 + xf.spacing / 2
-    box_mk = kdb.Region(_box(-A2, -A2, A2, A2).to_itype(layout.dbu))
-    ring_mk = kdb.Region(_box(-A1, -A1, A1, A1).to_itype(layout.dbu)) - \
-        kdb.Region(_box(-hole, -hole, hole, hole).to_itype(layout.dbu)) - \
-        kdb.Region(_box(-nh, -A1, nh, -hole).to_itype(layout.dbu)) - \
-        kdb.Region(_box(-nch, A1 - tn, nch, A1).to_itype(layout.dbu))
-    mk = (box_mk + ring_mk).merged()
+    # IND markers: inner box = inner ring outline; secondary ring marker from its
+    # outline in to halfway across the inner spacing; outer ring marker from its outline
+    # in to halfway across the outer spacing.  Notches where the inner leads pass, and
+    # the centre tap's shallow notch (its port LC then lies below the core's top edge).
+    nh2 = g3 / 2 + wl + xf.clr / 2            # secondary marker notch (inner leads)
+    nh1 = g2 / 2 + wl + xf.clr / 2            # outer marker notch (inner + secondary leads)
+    hole2 = A3 + xf.spacing23 / 2
+    hole1 = A2 + xf.spacing12 / 2
+    mk_i = R(-A3, -A3, A3, A3)
+    mk_s = R(-A2, -A2, A2, A2) - R(-hole2, -hole2, hole2, hole2) - R(-nh2, -A2, nh2, -hole2)
+    mk_o = R(-A1, -A1, A1, A1) - R(-hole1, -hole1, hole1, hole1) - R(-nh1, -A1, nh1, -hole1) \
+        - R(-nch, A1 - tn, nch, A1)
+    mk = (mk_i + mk_s + mk_o).merged()
     cell.shapes(_L(layout, "IND")).insert(mk)
     cell.shapes(_L(layout, "PWell.block")).insert(mk)
     for ld in NOFILL:
@@ -343,59 +563,81 @@ def draw(layout: kdb.Layout, cell: kdb.Cell, xf: Transformer) -> dict:
     T = lambda name, s, x, y: cell.shapes(_L(layout, name)).insert(
         kdb.DText(s, kdb.DTrans(kdb.DVector(_snap(x), _snap(y)))))
     T("TEXT", "inductor2", 0, 0)
-    T("TEXT", "inductor3", A1 - xf.w1 / 2, 0)
+    T("TEXT", "inductor2", -(A2 - w2 / 2), 0)
+    T("TEXT", "inductor3", -(A1 - w1 / 2), 0)
 
-    # IND pins straddling the marker edge (+-1 um), texts LA/LB/LC
+    # IND pins straddling the marker edges (+-1 um), texts LA/LB/LC
     pins = {
-        "p1": (-(g1h + wl1 / 2), -A1, wl1, "LA"),
-        "p2": (+(g1h + wl1 / 2), -A1, wl1, "LB"),
-        "pc": (0.0, A1 - tn, wc, "LC"),
-        "s1": (-(g2h + xf.wl2 / 2), -A2, xf.wl2, "LA"),
-        "s2": (+(g2h + xf.wl2 / 2), -A2, xf.wl2, "LB"),
+        "p1": (-(g1 / 2 + w1 / 2), -A1, w1, "LA"), "p2": (g1 / 2 + w1 / 2, -A1, w1, "LB"),
+        "pc": (0.0, A1 - tn, w1, "LC"),
+        "s1": (-(g2 / 2 + wl / 2), -A2, wl, "LA"), "s2": (g2 / 2 + wl / 2, -A2, wl, "LB"),
+        "i1": (-(g3 / 2 + wl / 2), -A3, wl, "LA"), "i2": (g3 / 2 + wl / 2, -A3, wl, "LB"),
     }
     for x, y, w, lab in pins.values():
         ins("IND.pin", _box(x - w / 2, y - 1, x + w / 2, y + 1))
         T("IND.text", lab, x, y)
 
     yl = -A1 - xf.lead
-    return {
-        "p1": {"x": _snap(pins["p1"][0]), "y": yl, "layer": "TopMetal1", "width": wl1, "dir": "-y"},
-        "p2": {"x": _snap(pins["p2"][0]), "y": yl, "layer": "TopMetal1", "width": wl1, "dir": "-y"},
-        "pc": {"x": 0.0, "y": A1 + xf.lead, "layer": "TopMetal2", "width": wc, "dir": "+y"},
-        "s1": {"x": _snap(pins["s1"][0]), "y": yl, "layer": "TopMetal2", "width": xf.wl2, "dir": "-y"},
-        "s2": {"x": _snap(pins["s2"][0]), "y": yl, "layer": "TopMetal2", "width": xf.wl2, "dir": "-y"},
-        "bbox": (-A1, -A1 - xf.lead, A1, A1 + xf.lead),
-    }
+    end = lambda k, layer, y, d: {"x": _snap(pins[k][0]), "y": y, "layer": layer,
+                                  "width": pins[k][2], "dir": d}
+    return {"p1": end("p1", "TopMetal1", yl, "-y"), "p2": end("p2", "TopMetal1", yl, "-y"),
+            "pc": end("pc", "TopMetal2", A1 + xf.lead, "+y"),
+            "s1": end("s1", "TopMetal2", yl, "-y"), "s2": end("s2", "TopMetal2", yl, "-y"),
+            "bbox": (-A1, yl, A1, A1 + xf.lead)}
 
 
-def draw_guard_ring(layout: kdb.Layout, cell: kdb.Cell, box, width: float = 2.0) -> dict:
-    """Closed p+ substrate-tap ring (Activ + pSD + Cont + Metal1, the layer set of the
-    kit's ptap1 PCell) whose inner edge is ``box`` (kdb.DBox or (x1,y1,x2,y2), um).
-    Returns {"outer": DBox, "inner": DBox, "ncont": n}."""
+def draw_guard_ring(layout: kdb.Layout, cell: kdb.Cell, box, width: float = 2.0,
+                    slit: float = 0.0) -> dict:
+    """p+ substrate-tap ring (Activ + pSD + Cont + Metal1, the layer set of the kit's
+    ptap1 PCell) whose inner edge is ``box`` (kdb.DBox or (x1,y1,x2,y2), um), with one
+    ``slit`` (um) through all of it at the middle of its top side.  Returns {"outer",
+    "inner": DBox, "ncont": n, "slit": DBox or None}.
+
+    Why the slit, and through the p+ too: a ring closed in any conductor is a shorted
+    turn around the coil.  PEEC of vco_x's transformer at 21 GHz with the ring 6 um out
+    (blocks/vco_x/README.md has the table): Metal1 closed (~20 ohm around) takes 7.5 %
+    off L1 and 42 % off Q1; the Metal1 cut alone changes nothing, since the p+ bridges the
+    cut (~1 ohm); a metal-free p+ ring (kit ITF Activ 1 ohm/sq, ~330 ohm around) still
+    takes 27 % off Q1 (5 % at 7 ohm/sq).  Only an open ring leaves the coil alone.  The
+    ring still surrounds the tank, tied down every few um: the ring check
+    (signoff/ringcheck.py) holds it to one slit of at most spec max_slit."""
     if not isinstance(box, kdb.DBox):
         box = kdb.DBox(*box)
     if width < CNT_SIZE + 2 * CNT_ENC_ACT:
         raise ValueError("guard ring narrower than one contact + Activ enclosure")
+    if slit and slit < SLIT_MIN - 1e-9:
+        raise ValueError(f"guard ring slit {slit} um below {SLIT_MIN} um (Act.b, M1.e, pSD with margin)")
     x1, y1, x2, y2 = _snap(box.left), _snap(box.bottom), _snap(box.right), _snap(box.top)
     X1, Y1, X2, Y2 = x1 - width, y1 - width, x2 + width, y2 + width
     d = layout.dbu
-    ring = kdb.Region(_box(X1, Y1, X2, Y2).to_itype(d)) - kdb.Region(_box(x1, y1, x2, y2).to_itype(d))
+    R = lambda *b: kdb.Region(_box(*b).to_itype(d))
+    ring = R(X1, Y1, X2, Y2) - R(x1, y1, x2, y2)
+    psd = R(X1 - PSD_ENC_ACT, Y1 - PSD_ENC_ACT, X2 + PSD_ENC_ACT, Y2 + PSD_ENC_ACT) - \
+        R(x1 + PSD_ENC_ACT, y1 + PSD_ENC_ACT, x2 - PSD_ENC_ACT, y2 - PSD_ENC_ACT)
+    cut = None
+    if slit:
+        xc = _snap((x1 + x2) / 2 - slit / 2)
+        cut = _box(xc, y2, xc + slit, Y2)
+        ring -= R(cut.left, y2 - 1, cut.right, Y2 + 1)
+        # pSD keeps its 0.03 um enclosure of the Activ ends
+        psd -= R(cut.left + PSD_ENC_ACT, y2 - 1, cut.right - PSD_ENC_ACT, Y2 + 1)
     cell.shapes(_L(layout, "Activ")).insert(ring)
     cell.shapes(_L(layout, "Metal1")).insert(ring)
-    psd = kdb.Region(_box(X1 - PSD_ENC_ACT, Y1 - PSD_ENC_ACT, X2 + PSD_ENC_ACT, Y2 + PSD_ENC_ACT).to_itype(d)) - \
-        kdb.Region(_box(x1 + PSD_ENC_ACT, y1 + PSD_ENC_ACT, x2 - PSD_ENC_ACT, y2 - PSD_ENC_ACT).to_itype(d))
     cell.shapes(_L(layout, "pSD")).insert(psd)
-    # contacts: bottom/top strips full length, left/right strips keep a joint gap
+    # contacts: bottom/top strips full length (the top one stops at the slit), left/right
+    # strips keep a joint gap
     e = CNT_ENC_ACT
     sp = CNT_SPACE_BIG  # conservative: legal whether or not the array is >= 4x4
     j = sp + e          # extra keep-out at the strip joints
-    strips = [(X1, Y1, X2, y1), (X1, y2, X2, Y2), (X1, y1 + j, x1, y2 - j), (x2, y1 + j, X2, y2 - j)]
+    tops = [(X1, y2, cut.left, Y2), (cut.right, y2, X2, Y2)] if cut else [(X1, y2, X2, Y2)]
+    strips = [(X1, Y1, X2, y1), *tops, (X1, y1 + j, x1, y2 - j), (x2, y1 + j, X2, y2 - j)]
     n = 0
     for sx1, sy1, sx2, sy2 in strips:
         for v in _via_array(sx1, sy1, sx2, sy2, CNT_SIZE, sp, e):
             cell.shapes(_L(layout, "Cont")).insert(v)
             n += 1
-    return {"outer": kdb.DBox(X1, Y1, X2, Y2), "inner": kdb.DBox(x1, y1, x2, y2), "ncont": n}
+    return {"outer": kdb.DBox(X1, Y1, X2, Y2), "inner": kdb.DBox(x1, y1, x2, y2), "ncont": n,
+            "slit": cut}
 
 
 # ----------------------------------------------------------------------------
@@ -403,10 +645,11 @@ def draw_guard_ring(layout: kdb.Layout, cell: kdb.Cell, box, width: float = 2.0)
 # ----------------------------------------------------------------------------
 def _deck_measure(layout, cell):
     """Re-run the kit's inductor measurement (ind_derivations.lvs + calc_ind_params in
-    custom_extractor.lvs) on a flat copy of ``cell``.  Returns per device
-    {"w","s","d" in um, "nr_r", "ports": [port polygons sorted as the deck sorts]}."""
+    custom_extractor.lvs) on a flat copy of ``cell``.  Returns per device class a list of
+    {"w","s","d" in um, "nr_r", "od" (marker bbox width, um), "ports": [...]}."""
     def R(name):
         return kdb.Region(cell.begin_shapes_rec(_L(layout, name)))
+
     def texts(name, pat):
         out = []
         it = cell.begin_shapes_rec(_L(layout, name))
@@ -416,6 +659,7 @@ def _deck_measure(layout, cell):
                 out.append(s.text.transformed(it.trans()))
             it.next()
         return out
+
     def near(reg, tx):
         pts = kdb.Region()
         for t in tx:
@@ -429,7 +673,6 @@ def _deck_measure(layout, cell):
     plc = near(ports, texts("IND.text", "lc"))
     la1, lb1, lc2 = pla & tm1, plb & tm1, plc & tm2
     res = {}
-    # inductor2
     ind2_ports = pla + plb
     ind2_core = core.interacting(pla).interacting(plb)
     ind2_mk = near(ind, texts("TEXT", "inductor2")).interacting(ind2_core) \
@@ -461,35 +704,109 @@ def _deck_measure(layout, cell):
             plist = list(rports.merged().each())
             plist.sort(key=lambda p: (p.to_simple_polygon().point(0).x, p.to_simple_polygon().point(0).y))
             res.setdefault(dev, []).append({"w": w * layout.dbu, "s": s * layout.dbu,
-                                            "d": d * layout.dbu, "nr_r": nt, "ports": plist})
+                                            "d": d * layout.dbu, "nr_r": nt, "ports": plist,
+                                            "od": poly.bbox().width() * layout.dbu})
     return res
 
 
+# coil -> (deck device class, its ring's outer dimension attribute, width attribute)
+COILS = {"primary": ("inductor3", "od1", "w1"), "secondary": ("inductor", "d2", "w2"),
+         "primary_inner": ("inductor", "d3", "w3")}
+
+
+@functools.lru_cache(maxsize=64)
 def cdl_params(xf: Transformer) -> dict:
-    """w, s, d, nr_r (um) the kit LVS extracts for this drawing, and the node order.
-    The deck (custom_extractor.lvs) measures: w = min projected width of the coil's
-    TopMetal2 inside its marker; s = min projected space there (= the coil's end
-    gap: g1 / g2); d = summed length of the bbox edges of the coil's core (its
-    metal inside its marker) that touch no port and no port-touching bbox edge, minus
-    2(n-1)s + 2nw with n = number of TopMetal2 pieces of that core.  With the centre
-    tap's port in its marker notch only the top edge counts for either coil:
-    d = od1 - 2*w1 (primary), od2 - 2*w2 (secondary), so LVS (w, s, d within 5 %)
-    sees both outer dimensions; tests/cases/test_coil_lvs.py holds these numbers
-    against what the kit deck extracts.  nr_r is not
-    compared by LVS; the physical turn count 1 is written.  Terminal order is the
-    deck's geometric sort (first polygon point, x then y): primary LA(p1) LC(pc)
-    LB(p2) - the same order as the kit's xschem inductor3 symbol - and secondary
-    LA(s1) LB(s2); the substrate comes last."""
+    """w, s, d, nr_r (um) the kit LVS extracts for each coil of this drawing, and its
+    nodes.  The deck (custom_extractor.lvs) measures: w = min projected width of the
+    coil's TopMetal2 inside its marker; s = min projected space there (= the ring's end
+    gap); d = summed length of the bbox edges of the coil's core (its metal inside its
+    marker) that touch no port and no port-touching bbox edge, minus 2(n-1)s + 2nw with
+    n = number of TopMetal2 pieces of that core.  With the centre tap's port in its
+    marker notch only the top edge counts for every ring: d = od - 2w, so LVS (w, s, d
+    within 5 %) sees each ring's outer dimension; tests/cases/test_coil_lvs.py holds
+    these numbers against what the kit deck extracts.  nr_r is not compared by LVS; the
+    physical turn count 1 is written.  Terminal order is the deck's geometric sort
+    (first polygon point, x then y): outer primary LA(p1) LC(pc) LB(p2) - the order of
+    the kit's xschem inductor3 symbol - and each inductor LA (x<0) LB; sub last."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     c = ly.create_cell("M")
     draw(ly, c, xf)
     m = _deck_measure(ly, c)
-    p, s = m["inductor3"][0], m["inductor"][0]
-    return {"primary": {"model": "inductor3", "nodes": ["p1", "pc", "p2", "sub"],
-                        "w": p["w"], "s": p["s"], "d": p["d"], "nr_r": 1, "nr_r_deck": p["nr_r"]},
-            "secondary": {"model": "inductor", "nodes": ["s1", "s2", "sub"],
-                          "w": s["w"], "s": s["s"], "d": s["d"], "nr_r": 1, "nr_r_deck": s["nr_r"]}}
+    nodes = {"primary": ["p1", "pc", "p2", "sub"], "secondary": ["s1", "s2", "sub"],
+             "primary_inner": ["p1", "p2", "sub"]}
+    out = {}
+    for name, (cls, od_attr, _) in COILS.items():
+        od = getattr(xf, od_attr)
+        hit = [x for x in m.get(cls, []) if abs(x["od"] - od) < 1e-3]
+        if len(hit) != 1:
+            raise ValueError(f"{name}: the drawing's deck measure found {len(hit)} {cls} of od {od:g} um")
+        x = hit[0]
+        out[name] = {"model": cls, "nodes": nodes[name], "w": x["w"], "s": x["s"], "d": x["d"],
+                     "nr_r": 1, "nr_r_deck": x["nr_r"]}
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Field-solve geometry (make em): metal only, port bridges, guard ring
+# ----------------------------------------------------------------------------
+EM_LAYERS = ("TopMetal2", "TopMetal1", "TopVia2", "Metal1", "Activ")
+
+
+def em_layout(xf: Transformer):
+    """(Layout, cell) holding the metal the field solve sees: the transformer with its
+    port bridges and, when xf has one, the guard ring (Metal1 and p+ Activ)."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("xfmr_em")
+    segs, fills = segments(xf, bridges=True)
+    regs = metal_regions(ly, segs + ring_segments(xf), fills)
+    for layer in EM_LAYERS:
+        if layer in regs:
+            c.shapes(_L(ly, layer)).insert(regs[layer])
+    return ly, c
+
+
+def geometry_hash(ly: kdb.Layout, cell: kdb.Cell) -> str:
+    """sha256 of the field-solve metal, polygon by polygon (dbu integers), layer by
+    layer: the drawn geometry the stored field results belong to."""
+    h = hashlib.sha256()
+    for layer in EM_LAYERS:
+        li = ly.find_layer(*LAYERS[layer])
+        if li is None:
+            continue
+        polys = sorted(str(p) for p in kdb.Region(cell.begin_shapes_rec(li)).merged().each())
+        h.update(f"{layer}:{len(polys)}\n".encode())
+        for p in polys:
+            h.update(p.encode() + b"\n")
+    return h.hexdigest()
+
+
+def em_geometry(xf: Transformer, json_path: str) -> dict:
+    """Write <json>.gds and the JSON that signoff/em.py reads (ports at the bridges'
+    1-um gaps at x = 0, the geometry hash); both atomically."""
+    ly, c = em_layout(xf)
+    segs, _ = segments(xf, bridges=True)
+    gap = {s.n_hi: s.box for s in segs if s.n_hi in ("PGL", "SGL")}
+    pb, sb = gap["PGL"], gap["SGL"]
+    gds = os.path.splitext(json_path)[0] + ".gds"
+    os.makedirs(os.path.dirname(os.path.abspath(json_path)), exist_ok=True)
+    tmp = gds + ".tmp.gds"
+    ly.write(tmp)
+    os.replace(tmp, gds)
+    st = kit_stack()
+    g = {"gds": os.path.abspath(gds), "cell": c.name, "hash": geometry_hash(ly, c),
+         "layers": {k: list(LAYERS[k]) for k in EM_LAYERS},
+         "sheet": {"Activ": st["Activ"]["rpsq"]},
+         "symmetry_x0": True,
+         "ports": [{"name": "P", "layer": "TopMetal1", "box": [-0.5, pb[1], 0.5, pb[3]]},
+                   {"name": "S", "layer": xf.metal, "box": [-0.5, sb[1], 0.5, sb[3]]}],
+         "transformer": asdict(xf)}
+    tmp = json_path + ".tmp"
+    with open(tmp, "w") as fh:
+        json.dump(g, fh, indent=1)
+    os.replace(tmp, json_path)
+    return g
 
 
 # ----------------------------------------------------------------------------
@@ -511,37 +828,68 @@ def _um(s: str) -> float:
     return round(v * 1e6, 6) if re.search(r"[a-zA-Z]\s*$", s) else v
 
 
+def _write_atomic(path: str, text: str) -> None:
+    tmp = path + ".tmp"
+    with open(tmp, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, path)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m deltatank.coil",
-                                 description="delta-tank transformer: lumped model (L1, L2, k, R1, R2)")
-    ap.add_argument("--od", default="90u", help="primary outer dimension (e.g. 90u)")
-    ap.add_argument("--w", default="8u", help="primary width")
-    ap.add_argument("--od2", default=None, help="secondary outer dimension (default od-2w-2*gap)")
-    ap.add_argument("--w2", default="10u", help="secondary width")
-    ap.add_argument("--gap", default="3u", help="primary/secondary spacing (used when --od2 absent)")
+                                 description="delta-tank P-S-P transformer: draw it (klayout.db) "
+                                             "and write its lumped model (PEEC of the drawn bars)")
+    ap.add_argument("--od", default="90u", help="outer primary ring's outer dimension (e.g. 90u)")
+    ap.add_argument("--w", default="8u", help="outer primary ring's width")
+    ap.add_argument("--w2", default="10u", help="secondary ring's width")
+    ap.add_argument("--w3", default="8u", help="inner primary ring's width")
+    ap.add_argument("--od2", default=None, help="secondary's outer dimension (default: 2.5 um inside)")
+    ap.add_argument("--od3", default=None, help="inner ring's outer dimension (default: 2.5 um inside)")
     ap.add_argument("--metal", default="TopMetal2")
-    ap.add_argument("--freq", default="21g", help="frequency for the skin factor")
-    ap.add_argument("--out", default=None, help="directory for xfmr.spice")
+    ap.add_argument("--freq", default="21g", help="frequency of the lumped model")
+    ap.add_argument("--out", default="runs/coil", help="folder for xfmr.gds and xfmr.spice")
     ap.add_argument("--name", default="xfmr", help="subckt name")
+    ap.add_argument("--block", default=None,
+                    help="take every size (and the guard ring) from blocks/<block>/sizes.toml")
+    ap.add_argument("--em-geometry", default=None, metavar="JSON",
+                    help="also write the field-solve geometry (JSON + GDS) for signoff/em.py")
+    def one_line_error(msg):            # argparse's usage + error, as one line
+        print(f"coil: {msg}", file=sys.stderr)
+        sys.exit(2)
+    ap.error = one_line_error
     a = ap.parse_args(argv)
     try:
-        xf = Transformer(od1=_um(a.od), w1=_um(a.w), od2=_um(a.od2) if a.od2 else None,
-                         w2=_um(a.w2), gap12=_um(a.gap), metal=a.metal, freq=_num(a.freq))
+        if a.block:
+            from . import sizes
+            xf = sizes.transformer(sizes.load(a.block))
+        else:
+            xf = Transformer(od1=_um(a.od), w1=_um(a.w), w2=_um(a.w2), w3=_um(a.w3),
+                             od2=_um(a.od2) if a.od2 else None, od3=_um(a.od3) if a.od3 else None,
+                             metal=a.metal, freq=_num(a.freq))
+        if not 1e6 <= xf.freq <= 1e12:
+            raise ValueError(f"frequency {xf.freq:g} Hz is not a frequency of this coil (1 MHz-1 THz)")
+        xf.check()
         e = electrical(xf)
-        if a.out:
-            os.makedirs(a.out, exist_ok=True)
-            with open(os.path.join(a.out, "xfmr.spice"), "w") as fh:
-                fh.write(spice_model(xf, a.name))
+        os.makedirs(a.out, exist_ok=True)
+        ly = kdb.Layout()
+        ly.dbu = 0.001
+        draw(ly, ly.create_cell(a.name), xf)
+        gds = os.path.join(a.out, f"{a.name}.gds")
+        ly.write(gds + ".tmp.gds")
+        os.replace(gds + ".tmp.gds", gds)
+        _write_atomic(os.path.join(a.out, f"{a.name}.spice"), spice_model(xf, a.name))
+        if a.em_geometry:
+            em_geometry(xf, a.em_geometry)
     except (ValueError, OSError) as exc:
-        print(f"error: {exc}", file=sys.stderr)
+        print(f"coil: {exc}", file=sys.stderr)
         return 2
-    print(f"L1 = {e['L1']*1e12:.2f} pH  L2 = {e['L2']*1e12:.2f} pH  k = {e['k']:.4f}")
-    print(f"R1 = {e['R1']:.4f} ohm  R2 = {e['R2']:.4f} ohm  at {e['freq']/1e9:g} GHz "
-          f"(Rdc {e['R1dc']:.4f}/{e['R2dc']:.4f}, skin x{e['skin']:.3f})")
-    print(f"od2 = {xf.d2:g} um, spacing = {xf.spacing:g} um, Rsheet = {e['Rsheet']} ohm/sq, "
-          f"t = {e['t']*1e6:g} um from {e['source']}")
-    if a.out:
-        print(f"wrote {os.path.join(a.out, 'xfmr.spice')}")
+    print(f"P-S-P rings od {xf.od1:g}/{xf.d2:g}/{xf.d3:g} um, w {xf.w1:g}/{xf.w2:g}/{xf.w3:g} um, "
+          f"{xf.metal}; PEEC at {e['freq'] / 1e9:g} GHz ({e['filaments']} filaments):")
+    print(f"L1 = {e['L1'] * 1e12:.2f} pH  L2 = {e['L2'] * 1e12:.2f} pH  k = {e['k']:.4f}")
+    print(f"R1 = {e['R1']:.4f} ohm  R2 = {e['R2']:.4f} ohm  Q1 = {e['Q1']:.1f}  Q2 = {e['Q2']:.1f}  "
+          f"(R at DC {e['R1dc']:.4f} / {e['R2dc']:.4f} ohm)")
+    print(f"wrote {gds} and {os.path.join(a.out, a.name + '.spice')}"
+          + (f" and {a.em_geometry}" if a.em_geometry else ""))
     return 0
 
 

@@ -127,31 +127,35 @@ def to_ngspice(kpex_netlist_text: str, coil_subckt_map: CoilMap | None,
 
 
 def transformer_map(model: str, primary: tuple[str, str, str], secondary: tuple[str, str],
-                    name: str = "XTR1") -> CoilMap:
-    """Handler for the project's transformer `.subckt <model> p1 p2 pc s1 s2`.
+                    sub: str = "sub!", name: str = "XTR1") -> CoilMap:
+    """Handler for the project's P-S-P transformer `.subckt <model> p1 p2 pc s1 s2 sub`.
 
-    primary = (p1, p2, pc) and secondary = (s1, s2) are net names as kpex writes them, so the
-    coil leads must carry labels. Matching is by net set, because kpex orders coil terminals
-    by position; the caller's names fix the winding sense. Checks that pc really is the
-    inductor3's centre tap (middle terminal) and that no other coil is present, so a layout
-    change that moves or adds a coil fails here instead of simulating the wrong thing.
-    The coil's substrate terminal is dropped: its substrate coupling belongs in the model.
-    """
+    The layout holds three coil devices: the outer primary ring (inductor3 on p1, pc, p2),
+    the secondary (inductor2 on s1, s2) and the inner primary ring (inductor2 on p1, p2,
+    in parallel with the outer one).  primary = (p1, p2, pc) and secondary = (s1, s2) are
+    net names as kpex writes them, so the coil leads must carry labels.  Matching is by
+    net set, because kpex orders coil terminals by position; the caller's names fix the
+    winding sense.  Checks that pc really is the inductor3's centre tap (middle terminal)
+    and that no other coil is present, so a layout change that moves, drops or adds a
+    coil fails here instead of simulating the wrong thing.  The three devices become one
+    model instance; its substrate terminal goes to ``sub`` (the coil's capacitance to
+    the substrate is in the model, the marker keeps kpex from extracting it)."""
     p1, p2, pc = primary
     s1, s2 = secondary
 
     def _map(coils: list[Device]) -> list[str]:
         pri = [d for d in coils if d.model == "inductor3" and set(d.nets[:3]) == {p1, p2, pc}]
+        inner = [d for d in coils if d.model == "inductor2" and set(d.nets[:2]) == {p1, p2}]
         sec = [d for d in coils if d.model == "inductor2" and set(d.nets[:2]) == {s1, s2}]
-        if len(pri) != 1 or len(sec) != 1 or len(coils) != 2:
+        if len(pri) != 1 or len(sec) != 1 or len(inner) != 1 or len(coils) != 3:
             found = ", ".join(f"{d.name} {d.model} {' '.join(d.nets)}" for d in coils)
-            raise ValueError(f"expected one inductor3 on {primary} and one inductor2 on "
-                             f"{secondary}; found: {found}")
+            raise ValueError(f"expected one inductor3 on {primary}, one inductor2 on {(p1, p2)} and "
+                             f"one inductor2 on {secondary}; found: {found}")
         if pri[0].nets[1] != pc:
             raise ValueError(f"{pc} is not the centre tap of {pri[0].name} (nets {pri[0].nets})")
-        return [f"* {pri[0].name} {pri[0].model} {' '.join(f'{k}={v}' for k, v in pri[0].params.items())}"
-                f" + {sec[0].name} {sec[0].model} {' '.join(f'{k}={v}' for k, v in sec[0].params.items())}",
-                f"{name} {p1} {p2} {pc} {s1} {s2} {model}"]
+        desc = " + ".join(f"{d.name} {d.model} {' '.join(f'{k}={v}' for k, v in d.params.items())}"
+                          for d in (pri[0], sec[0], inner[0]))
+        return [f"* {desc}", f"{name} {p1} {p2} {pc} {s1} {s2} {sub} {model}"]
     return _map
 
 
@@ -159,12 +163,61 @@ def transformer_map(model: str, primary: tuple[str, str, str], secondary: tuple[
 # De-embedding of device-internal capacitance
 # ---------------------------------------------------------------------------------------
 # kpex black-boxes only MIM caps: inside a PCell it still extracts the device's own metal
-# and poly (for sg13_hv_svaricap: the Metal1 and poly gate combs, G1-G2, and the gate poly
-# over its own well, G-W), which the kit model already holds, since it was fitted on that
-# very structure.  Counting them again adds ~100 fF of fixed capacitance to the varactor
-# nets of vco_x.  The fix: extract the same device instances alone, in place, with no
-# routing, and subtract what kpex finds between the terminals of each device from the
-# full extraction.  Coupling between different devices stays (no model holds it).
+# and poly, some of which the kit model already holds, since it was fitted on that very
+# structure.  The fix: extract the same device instances alone, in place, with no routing,
+# and subtract from the full extraction what kpex finds between those terminals of each
+# device whose capacitance the kit model holds -- and only those.  Each model says which
+# terminal-role pairs it holds, with the kit line that holds it (``HeldCaps``); a pair it
+# does not hold (for the varactor: a gate to the substrate) stays in the netlist, as does
+# coupling between different devices (no model holds it).
+
+from dataclasses import field as _field  # noqa: E402 (this section's own import)
+
+
+@dataclass(frozen=True)
+class HeldCaps:
+    """The capacitance a kit model holds between its terminals.
+
+    roles: the terminal roles in kpex's X-line order (the subckt's pin order, substrate
+    last); held: {(role, role): "kit file:line -- the element that holds it"}; kept:
+    {(role, role): why such a pair is not held} for the pairs worth a reason; pcell: the
+    layout PCell of the device (for the devices-alone reference layout)."""
+    model: str
+    pcell: str
+    roles: tuple
+    held: dict
+    kept: dict = _field(default_factory=dict)
+
+    def holds(self, a: str, b: str) -> str | None:
+        return self.held.get((a, b)) or self.held.get((b, a))
+
+    def why_kept(self, a: str, b: str) -> str:
+        return self.kept.get((a, b)) or self.kept.get((b, a)) or NOT_HELD
+
+
+# sg13_hv_svaricap, from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_svaricaphv_mod.lib
+# (included by cornerMOShv.lib:121 for mos_tt):
+#   :27  .subckt sg13_hv_svaricap G1 W G2 bn
+#   :73  nmvcap1 G1 bi1 W0 sg13_hv_svaricap ...  (mosvar, osdi/mosvar.osdi: the MOS C-V of
+#   :76  nmvcap2 G2 bi2 W0 sg13_hv_svaricap ...   gate to well, with its fringe: :118 cfrl,
+#        :119 cfrw, "fringing capacitance in length/width direction" in mosvar.osdi); W0 is
+#        W through the well resistance rww (:79)
+#   :85  ck_g12 G1 G2a c = ((ck0+ckw*w)+ckwnx*w/(Nx*Ny))*Nx*Ny, :86 rk G2a G2: the coupling
+#        of the two gate combs (15.7 fF at w=9.74u Nx=10; kpex finds 16.3 fF per device)
+#   :80-82 dsubw W1 W (+ :81 rsubw W1 bn): the well-substrate JUNCTION, which kpex does not
+#        extract (it makes the nwell a plate of net W), so kpex's W-sub! is wiring: not held
+#   no element joins G1 or G2 to bn: gate-to-substrate capacitance is not held
+_SVARICAP_LIB = "sg13g2_svaricaphv_mod.lib"
+SVARICAP = HeldCaps(
+    model="sg13_hv_svaricap", pcell="SVaricap", roles=("G1", "W", "G2", "bn"),
+    held={("G1", "W"): f"{_SVARICAP_LIB}:73 nmvcap1 G1-W0 (mosvar gate-well C incl. fringe cfrl/cfrw :118-119)",
+          ("G2", "W"): f"{_SVARICAP_LIB}:76 nmvcap2 G2-W0 (mosvar gate-well C incl. fringe cfrl/cfrw :118-119)",
+          ("G1", "G2"): f"{_SVARICAP_LIB}:85 ck_g12 G1-G2a (gate comb coupling, rk :86)"},
+    kept={("G1", "bn"): f"{_SVARICAP_LIB}:27-86: no element joins a gate to bn",
+          ("G2", "bn"): f"{_SVARICAP_LIB}:27-86: no element joins a gate to bn",
+          ("W", "bn"): f"{_SVARICAP_LIB}:80-82 dsubw is the well junction, which kpex does not "
+                       "extract (the nwell is a plate of net W): kpex's W-sub! is wiring"})
+NOT_HELD = "no element of the kit model joins these terminals"
 
 _CEXT = re.compile(r"^(Cext_\S+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f\s*$")
 
@@ -184,24 +237,46 @@ def _devices(text: str, models) -> dict[tuple, list[Device]]:
     return out
 
 
-def deembed(full_text: str, ref_text: str, models: Sequence[str]) -> tuple[str, dict]:
-    """Subtract from ``full_text`` the caps ``ref_text`` (the same devices alone) holds
-    between the terminals of each device of ``models``.  Devices pair up in order within
-    each (model, parameters) group; the counts must agree.  Each net pair's Cext lines
-    are scaled down together, never below zero.  Returns (text, {net pair: fF removed})."""
-    full, ref = _devices(full_text, models), _devices(ref_text, models)
+def deembed(full_text: str, ref_text: str, models: Sequence[HeldCaps]) -> tuple[str, list[dict]]:
+    """Subtract from ``full_text`` the caps that ``ref_text`` (the same devices alone) holds
+    between those terminals of each device whose pair its model holds (``HeldCaps``).
+    Devices pair up in order within each (model, parameters) group; the counts must agree.
+    Each net pair's Cext lines are scaled down together, never below zero.
+
+    Returns (text, report): one row per net pair on which the reference found capacitance
+    between a device's terminals: {"pair", "roles", "models", "in_devices_fF",
+    "removed_fF", "held_by"} -- held_by lists the kit lines that hold what was removed, or
+    is None when the pair stays (then "why_kept" says so)."""
+    spec = {h.model: h for h in models}
+    full, ref = _devices(full_text, spec), _devices(ref_text, spec)
     if {k: len(v) for k, v in full.items()} != {k: len(v) for k, v in ref.items()}:
         raise ValueError("de-embedding: the reference extraction holds other devices than the layout")
     ref_caps = _caps(ref_text)
     remove: dict[tuple[str, str], float] = {}
+    rows: dict[tuple[str, str], dict] = {}
     for k, devs in ref.items():
+        h = spec[k[0]]
         for rd, fd in zip(devs, full[k]):
+            if len(rd.nets) != len(h.roles):
+                raise ValueError(f"{rd.name} {h.model}: {len(rd.nets)} terminals, roles {h.roles}")
             role = {n: i for i, n in enumerate(rd.nets)}
             for _, a, b, c in ref_caps:
                 if a in role and b in role and a != b:
                     pair = tuple(sorted((fd.nets[role[a]], fd.nets[role[b]])))
-                    if pair[0] != pair[1]:
+                    if pair[0] == pair[1]:
+                        continue
+                    ra, rb = h.roles[role[a]], h.roles[role[b]]
+                    why = h.holds(ra, rb)
+                    row = rows.setdefault(pair, {"roles": set(), "models": set(), "in_devices_fF": 0.0,
+                                                 "held": set(), "kept": set()})
+                    row["roles"].add("-".join(sorted((ra, rb))))
+                    row["models"].add(h.model)
+                    row["in_devices_fF"] += c
+                    if why:
+                        row["held"].add(why)
                         remove[pair] = remove.get(pair, 0.0) + c
+                    else:
+                        row["kept"].add(f"{h.model}: {h.why_kept(ra, rb)}")
     total: dict[tuple[str, str], float] = {}
     for _, a, b, c in _caps(full_text):
         pair = tuple(sorted((a, b)))
@@ -214,5 +289,23 @@ def deembed(full_text: str, ref_text: str, models: Sequence[str]) -> tuple[str, 
         if pair in scale:
             line = f"{m[1]} {m[2]} {m[3]} {float(m[4]) * scale[pair]:.6g}f"
         out.append(line)
-    removed = {f"{a}-{b}": min(r, total.get((a, b), 0.0)) for (a, b), r in remove.items()}
-    return "\n".join(out) + "\n", removed
+    report = []
+    for (a, b), row in sorted(rows.items()):
+        removed = min(remove.get((a, b), 0.0), total.get((a, b), 0.0))
+        r = {"pair": f"{a}-{b}", "roles": "/".join(sorted(row["roles"])),
+             "models": "/".join(sorted(row["models"])), "in_devices_fF": row["in_devices_fF"],
+             "removed_fF": removed, "held_by": "; ".join(sorted(row["held"])) or None}
+        if row["kept"]:
+            r["why_kept"] = "; ".join(sorted(row["kept"]))
+        report.append(r)
+    return "\n".join(out) + "\n", report
+
+
+def deembed_table(report: list[dict]) -> str:
+    """The de-embedding report as text lines (pex prints it)."""
+    lines = [f"{'net pair':<16s} {'roles':<12s} {'in devices':>10s} {'removed':>8s}  held by (kit line)"]
+    for r in report:
+        lines.append(f"{r['pair']:<16s} {r['roles']:<12s} {r['in_devices_fF']:8.2f}fF {r['removed_fF']:6.2f}fF  "
+                     + (r["held_by"] or "") + (f"{'; ' if r['held_by'] else ''}kept: {r['why_kept']}"
+                                               if r.get("why_kept") else ""))
+    return "\n".join(lines)

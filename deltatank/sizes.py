@@ -32,5 +32,6 @@ def load(block: str, overrides: dict | None = None) -> dict:
 
 def transformer(s: dict) -> coil.Transformer:
     t = s["tank"]
-    return coil.Transformer(od1=t["od1"], w1=t["w1"], od2=t["od2"], w2=t["w2"], metal=t["metal"],
-                            freq=t["freq"])
+    return coil.Transformer(od1=t["od1"], w1=t["w1"], od2=t["od2"], w2=t["w2"], od3=t["od3"],
+                            w3=t["w3"], metal=t["metal"], freq=t["freq"],
+                            ring_gap=t["ring_gap"], ring_w=t["ring_w"], ring_slit=t["ring_slit"])

@@ -12,7 +12,8 @@ Kit devices are PCell instances of library SG13_dev; the transformer is drawn by
 Floorplan (coil centre = origin, coil leads toward -y):
 
     +y   VCC pin on the centre-tap lead (TopMetal2)
-         transformer inside the closed p+ guard ring (Activ/pSD/Cont/Metal1 = GND)
+         transformer inside the p+ guard ring (Activ/pSD/Cont/Metal1 = GND), one
+         slit through it at the top middle (no shorted turn around the coil)
          ---- ring ----
          CF1 | OUTP lead  (secondary leads VG1 VG2)  OUTN lead | CF2     TopMetal1 leads
               OUTN bus (M3)  /  OUTP bus (M3)
@@ -30,10 +31,11 @@ between varactors -> Metal2 spines outside the straps (one per side); nothing of
 VTUNE/GND/VB runs over the combs or along the straps on an adjacent layer.
 
 Electrical pins are texts on <metal>/25 with a pin shape on <metal>/2.  The guard ring
-is a Metal1 annulus of its own: GND Metal1 (frame, pair row) stops 0.3 um short of it
-and is tied to it through Metal2 bridges, so deleting the ring (Activ/pSD/Cont/Metal1
-and the bridges' Via1 inside the annulus) leaves DRC and LVS clean and only the
-ring check can see it.  The GND pin sits on the frame, not on the ring.
+is a p+ annulus with one slit through all its layers (top middle: no shorted turn
+around the coil) and touches no other Metal1: GND Metal1 (frame, pair row) stops 0.3 um
+short of it and is tied to it through Metal2 bridges, so deleting the ring
+(Activ/pSD/Cont/Metal1 and the bridges' Via1 inside the annulus) leaves DRC and LVS
+clean and only the ring check can see it.  The GND pin sits on the frame, not on the ring.
 sizes_override: "section.key=value,..." (e.g. "tank.od1=82,tank.od2=60").
 """
 from __future__ import annotations
@@ -202,10 +204,15 @@ def build(s):
     A1 = xf.od1 / 2
     p1, p2, pc, s1, s2 = (term[k] for k in ("p1", "p2", "pc", "s1", "s2"))
     lead_y = p1["y"]                       # lead ends (-y side)
-    ring_w = 2.0
-    ring_gap = 6.0                          # coil outline -> ring inner edge
-    rin = A1 + ring_gap
-    ring = coil.draw_guard_ring(ly, top, kdb.DBox(-rin, -rin, rin, rin), ring_w)
+    # guard ring around the coil, with one slit through it at the middle of its top side:
+    # nothing attaches there (the GND ties are at the bottom; the VCC lead passes over on
+    # TopMetal2) and on the axis x = 0 the ring stays mirror-symmetric for OUTP / OUTN.
+    # Why the slit (a closed ring is a shorted turn): coil.draw_guard_ring.
+    tk = s["tank"]
+    ring_w = float(tk["ring_w"])
+    rin = A1 + float(tk["ring_gap"])        # coil outline -> ring inner edge
+    ring = coil.draw_guard_ring(ly, top, kdb.DBox(-rin, -rin, rin, rin), ring_w,
+                                slit=float(tk["ring_slit"]))
     rout = rin + ring_w
     ring_bot = -rout                        # lowest y of the ring
     if lead_y > ring_bot - 1.0:
@@ -521,8 +528,10 @@ def build(s):
         lc = snap(sb.center().x - sgn * 0.2)
         if abs(lc) - lead_w / 2 > abs(t["x"]) + t["width"] / 2 - 0.5:
             raise RuntimeError("secondary lead does not meet its strap lead")
-        d.rect("TM2", xa, t["y"] - 3.0, xb, t["y"] + 0.5)
-        d.rect("TM2", lc - lead_w / 2, y_stk[0], lc + lead_w / 2, t["y"] - 0.5)
+        # a bar under the lead end that spans both the coil lead and the strap lead, so
+        # the jog leaves no notch narrower than TM2.b
+        d.rect("TM2", min(xa, lc - lead_w / 2), t["y"] - 3.0, max(xb, lc + lead_w / 2), t["y"] + 0.5)
+        d.rect("TM2", lc - lead_w / 2, y_stk[0], lc + lead_w / 2, t["y"] - 2.5)
         d.stack(sb, "M2", "TM2", boxes={"TM2": B(min(sb.left, lc - lead_w / 2), y_stk[0],
                                                  max(sb.right, lc + lead_w / 2), y_stk[1])})
 
@@ -693,8 +702,10 @@ def build(s):
         xv = cttm.right - 2.0
     else:
         xv = est.left
-    d.rect("TM1", min(est.left, xv), est.bottom - 1.0, max(est.left + 2.0, xv + 2.0), est.top)
-    d.rect("TM1", xv, cttm.top - 1.0, xv + 2.0, est.bottom - 0.9)
+    xa, xb = min(est.left, xv), max(est.left + 2.0, xv + 2.0)
+    d.rect("TM1", xa, est.bottom - 1.0, xb, est.top)
+    # one straight column (no step facing the stack's own TM1 box closer than TM1.b)
+    d.rect("TM1", xa, cttm.top - 1.0, xb, est.bottom - 0.9)
     # CT bottom plate (GND) -> frame: M5 stub, stack M5 -> M1 on the frame
     gy = (ctm5.bottom + 2.0, ctm5.bottom + 6.0)
     d.rect("M5", ctm5.right - 0.5, gy[0], frame_x + ring_w, gy[1])
@@ -742,8 +753,10 @@ def build(s):
                                 "box": [hx, pc["y"] - 5.0, hx + 2.0, pc["y"] - 3.0],
                                 "edge": hedge, "gap": hgap, "dir": "+x"}
     # ring stack; Via1 only as the cuts of the Metal2 ties that land on the ring
+    c = ring["slit"]
     hooks["guard_ring"] = {"layers": {"Activ": [1, 0], "pSD": [14, 0], "Cont": [6, 0], "Metal1": [8, 0],
-                                      "Via1": [19, 0]}}
+                                      "Via1": [19, 0]},
+                           "slit": [c.left, c.bottom, c.right, c.top]}
     return ly, top, ring, hooks
 
 
@@ -777,6 +790,7 @@ def main():
         "overrides": ov,
         "guard_ring": {"layers": gr["layers"], "ring_layers": ["Activ", "pSD", "Cont", "Metal1"],
                        "outer": gr["outer"], "inner": gr["inner"], "psd_margin": 0.03,
+                       "slit": gr["slit"],
                        "width": o.right - i.right, "net": "GND",
                        "encloses": "IND (27/0) markers of the transformer"},
         "vtune_short": hooks["vtune_short"],

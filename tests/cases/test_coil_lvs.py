@@ -1,18 +1,19 @@
-"""LVS sees the size of each coil of the transformer (deltatank.coil).
+"""LVS sees the size of each coil of the P-S-P transformer (deltatank.coil).
 
 The kit deck extracts every inductor's w, s and d (custom_extractor.lvs, calc_ind_params)
 and compares them with the CDL within 5 % (custom_devices.lvs).  d counts only the core's
-bbox edges that touch no port; with the primary's centre tap in a notch of its marker,
-the top edge counts for both coils: d = od - 2w.  Checked here on the real deck:
+bbox edges that touch no port; with the outer primary's centre tap in a notch of its
+marker, the top edge counts for every ring: d = od - 2w.  Checked here on the real deck:
 
-  * the CDL's w/s/d (written by coil.cdl_params) are what the deck extracts, d > 0;
-  * a layout with one coil's outer dimension 5 % off fails LVS on that coil, and the
+  * the CDL's w/s/d (written by coil.cdl_params) are what the deck extracts, d > 0, for
+    all three rings (outer primary inductor3, secondary and inner primary inductor);
+  * a layout with one ring's outer dimension 5 % off fails LVS on that ring, and the
     problem list names it; 1 % off still matches.
 
-Geometry limit: the coils are concentric and only TM2.b + the centre-tap bump
-(coil.TAP_NOTCH) apart at their closest, so the primary cannot shrink (nor the secondary
-grow) by 5 % alone.  There the other coil moves just enough to stay legal (``variant``);
-each coil's expected LVS outcome is then worked out from its own d, and asserted.
+Geometry limit: the rings are concentric and only TM2.b (+ the centre-tap bump,
+coil.TAP_NOTCH, between the outer two) apart, so a ring cannot grow or shrink by 5 %
+alone.  There its neighbours move just enough to stay legal (``variant``); each ring's
+expected LVS outcome is then worked out from its own d, and asserted.
 """
 from __future__ import annotations
 
@@ -31,13 +32,16 @@ BLOCK = "vco_x"
 OUT = CI_RUN / "coil_lvs"
 REL_TOL = 0.05     # custom_devices.lvs: w, s, d equal within 5 % (of the mean of both values)
 EPS = 1e-3         # um: the same drawing measured by the deck and by coil.cdl_params
-# coil -> (deck device class, its outer dimension and width in [tank] of sizes.toml)
-COILS = {"primary": ("inductor3", "od1", "w1"), "secondary": ("inductor", "od2", "w2")}
+# coil -> (deck device class, CDL instance, its outer dimension and width in [tank])
+COILS = {"primary": ("inductor3", "L1", "od1", "w1"), "secondary": ("inductor", "L2", "od2", "w2"),
+         "primary_inner": ("inductor", "L3", "od3", "w3")}
+ORDER = ["od1", "od2", "od3"]                          # outside in
+MIN_SPACE = [coil.TM2_MIN_SPACE + coil.TAP_NOTCH, coil.TM2_MIN_SPACE]   # outer pair, inner pair
 
 
 # ----------------------------------------------------------------------------- helpers
 def cdl_inductors(cdl: Path) -> dict:
-    """{model: {"w", "s", "d"} in um} of the inductor lines of a CDL."""
+    """{CDL instance: {"w", "s", "d"} in um} of the inductor lines of a CDL."""
     lines = []
     for raw in Path(cdl).read_text().splitlines():
         if raw.startswith("+") and lines:
@@ -49,16 +53,13 @@ def cdl_inductors(cdl: Path) -> dict:
         tok = line.split()
         if not tok or tok[0][0].upper() != "L":
             continue
-        models = [t.lower() for t in tok[1:] if "=" not in t and t.lower() in ("inductor", "inductor3")]
-        if not models:
-            continue
         kv = dict(t.split("=", 1) for t in tok if "=" in t)
         um = {}
         for k in ("w", "s", "d"):
             m = re.fullmatch(r"([-+.\deE]+)u", kv[k])
             assert m, f"{cdl}: {k}={kv[k]} is not in um ({line})"
             um[k] = float(m.group(1))
-        out[models[0]] = um
+        out[tok[0]] = um
     return out
 
 
@@ -76,21 +77,33 @@ def inductors(lvsdb: Path) -> dict:
     db.read(str(lvsdb))
     xref = db.xref()
     assert xref is not None, f"{lvsdb} holds no cross-reference"
-    out = {cls: {"layout": [], "schematic": [], "status": set(), "names": set()}
-           for cls, _, _ in COILS.values()}
+    out = {cls: {"layout": [], "schematic": [], "pairs": []} for cls in ("inductor", "inductor3")}
     for cp in xref.each_circuit_pair():
         for pair in xref.each_device_pair(cp):
-            st = str(pair.status()).split(".")[-1]
+            rec, cls = {"status": str(pair.status()).split(".")[-1]}, None
             for side, dev in (("layout", pair.first()), ("schematic", pair.second())):
                 if dev is None or dev.device_class().name.lower() not in out:
                     continue
-                o = out[dev.device_class().name.lower()]
-                o[side].append({p.name.lower(): dev.parameter(p.name)
-                                for p in dev.device_class().parameter_definitions()})
-                o["status"].add(st)
+                cls = dev.device_class().name.lower()
+                p = {q.name.lower(): dev.parameter(q.name) for q in dev.device_class().parameter_definitions()}
                 n = dev.expanded_name()
-                o["names"].add(n if side == "layout" else "L" + n)
+                p["name"] = n if side == "layout" else "L" + n
+                out[cls][side].append(p)
+                rec[side] = p
+            if cls:
+                out[cls]["pairs"].append(rec)
     return out
+
+
+def extracted(ind: dict, cls: str, w: float) -> dict:
+    """The one layout device of ``cls`` whose width is ``w`` (the rings' widths differ)."""
+    hit = [x for x in ind[cls]["layout"] if abs(x["w"] - w) <= EPS]
+    assert len(hit) == 1, (cls, w, ind[cls]["layout"])
+    return hit[0]
+
+
+def status_of(ind: dict, cls: str, layout_name: str) -> set:
+    return {p["status"] for p in ind[cls]["pairs"] if p.get("layout", {}).get("name") == layout_name}
 
 
 def differs(a: float, b: float) -> bool:
@@ -99,18 +112,25 @@ def differs(a: float, b: float) -> bool:
 
 
 def variant(target: str, factor: float) -> dict:
-    """Size overrides: ``target`` coil's outer dimension times ``factor``; the other coil
-    only moves if the coils would come closer than TM2.b + the centre-tap bump."""
+    """Size overrides: ``target`` ring's outer dimension times ``factor``; its neighbours
+    only move (outward or inward, one after the other) if rings would come closer than
+    their minimum spacing."""
     t = sizes.load(BLOCK)["tank"]
-    od = {"od1": float(t["od1"]), "od2": float(t["od2"])}
-    key = COILS[target][1]
+    od = {k: float(t[k]) for k in ORDER}
+    w = {"od1": t["w1"], "od2": t["w2"], "od3": t["w3"]}
+    key = COILS[target][2]
     od[key] = round(od[key] * factor, 2)
-    room = 2 * t["w1"] + 2 * (coil.TM2_MIN_SPACE + coil.TAP_NOTCH)   # od1 - od2, closest legal
-    if od["od1"] - od["od2"] < room - 1e-9:
-        if target == "primary":
-            od["od2"] = math.floor((od["od1"] - room) * 100 + 1e-6) / 100
-        else:
-            od["od1"] = math.ceil((od["od2"] + room) * 100 - 1e-6) / 100
+    i0 = ORDER.index(key)
+    for i in range(i0 - 1, -1, -1):          # rings outside the target
+        a, b = ORDER[i], ORDER[i + 1]
+        need = od[b] + 2 * w[a] + 2 * MIN_SPACE[i]
+        if od[a] < need - 1e-9:
+            od[a] = math.ceil(need * 100 - 1e-6) / 100
+    for i in range(i0, len(ORDER) - 1):      # rings inside the target
+        a, b = ORDER[i], ORDER[i + 1]
+        room = od[a] - 2 * w[a] - 2 * MIN_SPACE[i]
+        if od[b] > room + 1e-9:
+            od[b] = math.floor(room * 100 + 1e-6) / 100
     return {f"tank.{k}": v for k, v in od.items() if abs(v - t[k]) > 1e-9}
 
 
@@ -120,7 +140,7 @@ CASES = [(c, f) for c in COILS for f in (1.05, 0.95, 1.01)]
 def case_id(case) -> str:
     target, f = case
     pct = round((f - 1) * 100)
-    return f"{COILS[target][1]}_{'plus' if pct > 0 else 'minus'}{abs(pct)}"
+    return f"{COILS[target][2]}_{'plus' if pct > 0 else 'minus'}{abs(pct)}"
 
 
 @pytest.fixture(scope="module")
@@ -146,52 +166,49 @@ def variants(spine):
 
 
 def check_case(r: dict, nominal_cdl: dict):
-    """Per coil: the layout's extracted w, s, d are the drawing's (coil.cdl_params of
-    the variant sizes, d = od - 2w); the coil fails LVS - and is named in the problem
-    list - exactly when its d is outside the deck's tolerance.  Returns the coils that
-    fail."""
+    """Per ring: the layout's extracted w, s, d are the drawing's (coil.cdl_params of the
+    variant sizes, d = od - 2w); the ring fails LVS - and is named in the problem list -
+    exactly when its d is outside the deck's tolerance.  Returns the rings that fail."""
     assert "error" not in r, r
     s = sizes.load(BLOCK, r["overrides"])
     drawn = coil.cdl_params(sizes.transformer(s))
     failing = set()
-    for name, (cls, od, w) in COILS.items():
-        ext = r["inductors"][cls]
-        assert len(ext["layout"]) == 1, (cls, ext)
-        x, nom = ext["layout"][0], nominal_cdl[cls]
+    for name, (cls, inst, od, w) in COILS.items():
+        x, nom = extracted(r["inductors"], cls, s["tank"][w]), nominal_cdl[inst]
         for k in ("w", "s", "d"):
-            assert abs(x[k] - drawn[name][k]) <= EPS, (cls, k, x[k], drawn[name][k])
-        assert abs(x["d"] - (s["tank"][od] - 2 * s["tank"][w])) <= EPS, (cls, x)
-        # w and s stay the nominal's: only d can make this coil fail
-        assert abs(x["w"] - nom["w"]) <= EPS and abs(x["s"] - nom["s"]) <= EPS, (cls, x, nom)
+            assert abs(x[k] - drawn[name][k]) <= EPS, (name, k, x[k], drawn[name][k])
+        assert abs(x["d"] - (s["tank"][od] - 2 * s["tank"][w])) <= EPS, (name, x)
+        # w and s stay the nominal's: only d can make this ring fail
+        assert abs(x["w"] - nom["w"]) <= EPS and abs(x["s"] - nom["s"]) <= EPS, (name, x, nom)
+        st = status_of(r["inductors"], cls, x["name"])
         if differs(x["d"], nom["d"]):
             failing.add(name)
-            assert "Match" not in ext["status"], (cls, ext["status"], x, nom)
-            rx = re.compile(r"(?<![\w$])(" + "|".join(re.escape(n) for n in sorted(ext["names"]) + [cls])
-                            + r")(?!\w)", re.I)
+            assert "Match" not in st, (name, st, x, nom)
+            rx = re.compile(r"(?<![\w$])(" + re.escape(x["name"]) + "|" + inst + r")(?!\w)", re.I)
             named = [p for p in r["problems"] if "device" in p and rx.search(p)]
-            assert named, (f"{cls} (d {x['d']:g} in the layout, {nom['d']:g} in the CDL) is not "
-                           f"named in the problem list", ext["names"], r["problems"])
+            assert named, (f"{name} (d {x['d']:g} in the layout, {nom['d']:g} in the CDL) is not "
+                           f"named in the problem list", r["problems"])
         else:
-            assert ext["status"] == {"Match"}, (cls, ext["status"], x, nom, r["problems"])
+            assert st == {"Match"}, (name, st, x, nom, r["problems"])
     return failing
 
 
 # ------------------------------------------------------------------------------- tests
 def test_cdl_coil_sizes_are_what_the_deck_extracts_and_d_is_not_zero(spine):
     cdl = cdl_inductors(spine / f"{BLOCK}.cdl")
-    ext = inductors(lvsdb_of(spine / "lvs"))
+    ind = inductors(lvsdb_of(spine / "lvs"))
     t = sizes.load(BLOCK)["tank"]
-    for name, (cls, od, w) in COILS.items():
-        c = cdl[cls]
-        assert c["d"] > 0, (cls, c)
-        assert len(ext[cls]["layout"]) == 1 and len(ext[cls]["schematic"]) == 1, (cls, ext[cls])
-        x = ext[cls]["layout"][0]
+    assert len(ind["inductor3"]["layout"]) == 1 and len(ind["inductor"]["layout"]) == 2, ind
+    for name, (cls, inst, od, w) in COILS.items():
+        c = cdl[inst]
+        assert c["d"] > 0, (name, c)
+        x = extracted(ind, cls, t[w])
         for k in ("w", "s", "d"):
-            assert abs(c[k] - x[k]) <= EPS, (cls, k, c[k], x[k])
-        assert ext[cls]["status"] == {"Match"}, (cls, ext[cls])
+            assert abs(c[k] - x[k]) <= EPS, (name, k, c[k], x[k])
+        assert status_of(ind, cls, x["name"]) == {"Match"}, (name, ind[cls])
         # the deck counts one bbox edge: d follows the outer dimension one to one
-        assert abs(c["d"] - (t[od] - 2 * t[w])) <= EPS, (cls, c, t[od], t[w])
-        assert abs(c["w"] - t[w]) <= EPS, (cls, c)
+        assert abs(c["d"] - (t[od] - 2 * t[w])) <= EPS, (name, c, t[od], t[w])
+        assert abs(c["w"] - t[w]) <= EPS, (name, c)
 
 
 @pytest.mark.parametrize("case", [c for c in CASES if c[1] != 1.01], ids=case_id)
@@ -202,7 +219,7 @@ def test_five_percent_outer_dimension_change_fails_lvs_on_that_coil(variants, sp
     assert target in failing, (r["overrides"], r["inductors"])
     assert not r["match"], r
     if len(r["overrides"]) == 1:
-        # only the target moved: the other coil must still match
+        # only the target moved: the other rings must still match
         assert failing == {target}, (failing, r["problems"])
 
 

@@ -4,8 +4,8 @@ to catch it, and nothing else.
 
   tm2_spacing   TopMetal2 square 1 um beside the VCC lead   -> DRC: TM2.b and only TM2.b
   vtune_short   Metal2 bridge VTUNE - GND                   -> LVS fails, naming VTUNE and GND
-  ring_deleted  guard ring removed (coil left in its cell)  -> ring check fails, while the
-                                                               same copy is DRC-clean and
+  ring_deleted  guard ring removed (p+, contacts, Metal1;   -> ring check fails (encloses), while
+                the coil left in its cell)                     the same copy is DRC-clean and
                                                                LVS-matched to the spine's CDL
 """
 from __future__ import annotations
@@ -56,7 +56,7 @@ def test_deleted_guard_ring_fails_the_ring_check_but_stays_drc_clean_and_lvs_mat
     gds = FAULTS / "ring_deleted" / "vco_x.gds"
     rc = ringcheck.check(gds, TOP)
     tools.write_json(FAULTS / "ring_deleted" / "ringcheck.json", rc)
-    assert not rc["ok"] and rc["failed"] == "closed", rc
+    assert not rc["ok"] and rc["failed"] == "encloses" and "p+" in rc["why"], rc
     d = result(caught, "ring_drc")
     assert d["errors"] == 0 and d["exit"] == 0, d["categories"]
     v = result(caught, "ring_lvs")

@@ -9,10 +9,15 @@ specific failure it must cause — and one just inside that passes.
              -> mismatch naming that device (CDL instance), parameter and both values;
              the nominal pair (the spine) -> match.  VB and EN labels swapped -> fails,
              naming both nets.
-  ringcheck  a cut one grid step wide -> fails (closed); a notch leaving one grid step
-             of ring -> passes the ring check (closedness only; DRC fails the neck);
-             all contacts removed -> fails (max_contact_gap); the largest contact gap
-             just past / just inside spec [layout.ringcheck] max_contact_gap.
+  ringcheck  the spine's ring (one slit through all its layers) -> passes, with no
+             conductor loop (metal or p+) around the coil; the slit closed in all layers
+             -> fails (slit: closed); closed in Metal1 only -> fails (metal_loop); a
+             second cut one grid step wide (Activ or pSD alone) -> fails (slit: cut more
+             than once); the slit widened to spec max_slit -> passes, one grid step
+             wider -> fails (encloses); a notch leaving one grid step of ring -> passes
+             the ring check (topology only; DRC fails the neck); all contacts removed, or
+             all Metal1 over them -> fails (max_contact_gap); the gap across the slit
+             widened to just past / just inside spec [layout.ringcheck] max_contact_gap.
 
 DRC and LVS runs go two at a time (deltatank.runs.parallel).
 """
@@ -59,7 +64,8 @@ def device_diffs(r: dict) -> dict:
 
 
 def ring_geometry(gds: Path) -> dict:
-    """Guard ring from the sidecar, and the x centres of the contacts in its top side."""
+    """Guard ring from the sidecar (with its slit), and the x centres of the contacts in
+    its top side."""
     ring = json.loads(gds.with_suffix(".json").read_text())["guard_ring"]
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -71,7 +77,8 @@ def ring_geometry(gds: Path) -> dict:
                  if side.contains(s.dbbox().center())})
     assert len(xs) > 10, "no contact row in the ring's top side"
     pitch = min(b - a for a, b in zip(xs, xs[1:]))
-    return {"outer": o, "inner": i, "m": float(ring["psd_margin"]), "xs": xs, "pitch": pitch}
+    return {"outer": o, "inner": i, "m": float(ring["psd_margin"]), "xs": xs, "pitch": pitch,
+            "slit": ring["slit"]}
 
 
 def between(a: float, b: float) -> float:
@@ -207,25 +214,86 @@ def ring_case(spine, name, boxes, layers) -> dict:
 
 
 def test_spine_ring_passes_with_its_contact_gap_inside_the_limit(spine):
+    """The largest gap is the one across the slit (no contacts there)."""
     r = ringcheck.check(spine / "vco_x.gds", TOP)
     lim = spec.limits()["layout"]["ringcheck"]["max_contact_gap"]
     assert r["ok"] and r["limit"]["max_contact_gap"] == lim, r
-    assert 0 < r["contact_gap"] <= lim
+    slit = ring_geometry(spine / "vco_x.gds")["slit"]
+    assert slit[2] - slit[0] < r["contact_gap"] <= lim
 
 
-def test_ring_cut_one_grid_step_wide_fails_closedness(spine):
+def test_spine_ring_leaves_no_conductor_loop_around_the_coil(spine):
+    """The point of the slit: no loop of Metal1..TopMetal2 (through vias) around the
+    coil, and none through the p+ tap (Cont, Activ & pSD) either."""
+    gds = spine / "vco_x.gds"
+    assert ringcheck.check(gds, TOP)["ok"]
+    assert ringcheck.metal_loops(gds, TOP) == []
+    assert ringcheck.metal_loops(gds, TOP, tap=True) == []
+
+
+def fill_slit(spine, name, layers) -> dict:
+    """The spine's ring with its slit drawn back in on ``layers`` -> ring check result."""
+    g = ring_geometry(spine / "vco_x.gds")
+    x0, _, x1, _ = g["slit"]
+    i, o, m = g["inner"], g["outer"], g["m"]
+    ly = kdb.Layout()
+    ly.read(str(spine / "vco_x.gds"))
+    lds = {"Activ": (1, 0), "pSD": (14, 0), "Metal1": (8, 0)}
+    for layer in layers:
+        grow = m if layer == "pSD" else 0.0
+        ly.cell(TOP).shapes(ly.layer(*lds[layer])).insert(kdb.DBox(x0 - 0.1, i[3] - grow, x1 + 0.1, o[3] + grow))
+    out = GATES / name / "vco_x.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    r = ringcheck.check(out, TOP)
+    tools.write_json(GATES / name / "ringcheck.json", r)
+    return r
+
+
+def test_ring_slit_closed_fails_the_slit_limit(spine):
+    r = fill_slit(spine, "ring_closed", ["Activ", "pSD", "Metal1"])
+    assert not r["ok"] and r["failed"] == "slit" and "closed" in r["why"], r
+
+
+def test_ring_slit_closed_in_metal1_only_is_a_metal_loop(spine):
+    """The p+ stays open, the Metal1 over the slit closes the shorted turn."""
+    r = fill_slit(spine, "ring_metal_closed", ["Metal1"])
+    assert not r["ok"] and r["failed"] == "metal_loop" and "Metal1 " in r["why"], r
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_second_cut_one_grid_step_wide_fails_the_slit_limit(spine, layer):
+    """Either p+ layer cut alone (Metal1 and contacts left), away from the slit: the ring
+    is open twice."""
     g = ring_geometry(spine / "vco_x.gds")
     xs, i, o, m = g["xs"], g["inner"], g["outer"], g["m"]
-    k = len(xs) // 2
+    k = len(xs) // 4                        # away from the slit (top middle)
     x = between(xs[k], xs[k + 1])
-    r = ring_case(spine, "ring_cut", (x, i[3] - m, x + GRID, o[3] + m), RING_LAYERS)
-    assert not r["ok"] and r["failed"] == "closed", r
-    assert r["why"].startswith("closed:")
+    r = ring_case(spine, f"ring_cut_{layer}", (x, i[3] - m, x + GRID, o[3] + m), [layer])
+    assert not r["ok"] and r["failed"] == "slit" and "more than once" in r["why"], r
+
+
+@pytest.mark.parametrize("past", [False, True], ids=["at_max_slit", "one_grid_step_wider"])
+def test_slit_width_at_its_limit(spine, past):
+    """The slit widened (all ring layers, symmetrically) to spec max_slit passes; one
+    grid step wider, the ring no longer encloses the tank within the limit."""
+    lim = spec.limits()["layout"]["ringcheck"]["max_slit"]
+    g = ring_geometry(spine / "vco_x.gds")
+    i, o, m = g["inner"], g["outer"], g["m"]
+    w = lim + (GRID if past else 0.0)
+    xc = (g["slit"][0] + g["slit"][2]) / 2
+    x0 = round((xc - w / 2) / GRID) * GRID
+    r = ring_case(spine, f"ring_slit_{'past' if past else 'at'}",
+                  (x0, i[3] - m - 1, round(x0 + w, 6), o[3] + m + 1), RING_LAYERS)
+    if past:
+        assert not r["ok"] and r["failed"] == "encloses" and "max_slit" in r["why"], r
+    else:
+        assert r["ok"], r
 
 
 def test_ring_notch_leaving_one_grid_step_passes_the_ring_check_and_fails_drc(spine, gates):
-    """The ring check judges closedness and contact spacing, not width: a neck one grid
-    step wide still closes the ring, so the ring check PASSES this copy.  The neck is
+    """The ring check judges topology and contact spacing, not width: a neck one grid
+    step wide still holds the ring together, so the ring check PASSES this copy.  The neck is
     DRC's: Activ and Metal1 width (Act.a, M1.a) fail on the same copy."""
     notched = GATES / "ring_notch" / "vco_x.gds"
     d = result(gates, "ring_notch_drc")      # the pool wrote the notched copy first
@@ -235,26 +303,39 @@ def test_ring_notch_leaving_one_grid_step_passes_the_ring_check_and_fails_drc(sp
     assert {"Act.a", "M1.a"} <= set(d["categories"]), d["categories"]
 
 
-def test_ring_without_contacts_fails_the_contact_limit(spine):
+def ring_sides(spine) -> list[tuple]:
+    """The ring's four sides as boxes (the annulus)."""
     g = ring_geometry(spine / "vco_x.gds")
     o, i = g["outer"], g["inner"]
-    sides = [(o[0], o[1], o[2], i[1]), (o[0], i[3], o[2], o[3]),
-             (o[0], i[1], i[0], i[3]), (i[2], i[1], o[2], i[3])]
-    r = ring_case(spine, "ring_no_contacts", sides, ["Cont"])
+    return [(o[0], o[1], o[2], i[1]), (o[0], i[3], o[2], o[3]),
+            (o[0], i[1], i[0], i[3]), (i[2], i[1], o[2], i[3])]
+
+
+def test_ring_without_contacts_fails_the_contact_limit(spine):
+    r = ring_case(spine, "ring_no_contacts", ring_sides(spine), ["Cont"])
     assert not r["ok"] and r["failed"] == "max_contact_gap" and r["contacts"] == 0, r
     assert "max_contact_gap" in r["why"] and "no contacts" in r["why"]
 
 
+def test_ring_without_metal_over_its_contacts_fails_the_contact_limit(spine):
+    """Contacts without Metal1 over them tie nothing down: they do not count."""
+    r = ring_case(spine, "ring_no_metal", ring_sides(spine), ["Metal1"])
+    assert not r["ok"] and r["failed"] == "max_contact_gap" and r["contacts"] == 0, r
+    assert "no contacts under Metal1" in r["why"]
+
+
 def _gap_case(spine, name, past: bool) -> tuple[dict, float, float, float]:
-    """Remove the contacts of the ring's top side between two columns x0 < x1 (all rows),
-    so the largest gap is x1 - x0.  Contacts are discrete, so "just" means within one
-    contact pitch of the limit: past = the first column pair above the limit
+    """Widen the gap across the slit: remove the contacts of the ring's top side right
+    of the slit (all rows) from the first column x0 left of it up to a column x1, so
+    the largest gap is x1 - x0.  Contacts are discrete, so "just" means within one contact
+    pitch of the limit: past = the first column pair above the limit
     (limit < gap <= limit + pitch), inside = the last at or below it
     (limit - pitch < gap <= limit)."""
     lim = spec.limits()["layout"]["ringcheck"]["max_contact_gap"]
     g = ring_geometry(spine / "vco_x.gds")
-    xs, i, o, pitch = g["xs"], g["inner"], g["outer"], g["pitch"]
-    k0 = min(range(len(xs)), key=lambda k: abs(xs[k] + lim / 2))
+    xs, i, o, pitch, slit = g["xs"], g["inner"], g["outer"], g["pitch"], g["slit"]
+    k0 = max(k for k in range(len(xs)) if xs[k] < slit[0])
+    assert xs[k0 + 1] > slit[2], "a contact column inside the slit"
     inside = [k for k in range(k0 + 1, len(xs)) if xs[k] - xs[k0] <= lim + 1e-9]
     beyond = [k for k in range(k0 + 1, len(xs)) if xs[k] - xs[k0] > lim + 1e-9]
     assert inside and beyond, f"the ring's top side is too short for a {lim} um gap"

@@ -85,3 +85,4 @@ def test_every_corner_section_exists_in_the_kits_library(kit_root):
 def test_the_ring_check_reads_its_limit_from_spec():
     from signoff import ringcheck
     assert ringcheck.max_contact_gap() == RAW["layout"]["ringcheck"]["max_contact_gap"]
+    assert ringcheck.max_slit() == RAW["layout"]["ringcheck"]["max_slit"]

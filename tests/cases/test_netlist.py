@@ -32,7 +32,7 @@ def devices(text: str, mode: str) -> dict:
 
 def test_sim_and_cdl_hold_the_same_devices_and_sizes():
     sim, cdl = devices(netlist.render("vco_x", "sim"), "sim"), devices(netlist.render("vco_x", "cdl"), "cdl")
-    coils = {"L1", "L2"}
+    coils = {"L1", "L2", "L3"}
     assert set(sim) - {"L1"} == set(cdl) - coils
     for name in set(sim) - {"L1"}:
         assert sim[name] == cdl[name], name
@@ -44,10 +44,14 @@ def test_a_size_change_reaches_both_views():
         assert d["MT"][1]["w"] == 20.0
 
 
-def test_cdl_carries_the_two_coils():
+def test_cdl_carries_the_three_coils():
+    """P-S-P: the outer primary ring with the centre tap, the secondary, and the inner
+    primary ring in parallel with the outer one (same end nets)."""
     cdl = netlist.render("vco_x", "cdl")
     assert re.search(r"^L1 OUTP VCC OUTN GND inductor3 ", cdl, re.M)
     assert re.search(r"^L2 VG1 VG2 GND inductor ", cdl, re.M)
+    assert re.search(r"^L3 OUTP OUTN GND inductor ", cdl, re.M)
+    assert len(re.findall(r"^L\d", cdl, re.M)) == 3
 
 
 @pytest.mark.parametrize("block, mode, override", [("nope", "sim", None), ("vco_x", "spef", None),

@@ -1,0 +1,165 @@
+"""make xfmr: the transformer model against the field solve.
+
+The project's transformer model (deltatank.coil: PEEC of the drawn bars, coil
+capacitances) serves both the pre- and the post-layout netlist, so every VCO figure rests
+on it.  The field solve (signoff/em.py, ``make em``: 3-D FEM of the same drawing on the
+kit's ITF stack, guard ring and port bridges included) is its independent check.  Its
+result is committed (tests/cases/em_<block>_xfmr.json) with the hash of the geometry it
+was solved for; this check
+
+  * rebuilds the field-solve geometry from blocks/<block>/sizes.toml and fails if its hash
+    is not the stored one (the drawing changed since the solve: run ``make em``);
+  * builds the model of that geometry (ports at the bridge gaps, as the solve has them),
+    simulates it in ngspice as a two-port at the solve's frequency, and holds its L1, L2,
+    k, R1 and R2 against the field's, with the tolerances of spec/spec.toml [xfmr].
+
+  python -m signoff.xfmrcheck BLOCK RUN_DIR [FIELD.json]   -> RUN_DIR/xfmrcheck.json
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from deltatank import coil, kit, runs, sizes, spec, tools
+
+REPO = Path(__file__).resolve().parent.parent
+FIGURES = ("L1", "L2", "k", "R1", "R2")
+
+
+def field_path(block: str) -> Path:
+    return REPO / "tests" / "cases" / f"em_{block}_xfmr.json"
+
+
+def limits() -> dict:
+    """{figure: relative tolerance} and the frequency, from spec/spec.toml [xfmr]."""
+    try:
+        x = spec.limits()["xfmr"]
+        tol = {"L1": x["l_tol"], "L2": x["l_tol"], "k": x["k_tol"], "R1": x["r_tol"], "R2": x["r_tol"]}
+        freq = x["freq"]
+    except (KeyError, TypeError) as exc:
+        raise ValueError(f"spec/spec.toml [xfmr] lacks {exc}") from None
+    for k, v in {**tol, "freq": freq}.items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+            raise ValueError(f"spec [xfmr] {k} must be a positive number, not {v!r}")
+    return {"tol": tol, "freq": float(freq)}
+
+
+def em_transformer(block: str):
+    """The block's transformer as the field solve sees it (ports at the bridges)."""
+    return sizes.transformer(sizes.load(block))
+
+
+def geometry_hash(xf) -> str:
+    ly, cell = coil.em_layout(xf)
+    return coil.geometry_hash(ly, cell)
+
+
+def twoport(model_text: str, name: str, freq: float, run_dir: Path) -> dict:
+    """Z of the subckt ``name`` (p1 p2 pc s1 s2 sub) as a two-port, P = p1-p2 and
+    S = s1-s2, pc open, sub grounded: an ngspice .ac at ``freq`` per driven port."""
+    run_dir = runs.fresh(run_dir)
+    z = {}
+    for drive in ("P", "S"):
+        src = "p1 p2" if drive == "P" else "s1 s2"
+        deck = run_dir / f"z_{drive}.spice"
+        deck.write_text("\n".join([
+            f"* {name} two-port, port {drive} driven with 1 A",
+            model_text,
+            f"X1 p1 p2 pc s1 s2 0 {name}",
+            f"I1 {src.split()[1]} {src.split()[0]} dc 0 ac 1",
+            # DC paths for the operating point only (1 Tohm loads nothing at 21 GHz)
+            *[f"Rdc{n} {n} 0 1e12" for n in ("p1", "p2", "pc", "s1", "s2")],
+            f".ac lin 1 {freq:g} {freq:g}",
+            ".control", "set num_threads=1", "run",
+            "let vp = v(p1) - v(p2)", "let vs = v(s1) - v(s2)",
+            "print real(vp) imag(vp) real(vs) imag(vs)", ".endc", ".end", ""]))
+        proc = runs.ngspice(deck)
+        log = (run_dir / "ngspice.log").read_text(errors="replace")
+        vals = {f"{a}_{b}": float(c) for a, b, c in
+                re.findall(r"^(real|imag)\((vp|vs)\)\s*=\s*([-+.\deE]+)", log, re.M)}
+        if proc.returncode != 0 or len(vals) != 4:
+            raise RuntimeError(f"ngspice two-port ({drive}) failed: see {run_dir / 'ngspice.log'}")
+        z[drive] = (complex(vals["real_vp"], vals["imag_vp"]), complex(vals["real_vs"], vals["imag_vs"]))
+    w = 2 * math.pi * freq
+    z11, z21 = z["P"]
+    z12, z22 = z["S"]
+    zm = (z12 + z21) / 2
+    return {"L1": z11.imag / w, "L2": z22.imag / w, "k": (zm.imag / w) / math.sqrt(z11.imag * z22.imag / w / w),
+            "R1": z11.real, "R2": z22.real, "Q1": z11.imag / z11.real, "Q2": z22.imag / z22.real}
+
+
+def compare(model: dict, field: dict, tol: dict) -> list[dict]:
+    """Per figure: model, field, relative difference (model/field - 1), tolerance, ok.
+    k compares by magnitude (a port's sense only sets its sign)."""
+    out = []
+    for f in FIGURES:
+        m, e = float(model[f]), float(field[f])
+        if f == "k":
+            m, e = abs(m), abs(e)
+        if not (math.isfinite(m) and math.isfinite(e)) or e <= 0:
+            out.append({"figure": f, "model": m, "field": e, "rel": None, "tol": tol[f], "ok": False})
+            continue
+        rel = m / e - 1
+        out.append({"figure": f, "model": m, "field": e, "rel": rel, "tol": tol[f],
+                    "ok": abs(rel) <= tol[f] + 1e-12})
+    return out
+
+
+def load_field(path: Path, freq: float) -> dict:
+    """The stored field solve: its geometry hash and its figures at ``freq``."""
+    try:
+        d = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as exc:
+        raise ValueError(f"no field solve at {path} ({exc.__class__.__name__}): run make em") from None
+    pts = [p for p in d.get("results", []) if abs(p.get("freq", 0) - freq) <= 1e-6 * freq]
+    if not pts or "hash" not in d:
+        raise ValueError(f"{path} holds no field solve at {freq / 1e9:g} GHz with a geometry hash")
+    return {"hash": d["hash"], **pts[0]}
+
+
+def check(block: str, run_dir: Path, field: Path | None = None) -> dict:
+    kit.require()
+    lim = limits()
+    field = Path(field) if field else field_path(block)
+    fd = load_field(field, lim["freq"])
+    xf = em_transformer(block)
+    if abs(xf.freq - lim["freq"]) > 1e-6 * lim["freq"]:
+        raise ValueError(f"blocks/{block}/sizes.toml [tank] freq {xf.freq:g} is not spec [xfmr] freq "
+                         f"{lim['freq']:g}")
+    h = geometry_hash(xf)
+    res = {"block": block, "field": str(field), "freq": lim["freq"], "hash": h, "field_hash": fd["hash"]}
+    if h != fd["hash"]:
+        return {**res, "ok": False, "failed": "geometry",
+                "why": f"geometry: the drawn transformer (hash {h[:12]}) is not the one the field "
+                       f"solve was run on ({fd['hash'][:12]}): run make em"}
+    name = f"{block}_xfmr_em"
+    text = coil.spice_model(xf, name, caps=coil.model_caps(xf, bridges=True), bridges=True)
+    model = twoport(text, name, lim["freq"], Path(run_dir) / "twoport")
+    rows = compare(model, fd, lim["tol"])
+    bad = [r for r in rows if not r["ok"]]
+    why = "; ".join(f"{r['figure']}: model {r['model']:.4g} vs field {r['field']:.4g} "
+                    f"({(r['rel'] or float('nan')) * 100:+.2f} %, limit +-{r['tol'] * 100:g} %)" for r in rows)
+    return {**res, "ok": not bad, "failed": bad[0]["figure"] if bad else None, "rows": rows,
+            "model": model, "why": why}
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (2, 3):
+        print("usage: python -m signoff.xfmrcheck BLOCK RUN_DIR [FIELD.json]", file=sys.stderr)
+        return 2
+    try:
+        r = check(argv[0], Path(argv[1]), Path(argv[2]) if len(argv) == 3 else None)
+    except (ValueError, RuntimeError, kit.NoKit) as exc:
+        print(f"xfmrcheck: {exc}", file=sys.stderr)
+        return 2
+    tools.write_json(Path(argv[1]) / "xfmrcheck.json", r)
+    print(f"xfmrcheck {argv[0]}: {'PASS' if r['ok'] else 'FAIL'}: {r['why']}")
+    return 0 if r["ok"] else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
