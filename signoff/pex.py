@@ -21,9 +21,10 @@ PINS = ["VCC", "GND", "OUTP", "OUTN", "VTUNE", "VB", "EN"]   # the schematic's p
 # coil terminals by net label: primary OUTP/OUTN with VCC at the centre tap, secondary VG1/VG2
 PRIMARY, SECONDARY = ("OUTP", "OUTN", "VCC"), ("VG1", "VG2")
 RSHUNT = 1e12   # a net reached only through caps gets a DC path; 1 Tohm loads nothing
-# devices whose own metal/poly the kit model already holds (see deltatank.pex.deembed):
-# kit model name -> PCell name
-DEEMBED = {"sg13_hv_svaricap": "SVaricap"}
+# devices whose own metal/poly kpex extracts although the kit model holds part of it: each
+# entry says which terminal pairs its model holds, with the kit line (deltatank.pex.HeldCaps);
+# only those pairs are de-embedded (the varactor's gate-to-substrate caps stay)
+DEEMBED = (pex.SVARICAP,)
 
 
 def reference_gds(gds: Path, out: Path) -> Path:
@@ -37,7 +38,7 @@ def reference_gds(gds: Path, out: Path) -> Path:
     cells = {}
     for inst in top.each_inst():
         c = src.cell(inst.cell_index)
-        if c.name.split("$")[0] in DEEMBED.values():
+        if c.name.split("$")[0] in {h.pcell for h in DEEMBED}:
             if c.cell_index() not in cells:
                 tc = ly.create_cell(c.name)
                 tc.copy_tree(c)
@@ -47,11 +48,12 @@ def reference_gds(gds: Path, out: Path) -> Path:
     return out
 
 
-def post_netlist(kpex_text: str, ref_text: str) -> tuple[str, dict]:
+def post_netlist(kpex_text: str, ref_text: str) -> tuple[str, list]:
     """kpex netlist (and the devices-only reference extraction) -> ngspice subckt `vco_x`
-    with the schematic's pin order; also returns the de-embedded caps per net pair."""
+    with the schematic's pin order; also returns the de-embedding report (per net pair: the
+    caps inside the devices, what was removed and the kit line that holds it)."""
     model = f"{BLOCK}_xfmr"
-    kpex_text, removed = pex.deembed(kpex_text, ref_text, list(DEEMBED))
+    kpex_text, deembedding = pex.deembed(kpex_text, ref_text, DEEMBED)
     body = pex.to_ngspice(kpex_text, pex.transformer_map(model, PRIMARY, SECONDARY), rshunt=RSHUNT)
     m = re.search(rf"^\.SUBCKT\s+{BLOCK}\s+(.*)$", body, re.M | re.I)
     if not m:
@@ -67,12 +69,17 @@ def post_netlist(kpex_text: str, ref_text: str) -> tuple[str, dict]:
     xf = sizes.transformer(sizes.load(BLOCK))
     return "\n".join([
         f"* {BLOCK} post-layout: kpex 2.5D CC extraction + project transformer model",
-        "* de-embedded device-internal caps (fF): " + ", ".join(f"{k} {v:.1f}" for k, v in removed.items()),
+        "* de-embedded device-internal caps that the kit models hold (fF): "
+        + (", ".join(f"{r['pair']} {r['removed_fF']:.1f} ({r['roles']})" for r in deembedding if r["removed_fF"] > 0)
+           or "none"),
+        "* kept (no kit model holds them): "
+        + (", ".join(f"{r['pair']} {r['in_devices_fF']:.1f} ({r['roles']})" for r in deembedding if not r["held_by"])
+           or "none"),
         coil.spice_model(xf, model),
         body,
         f".subckt {BLOCK} {' '.join(PINS)}",
         f"Xpex {' '.join(conn)} {BLOCK}_pex",
-        f".ends {BLOCK}", ""]), removed
+        f".ends {BLOCK}", ""]), deembedding
 
 
 def run(gds: Path, run_dir: Path, threads: int = 1) -> dict:
@@ -86,14 +93,16 @@ def run(gds: Path, run_dir: Path, threads: int = 1) -> dict:
     ref = pex.run_kpex(reference_gds(gds, run_dir / f"{BLOCK}_devices.gds"), BLOCK,
                        run_dir / "kpex_devices", threads=threads)
     seconds = time.perf_counter() - t0
-    text, removed = post_netlist(net.read_text(), ref.read_text())
+    text, deembedding = post_netlist(net.read_text(), ref.read_text())
     out = run_dir / f"{BLOCK}_post.spice"
     tmp = out.with_name(out.name + ".tmp")
     tmp.write_text(text)
     tmp.replace(out)
     caps = re.findall(r"^Cext_\S+\s+\S+\s+\S+\s+(\S+)f$", text, re.M)
     return {"netlist": str(out), "seconds": seconds, "caps": len(caps),
-            "c_total_fF": sum(float(c) for c in caps), "deembedded_fF": removed}
+            "c_total_fF": sum(float(c) for c in caps),
+            "deembedded_fF": {r["pair"]: r["removed_fF"] for r in deembedding if r["removed_fF"] > 0},
+            "deembedding": deembedding}
 
 
 def main(argv=None) -> int:
@@ -107,8 +116,8 @@ def main(argv=None) -> int:
         print(f"pex: {exc}", file=sys.stderr)
         return 2
     tools.write_json(Path(argv[1]) / "pex.json", r)
-    print(f"pex {BLOCK}: de-embedded device-internal caps (fF): "
-          + ", ".join(f"{k} {v:.1f}" for k, v in r["deembedded_fF"].items()))
+    print(f"pex {BLOCK}: de-embedding of device-internal caps (only what the kit models hold):")
+    print("  " + pex.deembed_table(r["deembedding"]).replace("\n", "\n  "))
     print(f"pex {BLOCK}: {r['caps']} parasitic caps, {r['c_total_fF']:.1f} fF in all "
           f"({r['seconds']:.1f} s) -> {r['netlist']}")
     return 0
