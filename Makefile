@@ -16,7 +16,7 @@ CDL := $(RUN)/$(BLOCK).cdl
 SRC := blocks/$(BLOCK)/sizes.toml blocks/$(BLOCK)/$(BLOCK).spice.j2 deltatank/coil.py \
        deltatank/netlist.py deltatank/templates/devices.j2
 
-.PHONY: all setup layout netlist drc lvs ringcheck pex sim postsim report test clean
+.PHONY: all setup layout netlist drc lvs ringcheck xfmr pex sim postsim report test clean em
 all: report
 
 setup: .venv/.bootstrapped
@@ -42,6 +42,10 @@ lvs: $(GDS) $(CDL)
 ringcheck: $(GDS)
 	$(PY) -m signoff.ringcheck $(GDS) $(BLOCK) $(RUN)/ringcheck.json
 
+# the transformer model against the stored field solve (tests/cases/em_$(BLOCK)_xfmr.json)
+xfmr: | setup
+	$(PY) -m signoff.xfmrcheck $(BLOCK) $(RUN)/xfmr
+
 pex: $(GDS)
 	$(PY) -m signoff.pex $(GDS) $(RUN)/pex
 
@@ -51,8 +55,15 @@ sim: | setup
 postsim: pex
 	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post --dut $(RUN)/pex/$(BLOCK)_post.spice
 
-report: drc lvs ringcheck sim postsim
+report: drc lvs ringcheck xfmr sim postsim
 	$(PY) -m signoff.report $(RUN)
+
+# 3-D FEM field solve of the transformer (emerge, own venv .venv-em; README "Field solve")
+em: | setup
+	bash scripts/install_emerge.sh
+	mkdir -p $(RUN)/em
+	$(PY) -m deltatank.coil --em-geometry $(RUN)/em/geom.json
+	.venv-em/bin/python -m signoff.em $(RUN)/em/geom.json $(RUN)/em/result.json
 
 test: setup
 	$(PY) -m pytest -p no:cacheprovider tests/cases

@@ -430,6 +430,71 @@ def electrical(xf: Transformer, bridges: bool = False) -> dict:
     return {k: (float(v) if isinstance(v, (float, np.floating)) else v) for k, v in out.items()}
 
 
+def _caps_layout(xf: Transformer, bridges: bool):
+    """The drawn transformer (markers included) and, with ``bridges``, the field solve's
+    port bridges; labels naming each winding's halves by their lead ends."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("C")
+    term = draw(ly, c, xf)
+    if bridges:
+        segs, fills = segments(xf, bridges=True)
+        for layer, reg in metal_regions(ly, segs, fills).items():
+            c.shapes(_L(ly, layer)).insert(reg)
+    labels = {(term[k]["x"], term[k]["y"] + 0.5): k for k in ("p1", "p2", "s1", "s2")}
+    return ly, c, labels
+
+
+@functools.lru_cache(maxsize=16)
+def coil_caps(xf: Transformer, bridges: bool = False) -> dict:
+    """The coil's capacitances (deltatank.coilcap: 2-D field sum on the kit's ITF stack),
+    fF: {"ring": table of the metal inside the IND markers (what kpex cannot see),
+    "all": table of all the drawn metal (leads, and bridges with ``bridges``)}; a table is
+    {"ground": {half: fF}, "coupling": {(half, half): fF}}, halves p1 p2 s1 s2."""
+    from . import coilcap
+    ly, c, labels = _caps_layout(xf, bridges)
+    out = {}
+    for key, inside in (("ring", True), ("all", False)):
+        cc = coilcap.coil_capacitance(ly, c, labels, inside_markers=inside)
+        out[key] = {"ground": dict(cc.ground), "coupling": dict(cc.coupling)}
+    return out
+
+
+def model_caps(xf: Transformer, bridges: bool = False) -> dict:
+    """Lumped capacitances for spice_model, {(node, node): F} on p1 p2 pc s1 s2 sub.
+
+    A half winding's capacitance is spread along it, and in the differential mode its
+    voltage falls linearly from the end (p1, s1 ...) to zero at the middle (the centre
+    tap; the secondary's midpoint by symmetry): the energy-equivalent lump at the end is
+    C/3 (integral of u^2 over the half).  The primary's other 2C/3 to the substrate go to
+    the centre tap pc, so that its common mode (all of it at one voltage) sees the whole
+    C; the secondary has no midpoint node (its common mode is the varactor bank's ~1.5 pF
+    business), nor do the couplings.  Metal outside the markers (leads; the field solve's
+    bridges) sits at the ends: it is lumped there whole.  In the post-layout netlist kpex
+    extracts the leads itself, so the block's model holds the ring metal only
+    (``bridges`` False)."""
+    t = coil_caps(xf, bridges)
+    out: dict = {}
+
+    def add(a, b, c_fF):
+        if c_fF > 0:
+            key = tuple(sorted((a, b)))
+            out[key] = out.get(key, 0.0) + c_fF * 1e-15
+    ring, every = t["ring"], t["all"]
+    for n, c in ring["ground"].items():
+        add(n, "sub", c / 3)
+        if n in ("p1", "p2"):
+            add("pc", "sub", 2 * c / 3)
+    for (a, b), c in ring["coupling"].items():
+        add(a, b, c / 3)
+    if bridges:
+        for n, c in every["ground"].items():
+            add(n, "sub", c - ring["ground"].get(n, 0.0))
+        for p, c in every["coupling"].items():
+            add(*p, c - ring["coupling"].get(p, 0.0))
+    return out
+
+
 def spice_model(xf: Transformer, name: str = "xfmr", caps: Optional[dict] = None,
                 bridges: bool = False) -> str:
     """ngspice subckt  .subckt <name> p1 p2 pc s1 s2 sub.

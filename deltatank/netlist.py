@@ -28,7 +28,8 @@ def render(block: str, mode: str, overrides: dict | None = None) -> str:
                              undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
                              keep_trailing_newline=True)
     tmpl = env.get_template(f"{block}.spice.j2")
-    return tmpl.render(mode=mode, s=s, xfmr_model=coil.spice_model(xf, f"{block}_xfmr"),
+    model = coil.spice_model(xf, f"{block}_xfmr", caps=coil.model_caps(xf)) if mode == "sim" else None
+    return tmpl.render(mode=mode, s=s, xfmr_model=model,
                        xfmr_cdl=coil.cdl_params(xf) if mode == "cdl" else None)
 
 

@@ -75,7 +75,7 @@ def post_netlist(kpex_text: str, ref_text: str) -> tuple[str, list]:
         "* kept (no kit model holds them): "
         + (", ".join(f"{r['pair']} {r['in_devices_fF']:.1f} ({r['roles']})" for r in deembedding if not r["held_by"])
            or "none"),
-        coil.spice_model(xf, model),
+        coil.spice_model(xf, model, caps=coil.model_caps(xf)),
         body,
         f".subckt {BLOCK} {' '.join(PINS)}",
         f"Xpex {' '.join(conn)} {BLOCK}_pex",

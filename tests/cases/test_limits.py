@@ -86,3 +86,12 @@ def test_the_ring_check_reads_its_limit_from_spec():
     from signoff import ringcheck
     assert ringcheck.max_contact_gap() == RAW["layout"]["ringcheck"]["max_contact_gap"]
     assert ringcheck.max_slit() == RAW["layout"]["ringcheck"]["max_slit"]
+
+
+def test_the_transformer_check_reads_its_tolerances_from_spec():
+    from signoff import xfmrcheck
+    x = RAW["xfmr"]
+    lim = xfmrcheck.limits()
+    assert lim["freq"] == x["freq"]
+    assert lim["tol"] == {"L1": x["l_tol"], "L2": x["l_tol"], "k": x["k_tol"],
+                          "R1": x["r_tol"], "R2": x["r_tol"]}

@@ -93,13 +93,13 @@ which `make test` prints on every run.  No release is cut while it holds a row.
 - klayout-pex 0.6.12 has no device mapping for the kit's inductors; `scripts/install_kpex.sh`
   adds one to its tech file in `.venv-kpex` so layouts holding coils extract.
 - A test that finds no kit reports `nokit` and the run does not pass.
-- The guard ring's p+ (Activ & pSD) is closed; its Metal1 is cut once (0.5 um, top middle),
-  so no metal loop (Metal1..TopMetal2) encircles the coil (`signoff.ringcheck.metal_loops`).
-  Loop resistance of the 98 um ring: Metal1 alone 20.9 ohm, p+ alone 190 ohm (kit ITF Activ
-  1 ohm/sq), both in parallel 19 ohm; with the cut the loop still closes through the p+
-  under it: ~20.7 ohm (~28 ohm at 8 ohm/sq).  The ring's reactance at 21 GHz is ~45 ohm, so
-  one cut changes the shorted turn little (lumped estimate: primary -12 % L, about half
-  its Q, closed or cut); it takes a loop resistance well above ~45 ohm to matter.
+- The guard ring around the tank has one slit (1 um, top middle) through all its layers:
+  a ring closed in any conductor is a shorted turn.  PEEC of the transformer at 21 GHz with
+  the ring 6 um out: Metal1 closed takes 7.5 % off L1 and 42 % off Q1; cutting only the
+  Metal1 changes nothing (the p+ under the cut bridges it with ~1 ohm); even a metal-free
+  p+ ring (kit ITF Activ 1 ohm/sq, ~330 ohm around) takes 27 % off Q1.  The ring check
+  holds the ring to one slit of at most 2 um, tied down every 10 um at most, with no metal
+  loop around the coil (`signoff/ringcheck.py`).
 - The kit's varactor card (`sg13_hv_svaricap`, mosvar with `swigate = 1`) carries gate
   tunnelling: the RF swing on the gates rectifies into a DC gate current (~11 uA
   post-layout at VTUNE 0) that flows out through the gates' DC-return resistors RG.  With
