@@ -58,12 +58,16 @@ postsim: pex
 report: drc lvs ringcheck xfmr sim postsim
 	$(PY) -m signoff.report $(RUN)
 
-# 3-D FEM field solve of the transformer (emerge, own venv .venv-em; README "Field solve")
+# 3-D FEM field solve of the transformer (emerge, own venv .venv-em; README "Field solve"):
+# the block's drawn transformer and the guard-ring study, stored as the committed fixture
+# tests/cases/em_$(BLOCK)_xfmr.json that `make xfmr` and the tests hold the model against
+EM_VARIANTS := drawn ring_closed_metal1 no_ring
 em: | setup
 	bash scripts/install_emerge.sh
-	mkdir -p $(RUN)/em
-	$(PY) -m deltatank.coil --em-geometry $(RUN)/em/geom.json
-	.venv-em/bin/python -m signoff.em $(RUN)/em/geom.json $(RUN)/em/result.json
+	$(PY) -m signoff.xfmrcheck --geometries $(BLOCK) $(RUN)/em
+	for v in $(EM_VARIANTS); do \
+	  .venv-em/bin/python -m signoff.em $(RUN)/em/$$v/geom.json $(RUN)/em/$$v/result.json || exit 1; done
+	$(PY) -m signoff.xfmrcheck --store $(BLOCK) $(RUN)/em
 
 test: setup
 	$(PY) -m pytest -p no:cacheprovider tests/cases

@@ -60,3 +60,27 @@ def average(t, y, t0: float) -> float:
     """Time average of y from t0 to the end (trapezoidal, non-uniform steps)."""
     m = t >= t0
     return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def peaks(f: np.ndarray, mag: np.ndarray, prominence: float = 1.5) -> list[tuple[float, float]]:
+    """Resonances of an impedance magnitude over frequency: local maxima that stand at
+    least ``prominence`` times above the lowest point on either side before a higher
+    one.  Each peak is refined by a parabola through the three samples in log-log.
+    Returns [(f, |Z|)] by frequency."""
+    f, mag = np.asarray(f, float), np.asarray(mag, float)
+    out = []
+    for i in range(1, len(f) - 1):
+        if not (mag[i] > mag[i - 1] and mag[i] >= mag[i + 1]):
+            continue
+        left = mag[:i][::-1]
+        right = mag[i + 1:]
+        lo_l = left[: np.argmax(left > mag[i])].min() if (left > mag[i]).any() else left.min()
+        lo_r = right[: np.argmax(right > mag[i])].min() if (right > mag[i]).any() else right.min()
+        if mag[i] < prominence * max(lo_l, lo_r):
+            continue
+        x = np.log(f[i - 1:i + 2])
+        y = np.log(mag[i - 1:i + 2])
+        a, b, c = np.polyfit(x - x[1], y, 2)
+        dx = -b / (2 * a) if a < 0 else 0.0
+        out.append((float(np.exp(x[1] + dx)), float(np.exp(c - b * b / (4 * a))) if a < 0 else float(mag[i])))
+    return out

@@ -47,6 +47,7 @@ def render(run: Path) -> tuple[str, list[dict]]:
     pre, post = _load(run / "pre" / "results.json"), _load(run / "post" / "results.json")
     drc, lvs = _load(run / "drc" / "drc.json"), _load(run / "lvs" / "lvs.json")
     ring, pex = _load(run / "ringcheck.json"), _load(run / "pex" / "pex.json")
+    xfm = _load(run / "xfmr" / "xfmrcheck.json")
     meas = measured(run)
     L = [f"# {BLOCK} spine report", "",
          "Produced by `make` (signoff/report.py) from the run folder; every figure below comes",
@@ -58,6 +59,9 @@ def render(run: Path) -> tuple[str, list[dict]]:
         L.append(f"| LVS (deep) | {'match' if lvs['match'] else 'MISMATCH'} | {lvs['seconds']:.1f} s |")
     if ring:
         L.append(f"| substrate ring check | {'pass' if ring['ok'] else 'FAIL'}: {ring['why']} | - |")
+    if xfm:
+        L.append(f"| transformer model vs field solve ({xfm['freq'] / 1e9:g} GHz) | "
+                 f"{'pass' if xfm['ok'] else 'FAIL'}: {xfm['why']} | - |")
     if pex:
         L.append(f"| PEX (kpex 2.5D CC) | {pex['caps']} caps, {pex['c_total_fF']:.0f} fF | {pex['seconds']:.1f} s |")
     area = next((m["value"] for m in meas if m["row"] == 6), None)
@@ -76,6 +80,10 @@ def render(run: Path) -> tuple[str, list[dict]]:
                 for k in ("df", "da")) if any('tmax_check' in p for p in r['points_by'].values()) else "-"),
             ("settled: retries (tstop)", lambda r: ", ".join(
                 f"{p['retries']} ({p['tstop']*1e9:g} ns)" for p in r["points_by"].values())),
+            ("passive tank: low / high mode [GHz] (ratio) at VTUNE 0 V; 1.2 V", lambda r: "; ".join(
+                f"{m['f_low'] / 1e9:.2f} / " + (f"{m['f_high'] / 1e9:.2f} ({m['ratio']:.2f}x)" if m["ratio"]
+                                               else "none in the sweep")
+                for m in r.get("modes", []) if m.get("f_low")) or "-"),
             ("bench verdict", lambda r: "pass" if r["ok"] else "FAIL: " + "; ".join(
                 f"[{e['gate']}] {e['msg']}" for e in r["errors"]))]
     for r in (pre, post):

@@ -14,6 +14,8 @@ was solved for; this check
     k, R1 and R2 against the field's, with the tolerances of spec/spec.toml [xfmr].
 
   python -m signoff.xfmrcheck BLOCK RUN_DIR [FIELD.json]   -> RUN_DIR/xfmrcheck.json
+  python -m signoff.xfmrcheck --geometries BLOCK DIR        (make em: the solves' inputs)
+  python -m signoff.xfmrcheck --store BLOCK DIR             (make em: -> the fixture)
 """
 from __future__ import annotations
 
@@ -146,10 +148,60 @@ def check(block: str, run_dir: Path, field: Path | None = None) -> dict:
             "model": model, "why": why}
 
 
+# the field solves of make em: the block's transformer as drawn (its guard ring slit), and
+# the ring study - its slit closed in Metal1 (the shorted turn), no ring at all
+VARIANTS = {"drawn": {}, "ring_closed_metal1": {"ring_closed": "Metal1"}, "no_ring": {"ring_gap": None}}
+
+
+def write_geometries(block: str, out: Path) -> dict:
+    """make em, step 1: the field-solve geometry of every variant, out/<variant>/geom.json."""
+    import dataclasses
+    xf = em_transformer(block)
+    return {v: coil.em_geometry(dataclasses.replace(xf, **ov), str(Path(out) / v / "geom.json"))["hash"]
+            for v, ov in VARIANTS.items()}
+
+
+def store(block: str, out: Path) -> Path:
+    """make em, last step: the variants' field results -> the committed fixture (the drawn
+    one's figures and hash at the top, the ring study beside them), written atomically."""
+    res = {}
+    for v in VARIANTS:
+        p = Path(out) / v / "result.json"
+        try:
+            res[v] = json.loads(p.read_text())
+        except (OSError, ValueError):
+            raise ValueError(f"no field result {p}: the solve of {v} did not finish") from None
+    d = res["drawn"]
+    keep = ("freq", "L1", "L2", "M", "k", "R1", "R2", "Q1", "Q2", "Z")
+    fixture = {"block": block, "hash": d["hash"], "tool": d.get("tool"), "emerge_version": d.get("emerge_version"),
+               "mesh": d.get("mesh"), "solver": d.get("solver"), "model": d.get("model"),
+               "results": [{k: r[k] for k in keep if k in r} for r in d["results"]],
+               "study": {v: {"hash": res[v]["hash"], "transformer": VARIANTS[v],
+                             "results": [{k: r[k] for k in keep if k in r} for r in res[v]["results"]]}
+                         for v in VARIANTS if v != "drawn"}}
+    dst = field_path(block)
+    tmp = dst.with_name(dst.name + ".tmp")
+    tmp.write_text(json.dumps(fixture, indent=1) + "\n")
+    tmp.replace(dst)
+    return dst
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 3 and argv[0] in ("--geometries", "--store"):
+        try:
+            if argv[0] == "--geometries":
+                for v, h in write_geometries(argv[1], Path(argv[2])).items():
+                    print(f"xfmrcheck: {v}: {Path(argv[2]) / v / 'geom.json'} (hash {h[:12]})")
+            else:
+                print(f"xfmrcheck: stored {store(argv[1], Path(argv[2]))}")
+        except (ValueError, OSError) as exc:
+            print(f"xfmrcheck: {exc}", file=sys.stderr)
+            return 2
+        return 0
     if len(argv) not in (2, 3):
-        print("usage: python -m signoff.xfmrcheck BLOCK RUN_DIR [FIELD.json]", file=sys.stderr)
+        print("usage: python -m signoff.xfmrcheck BLOCK RUN_DIR [FIELD.json] | "
+              "--geometries BLOCK DIR | --store BLOCK DIR", file=sys.stderr)
         return 2
     try:
         r = check(argv[0], Path(argv[1]), Path(argv[2]) if len(argv) == 3 else None)

@@ -42,6 +42,59 @@ def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float, ts
         tstop=tstop, window=LIM["window"], t_en=LIM["t_en"], dut=str(dut))
 
 
+def modes_deck_text(dut: Path, corner: str, vtune: float, temp: float) -> str:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)),
+                             undefined=jinja2.StrictUndefined)
+    f_lo, f_hi, ppd = LIM["mode_sweep"]
+    return env.get_template("tb_modes.spice.j2").render(
+        corner=corners.get(corner), temp=temp, vcc=VCC, vtune=vtune, dut=str(dut),
+        f_lo=f_lo, f_hi=f_hi, points_per_decade=int(ppd))
+
+
+def modes(run_dir: Path, dut: Path, corner: str, vtune: float, temp: float = TEMP) -> dict:
+    """The passive tank's resonances at one VTUNE (tb_modes): the low mode is the lowest
+    impedance peak, the high mode the next one; ratio None when no second peak lies in
+    the sweep (then the high mode is above its end)."""
+    run_dir = runs.fresh(run_dir)
+    deck = run_dir / "tb_modes.spice"
+    deck.write_text(modes_deck_text(dut, corner, vtune, temp))
+    proc = runs.ngspice(deck)
+    data = run_dir / "zdiff.txt"
+    out = {"vtune": vtune, "dir": str(run_dir), "peaks": [], "f_low": None, "f_high": None, "ratio": None}
+    if proc.returncode != 0 or not data.is_file():
+        out["error"] = f"ngspice failed (see {run_dir / 'ngspice.log'})"
+        return out
+    f, z = np.loadtxt(data, skiprows=1, unpack=True)
+    pk = measure.peaks(f, z)
+    out["peaks"] = pk
+    if pk:
+        out["f_low"] = pk[0][0]
+    if len(pk) > 1:
+        out["f_high"] = pk[1][0]
+        out["ratio"] = pk[1][0] / pk[0][0]
+    return out
+
+
+def judge_modes(ms: list[dict]) -> list[dict]:
+    """mode_ratio gate: the high mode at least mode_ratio_min x the low one at every VTUNE
+    (a sweep that ends below that ratio without a second peak fails as unproven)."""
+    errors, lim = [], LIM["mode_ratio_min"]
+    f_end = LIM["mode_sweep"][1]
+    for m in ms:
+        msg = None
+        if m.get("error") or m["f_low"] is None:
+            msg = m.get("error") or "no resonance found in the passive sweep"
+        elif m["ratio"] is not None and m["ratio"] < lim:
+            msg = (f"high mode {m['f_high']/1e9:.2f} GHz is only {m['ratio']:.3f}x the low mode "
+                   f"{m['f_low']/1e9:.2f} GHz (limit {lim:g}x)")
+        elif m["ratio"] is None and f_end / m["f_low"] < lim:
+            msg = f"no high mode up to {f_end/1e9:g} GHz, which is < {lim:g}x the low mode"
+        if msg:
+            errors.append({"gate": "mode_ratio", "vtune": m["vtune"], "tmax": None,
+                           "msg": f"VTUNE={m['vtune']:g}: {msg}"})
+    return errors
+
+
 def measure_point(t, vd, icc, ien, tstop: float) -> dict:
     """The figures of one waveform: f, amplitude, start-up, current, settling, and whether
     the transient reached tstop.  icc and ien are the currents drawn from VCC and EN."""
@@ -192,9 +245,10 @@ def bench(out: Path, dut: Path | None = None, corner: str = "tt", overrides: dic
     again = runs.parallel(lambda p: run_point(name(p["vtune"], p["tmax"]), dut, corner, p["vtune"],
                                               p["tmax"], temp, fine[p["vtune"]]["tstop"]), redo)
     pts = [p for p in pts if p not in redo] + again
-    errors = judge(pts)
+    ms = runs.parallel(lambda v: modes(out / f"{corner}_modes_vt{v:g}", dut, corner, v, temp), vts)
+    errors = judge(pts) + judge_modes(ms)
     summary = {"corner": corner, "temp": temp, "dut": str(dut), "ok": not errors,
-               "errors": errors, "points": pts, **aggregate(pts)}
+               "errors": errors, "points": pts, "modes": ms, **aggregate(pts)}
     tools.write_json(out / "results.json", summary)
     return summary
 

@@ -160,3 +160,41 @@ def test_the_current_is_reported_as_drawn_positive():
     v = 0.8 * np.sin(2 * np.pi * 21e9 * t)
     p = bench.measure_point(t, v, np.full_like(t, 4.5e-3), np.full_like(t, 0.2e-3), tstop)
     assert p["i_core"] == pytest.approx(4.7e-3)
+
+
+# ------------------------------------------------------------------ mode ratio (passive tank)
+def two_modes(f1, f2, q=12.0):
+    """|Z| of two parallel resonances in series (a coupled tank's primary, roughly)."""
+    f = np.logspace(np.log10(LIM["mode_sweep"][0]), np.log10(LIM["mode_sweep"][1]), 600)
+    z = sum(abs(1.0 / (1 / 200 + 1j * q / 200 * (f / fr - fr / f))) for fr in (f1, f2))
+    return f, z
+
+
+def test_peaks_finds_both_resonances_where_they_are():
+    f, z = two_modes(21e9, 47e9)
+    pk = measure.peaks(f, z)
+    assert len(pk) == 2
+    assert pk[0][0] == pytest.approx(21e9, rel=2e-3) and pk[1][0] == pytest.approx(47e9, rel=2e-3)
+    assert measure.peaks(f, np.ones_like(f)) == []
+
+
+def modes_at(ratio, vtune=0.0):
+    return {"vtune": vtune, "f_low": 21e9, "f_high": 21e9 * ratio, "ratio": ratio, "peaks": []}
+
+
+def test_mode_ratio_gate_at_its_limit():
+    lim = LIM["mode_ratio_min"]
+    assert bench.judge_modes([modes_at(lim * (1 + EPS)), modes_at(lim, 1.2)]) == []
+    e = bench.judge_modes([modes_at(lim * (1 - EPS), 1.2)])
+    assert [x["gate"] for x in e] == ["mode_ratio"] and "VTUNE=1.2" in e[0]["msg"]
+
+
+def test_mode_ratio_without_a_second_peak_passes_only_if_the_sweep_proves_it():
+    f_end = LIM["mode_sweep"][1]
+    lim = LIM["mode_ratio_min"]
+    ok = {"vtune": 0.0, "f_low": f_end / lim * (1 - EPS), "f_high": None, "ratio": None, "peaks": []}
+    bad = {**ok, "f_low": f_end / lim * (1 + EPS)}
+    assert bench.judge_modes([ok]) == []
+    assert [x["gate"] for x in bench.judge_modes([bad])] == ["mode_ratio"]
+    none = {**ok, "f_low": None}
+    assert [x["gate"] for x in bench.judge_modes([none])] == ["mode_ratio"]

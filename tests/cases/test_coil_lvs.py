@@ -165,14 +165,28 @@ def variants(spine):
     return dict(zip(CASES, runs.parallel(one, CASES)))
 
 
+# rings on the same nets: the two primary rings are in parallel (OUTP, OUTN), so when one
+# of them mismatches, the deck cannot pair the nets and reports the other as a mismatch too
+SHARES_NETS = {"primary": {"primary_inner"}, "primary_inner": {"primary"}, "secondary": set()}
+
+
+def param_problem(r: dict, inst: str, layout_name: str) -> list[str]:
+    """Problem-list lines that name this ring with a parameter difference."""
+    rx = re.compile(r"(?<![\w$])(" + re.escape(layout_name) + "|" + inst + r")(?!\w)", re.I)
+    return [p for p in r["problems"] if "in the schematic" in p and rx.search(p)]
+
+
 def check_case(r: dict, nominal_cdl: dict):
     """Per ring: the layout's extracted w, s, d are the drawing's (coil.cdl_params of the
-    variant sizes, d = od - 2w); the ring fails LVS - and is named in the problem list -
-    exactly when its d is outside the deck's tolerance.  Returns the rings that fail."""
+    variant sizes, d = od - 2w); the ring fails LVS - and is named in the problem list
+    with its parameter - exactly when its d is outside the deck's tolerance.  A ring whose
+    own d is inside matches, unless it shares its nets with a failing ring (the parallel
+    primary rings), and then the problem list names no parameter of it.  Returns the
+    rings that fail."""
     assert "error" not in r, r
     s = sizes.load(BLOCK, r["overrides"])
     drawn = coil.cdl_params(sizes.transformer(s))
-    failing = set()
+    failing, quiet = set(), {}
     for name, (cls, inst, od, w) in COILS.items():
         x, nom = extracted(r["inductors"], cls, s["tank"][w]), nominal_cdl[inst]
         for k in ("w", "s", "d"):
@@ -181,15 +195,19 @@ def check_case(r: dict, nominal_cdl: dict):
         # w and s stay the nominal's: only d can make this ring fail
         assert abs(x["w"] - nom["w"]) <= EPS and abs(x["s"] - nom["s"]) <= EPS, (name, x, nom)
         st = status_of(r["inductors"], cls, x["name"])
+        named = param_problem(r, inst, x["name"])
         if differs(x["d"], nom["d"]):
             failing.add(name)
             assert "Match" not in st, (name, st, x, nom)
-            rx = re.compile(r"(?<![\w$])(" + re.escape(x["name"]) + "|" + inst + r")(?!\w)", re.I)
-            named = [p for p in r["problems"] if "device" in p and rx.search(p)]
-            assert named, (f"{name} (d {x['d']:g} in the layout, {nom['d']:g} in the CDL) is not "
-                           f"named in the problem list", r["problems"])
+            assert any(" d " in p for p in named), (
+                f"{name} (d {x['d']:g} in the layout, {nom['d']:g} in the CDL) is not named with "
+                f"its d in the problem list", r["problems"])
         else:
-            assert st == {"Match"}, (name, st, x, nom, r["problems"])
+            assert not named, (name, named)
+            quiet[name] = st
+    for name, st in quiet.items():
+        if st != {"Match"}:
+            assert SHARES_NETS[name] & failing, (name, st, r["problems"])
     return failing
 
 

@@ -45,9 +45,15 @@ def test_the_nominal_design_passes_the_bench(benches):
 
 
 def test_quarter_size_tail_fails_startup_or_amplitude_not_the_timestep_check(benches):
+    """Every VTUNE end fails start-up or the amplitude floor.  A quarter tail leaves the
+    core just above the oscillation threshold at VTUNE 0, where the small oscillation may
+    still creep at the end of its last retry: 'settle' is allowed there, beside those; the
+    timestep, convergence and mode checks are not."""
     r = benches["tail_quarter"]
     g = {e["gate"] for e in r["errors"]}
-    assert not r["ok"] and g and g <= {"startup", "amplitude"}, r["errors"]
+    assert not r["ok"] and g and g <= {"startup", "amplitude", "settle"}, r["errors"]
+    for v in {p["vtune"] for p in r["points"]}:
+        assert {e["gate"] for e in r["errors"] if e["vtune"] == v} & {"startup", "amplitude"}, (v, r["errors"])
 
 
 def test_cbias_cut_to_30_fF_fails_startup(benches):

@@ -95,3 +95,14 @@ def test_the_transformer_check_reads_its_tolerances_from_spec():
     assert lim["freq"] == x["freq"]
     assert lim["tol"] == {"L1": x["l_tol"], "L2": x["l_tol"], "k": x["k_tol"],
                           "R1": x["r_tol"], "R2": x["r_tol"]}
+
+
+def test_the_mode_bench_reads_its_sweep_and_supply_from_spec(tmp_path):
+    from blocks.vco_x import bench
+    b = RAW["bench"]["vco_x"]
+    f_lo, f_hi, ppd = b["mode_sweep"]
+    text = bench.modes_deck_text(tmp_path / "dut.spice", "tt", 0.6, RAW["temps"]["nominal"])
+    assert f".ac dec {int(ppd)} {f_lo} {f_hi}" in text
+    assert f"Vcc VCC 0 {RAW['supply']['vcc']}" in text
+    assert f".option temp={RAW['temps']['nominal']} tnom=27" in text
+    assert bench.LIM["mode_ratio_min"] == b["mode_ratio_min"]
