@@ -374,8 +374,8 @@ def ring_segments(xf: Transformer):
 # Electrical model: PEEC of the drawn bars
 # ----------------------------------------------------------------------------
 def peec_bars(segs):
-    """Seg list -> deltatank.peec.Bar list (metres), heights and sheet resistances from
-    the kit ITF; a via array is one z bar of resistance RPV / cuts."""
+    """Seg list (the guard ring's) -> deltatank.peec.Bar list (metres), heights and sheet
+    resistances from the kit ITF; a via array is one z bar of resistance RPV / cuts."""
     from . import peec
     st = kit_stack()
     out = []
@@ -395,6 +395,100 @@ def peec_bars(segs):
     return out
 
 
+STRANDS, STRAND_NT = 8, 4     # ring strands across the width, filaments across the thickness
+LEAD_NW, LEAD_NT = 4, 3       # filaments of the leads, stubs, joins and bridges
+
+
+def _strands(tag, A, w, e, layer, tap=False):
+    """A ring as STRANDS mitered strands (graded across its width, finer at the edges):
+    strand k runs at its own offset around the ring and turns each corner on the
+    diagonal, so an inner strand is shorter than an outer one, as the current's path
+    is.  All strands join at the ring's ends x = -e / +e (the centre of the lead that
+    leaves there: node <tag>EL / <tag>ER) and, with ``tap``, at x = 0 of the top arm
+    (node <tag>TC).  Returns Seg-like tuples (axis, box um, n_lo, n_hi, layer, nw, nt)."""
+    from . import peec
+    cuts = peec.graded(STRANDS, 0.0, w)
+    out = []
+    for k in range(STRANDS):
+        u0, u1 = cuts[k], cuts[k + 1]
+        a = A - (u0 + u1) / 2
+        n = lambda c: f"{tag}{c}{k}"
+        top = [("x", (-a, A - u1, a, A - u0), n("TL"), n("TR"))] if not tap else \
+            [("x", (-a, A - u1, 0.0, A - u0), n("TL"), tag + "TC"),
+             ("x", (0.0, A - u1, a, A - u0), tag + "TC", n("TR"))]
+        out += top + [("y", (A - u1, -a, A - u0, a), n("BR"), n("TR")),
+                      ("y", (-A + u0, -a, -A + u1, a), n("BL"), n("TL")),
+                      ("x", (-a, -A + u0, -e, -A + u1), n("BL"), tag + "EL"),
+                      ("x", (e, -A + u0, a, -A + u1), tag + "ER", n("BR"))]
+    return [(ax, box, lo, hi, layer, 1, STRAND_NT) for ax, box, lo, hi in out]
+
+
+def peec_geometry(xf: Transformer, bridges: bool = False) -> list:
+    """The PEEC bars of the drawn transformer (deltatank.peec.Bar, metres).
+
+    The same drawing as ``segments``, meshed for current: rings as mitered strands
+    (``_strands``); every other conductor a bar of LEAD_NW x LEAD_NT filaments running
+    between the centre lines of what it joins (a lead starts on its ring's centre line,
+    the ring's strands end on the lead's centre line; the same at the TopMetal1 stubs,
+    the join and the bridges), the usual PEEC node convention at junctions; a TopVia2
+    array is one vertical bar of RPV / cuts.  Terminal nodes P1, P2 (primary lead ends),
+    PC (centre tap), S1, S2; with ``bridges`` the ports PGL-PGR and SGL-SGR at the field
+    solve's bridge gaps.  Left out: the 0.5-um centre-tap bump on the outer ring's inner
+    edge, and the corner pieces outside every strand (tests/cases/test_xfmr_model.py
+    bounds what is left out)."""
+    from . import peec
+    xf.check()
+    st = kit_stack()
+    T1, T2 = "TopMetal1", xf.metal
+    (_, A1, w1, g1), (_, A2, w2, g2), (_, A3, w3, g3) = xf.rings()
+    wl, yl = xf.wl, -A1 - xf.lead
+    yj = (-A1 - MARGIN - JOIN_H, -A1 - MARGIN)
+    ym = (yj[0] + yj[1]) / 2
+    xo, xs_, xi = g1 / 2 + w1 / 2, g2 / 2 + wl / 2, g3 / 2 + wl / 2   # lead centres (|x|)
+    items = _strands("o", A1, w1, xo, T2, tap=True) + _strands("s", A2, w2, xs_, T2) + \
+        _strands("i", A3, w3, xi, T2)
+    L = lambda ax, box, lo, hi, layer: items.append((ax, box, lo, hi, layer, LEAD_NW, LEAD_NT))
+    L("y", (-w1 / 2, A1 - w1 / 2, w1 / 2, A1 + xf.lead), "oTC", "PC", T2)
+    yp = yl - BRIDGE_H / 2 if bridges else yl          # primary stub's lower end
+    ys = yl - 2.5 * BRIDGE_H if bridges else yl        # secondary lead's lower end
+    vias = []
+    for sgn, side, P, S in ((-1, "L", "P1", "S1"), (1, "R", "P2", "S2")):
+        xs = lambda a, b: tuple(sorted((sgn * a, sgn * b)))
+        lohi = (lambda a, b: (a, b)) if sgn < 0 else (lambda a, b: (b, a))
+        # outer ring end -> TopVia2 array -> TopMetal1 stub (J: the join's centre line)
+        x0, x1 = xs(g1 / 2, g1 / 2 + w1)
+        nv = len(_via_array(x0, -A1, x1, -A1 + w1, TV2_SIZE, TV2_SPACE, TV2_ENC))
+        vias.append(((x0, -A1, x1, -A1 + w1), "oV" + side, "oE" + side, nv))
+        L("y", (x0, ym, x1, -A1 + w1 / 2), "J" + side, "oV" + side, T1)
+        L("y", (x0, yp, x1, ym), P, "J" + side, T1)
+        # secondary lead from its ring's centre line down
+        x0, x1 = xs(g2 / 2, g2 / 2 + wl)
+        L("y", (x0, ys, x1, -A2 + w2 / 2), S, "sE" + side, T2)
+        # inner lead down to the join's centre line, TopVia2 array, join to the outer stub
+        x0, x1 = xs(g3 / 2, g3 / 2 + wl)
+        L("y", (x0, ym, x1, -A3 + w3 / 2), "iD" + side, "iE" + side, T2)
+        nv = len(_via_array(x0, yj[0], x1, yj[1], TV2_SIZE, TV2_SPACE, TV2_ENC))
+        vias.append(((x0, yj[0], x1, yj[1]), "iV" + side, "iD" + side, nv))
+        L("x", xs(xi, xo)[:1] + (yj[0],) + xs(xi, xo)[1:] + (yj[1],), *lohi("J" + side, "iV" + side), T1)
+        if bridges:
+            xa, xb = xs(0.5, xo)
+            L("x", (xa, yl - BRIDGE_H, xb, yl), *lohi(P, "PG" + side), T1)
+            xa, xb = xs(0.5, xs_)
+            L("x", (xa, yl - 3 * BRIDGE_H, xb, yl - 2 * BRIDGE_H), *lohi(S, "SG" + side), T2)
+    out = []
+    for ax, (x0, y0, x1, y1), lo, hi, layer, nw, nt in items:
+        m = st[layer]
+        out.append(peec.Bar(ax, (x0 * 1e-6, y0 * 1e-6, m["z"] * 1e-6),
+                            (x1 * 1e-6, y1 * 1e-6, (m["z"] + m["t"]) * 1e-6), lo, hi,
+                            rsheet=m["rpsq"], nw=nw, nt=nt, tag=layer))
+    za = (st[T1]["z"] + st[T1]["t"]) * 1e-6
+    zb = st[T2]["z"] * 1e-6
+    for (x0, y0, x1, y1), lo, hi, nv in vias:
+        out.append(peec.Bar("z", (x0 * 1e-6, y0 * 1e-6, za), (x1 * 1e-6, y1 * 1e-6, zb), lo, hi,
+                            r=st["vias"]["TopVia2"] / nv, tag="TopVia2"))
+    return out
+
+
 def _figures(Z, w):
     """L1, L2, M, k, R1, R2, Q1, Q2 of a 2x2 port impedance matrix (ports P, S)."""
     L = Z.imag / w
@@ -411,9 +505,7 @@ def electrical(xf: Transformer, bridges: bool = False) -> dict:
     (p1-pc, pc-p2, s1-s2) L matrix and resistances for the SPICE model, and R at DC."""
     from . import peec
     import numpy as np
-    segs, _ = segments(xf, bridges)
-    bars = peec_bars(segs + ring_segments(xf))
-    solver = peec.Solver(bars)
+    solver = peec.Solver(peec_geometry(xf, bridges) + peec_bars(ring_segments(xf)))
     p1, p2, s1, s2 = ("PGL", "PGR", "SGL", "SGR") if bridges else ("P1", "P2", "S1", "S2")
     P, S = (p1, p2), (s1, s2)
     w = 2 * math.pi * xf.freq

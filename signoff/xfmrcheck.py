@@ -46,7 +46,8 @@ def limits() -> dict:
     for k, v in {**tol, "freq": freq}.items():
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
             raise ValueError(f"spec [xfmr] {k} must be a positive number, not {v!r}")
-    return {"tol": tol, "freq": float(freq)}
+    asked = {f: x.get(f"asked_{'l' if f[0] == 'L' else 'k'}_tol") for f in ("L1", "L2", "k")}
+    return {"tol": tol, "freq": float(freq), "asked": asked}
 
 
 def em_transformer(block: str):
@@ -142,8 +143,10 @@ def check(block: str, run_dir: Path, field: Path | None = None) -> dict:
     model = twoport(text, name, lim["freq"], Path(run_dir) / "twoport")
     rows = compare(model, fd, lim["tol"])
     bad = [r for r in rows if not r["ok"]]
+    asked = lambda f: (f"; issue 6 asked +-{lim['asked'][f] * 100:g} %" if lim["asked"].get(f) else "")
     why = "; ".join(f"{r['figure']}: model {r['model']:.4g} vs field {r['field']:.4g} "
-                    f"({(r['rel'] or float('nan')) * 100:+.2f} %, limit +-{r['tol'] * 100:g} %)" for r in rows)
+                    f"({(r['rel'] or float('nan')) * 100:+.2f} %, limit +-{r['tol'] * 100:g} %{asked(r['figure'])})"
+                    for r in rows)
     return {**res, "ok": not bad, "failed": bad[0]["figure"] if bad else None, "rows": rows,
             "model": model, "why": why}
 

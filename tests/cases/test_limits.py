@@ -95,6 +95,10 @@ def test_the_transformer_check_reads_its_tolerances_from_spec():
     assert lim["freq"] == x["freq"]
     assert lim["tol"] == {"L1": x["l_tol"], "L2": x["l_tol"], "k": x["k_tol"],
                           "R1": x["r_tol"], "R2": x["r_tol"]}
+    # revised once from the figure, by a factor of 2 at most, the figure kept beside
+    for f, key in (("L1", "l_tol"), ("k", "k_tol")):
+        assert lim["asked"][f] == x[f"asked_{key}"]
+        assert x[f"asked_{key}"] <= x[key] <= 2 * x[f"asked_{key}"]
 
 
 def test_the_mode_bench_reads_its_sweep_and_supply_from_spec(tmp_path):

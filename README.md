@@ -109,3 +109,35 @@ which `make test` prints on every run.  No release is cut while it holds a row.
 - Two KLayout runs that load the kit's PCell library at the same time must not share a
   TMPDIR: the library writes and deletes `$TMPDIR/via_stack_code_pre.py` while it loads
   ("PCell npn13G2 not found").  `deltatank.runs.layout` gives each run its own.
+
+## Field solve (`make em`)
+
+`scripts/install_emerge.sh` puts emerge 2.8.9 (3-D FEM: gmsh, numba, MKL PARDISO) and
+klayout 0.30.12 in a Python 3.11 venv `.venv-em` (idempotent; no network at run time).
+`.venv-em/bin/python -m signoff.em GEOM.json OUT.json [--freqs 21e9,5e9] [--threads 3]`
+solves one transformer geometry (metal-only GDS + ports, written by `deltatank.coil`) and
+writes OUT.json atomically: per frequency the 2x2 Z of the full structure (differential
+ports), L1, L2, M, k, R1, R2, Q1, Q2, plus mesh, solver settings, emerge version and the
+geometry's hash.  Bad input stops with one line.  `make em` runs the install, writes the
+block's geometries and solves each of them (see the Makefile).
+
+- Half model (x <= 0): a PEC wall at x = 0 is the differential symmetry plane; each port is a
+  lumped port (50 ohm reference) in the 1 um gap of its bridge, and Z_full = 2 Z_half
+  (checked against a full model of a loop: 0.03 % in L).
+- Stack from the kit ITF (`sg13g2_typ.itf`, bottom-up): the oxides merged into one slab of
+  series eps_r 4.20, air above; silicon 50 ohm*cm, eps_r 11.9, 300 um, PEC below; outer
+  walls PEC at max(150 um, 1.5 x layout size) from the layout, air as high.  TopMetal1/2
+  are bodies with a surface impedance from sigma = 1/(RPSQ*THICKNESS) (finite-thickness
+  corrected so a strip keeps RPSQ at DC); Metal1 and Activ (p+, `sheet` ohm/sq) are
+  resistive sheets; each TopVia2 array is one block of the arrays' conductance.
+- Accuracy (sample transformer, od 82/60 um, 21 GHz): L and k move 0.3 % from a 3 to a 2 um
+  mesh and 0.05 % on to 1.8 um; 1.5x the box moves L 0.2 %.  Q only to ~25 % (metal loss
+  from surface impedance).
+- Cost: ~55k tetrahedra, 8.5-9.5 GB, ~45 s per frequency on 3 threads (+ ~1 min set-up);
+  the first run compiles numba for ~8 min (cached in `.venv-em`).  Above `--max-tets`
+  (58000 outside the metal, ~11 GB) it re-runs itself with a 1.15x coarser mesh, up to 5
+  times, and records it (`mesh.auto_coarsened`): the vco_x transformer (od 140 um) ends
+  at 1.75x (3.5 um on the metal, ~0.5 % in L by the study above), 8 GB, 95 s in all.
+- emerge by default clips every |S_ij| to 1 and power-normalises each S column
+  (`Settings.mw_cap_sp_single`, `mw_cap_sp_col`); both are turned off, as for a nearly
+  lossless coil they falsify R and Q.
