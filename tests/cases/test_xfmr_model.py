@@ -112,32 +112,48 @@ def test_two_coaxial_rings_mutual_inductance_meets_grovers_filament_sum():
 
 # ------------------------------------------------------------------------ the drawing
 def test_the_models_bars_are_the_drawn_metal():
-    """The union of the segments' footprints (and the corner fills, which carry no bar)
-    equals the metal draw() puts down, layer by layer; every TopVia2 cut lies in a via
-    segment.  So the PEEC solves exactly the drawn transformer."""
+    """The PEEC's bars (coil.peec_geometry) lie inside the metal draw() puts down, layer
+    by layer, and leave out only pieces at corners and junctions (the strands' outer
+    corner quarters, the ends of stubs under their via arrays, the centre-tap bump): no
+    uncovered piece is larger than a ring width squared, and on TopMetal2 (the coil) they
+    add up to under 2 % of the metal.  The drawing itself is the segments' union, and
+    every TopVia2 cut lies in a via array the PEEC holds."""
     xf = sizes.transformer(sizes.load("vco_x"))
     ly = kdb.Layout()
     ly.dbu = 0.001
     c = ly.create_cell("X")
     coil.draw(ly, c, xf)
     segs, fills = coil.segments(xf)
+    bars = coil.peec_geometry(xf)
+    wmax = max(xf.w1, xf.w2, xf.w3)
     for layer in ("TopMetal2", "TopMetal1"):
         drawn = kdb.Region(c.begin_shapes_rec(ly.layer(*coil.LAYERS[layer]))).merged()
-        mine = kdb.Region()
+        union = kdb.Region()
         for s in segs:
             if s.layer == layer and s.axis != "z":
-                mine.insert(kdb.DBox(*s.box).to_itype(ly.dbu))
+                union.insert(kdb.DBox(*s.box).to_itype(ly.dbu))
         for lay, b in fills:
             if lay == layer:
-                mine.insert(kdb.DBox(*b).to_itype(ly.dbu))
-        assert (drawn ^ mine.merged()).is_empty(), layer
+                union.insert(kdb.DBox(*b).to_itype(ly.dbu))
+        assert (drawn ^ union.merged()).is_empty(), layer
+        mine = kdb.Region()
+        for b in bars:
+            if b.tag == layer and b.axis != "z":
+                mine.insert(kdb.DBox(b.lo[0] * 1e6, b.lo[1] * 1e6, b.hi[0] * 1e6, b.hi[1] * 1e6).to_itype(ly.dbu))
+        mine = mine.merged()
+        assert (mine - drawn).is_empty(), layer
+        left = drawn - mine
+        assert all(p.area() * ly.dbu ** 2 <= wmax ** 2 + 1e-6 for p in left.each()), layer
+        if layer == "TopMetal2":
+            assert left.area() <= 0.02 * drawn.area(), (left.area() / drawn.area())
     cuts = kdb.Region(c.begin_shapes_rec(ly.layer(*coil.LAYERS["TopVia2"])))
     vias = kdb.Region()
-    for s in segs:
-        if s.axis == "z":
-            vias.insert(kdb.DBox(*s.box).to_itype(ly.dbu))
+    for b in bars:
+        if b.axis == "z":
+            vias.insert(kdb.DBox(b.lo[0] * 1e6, b.lo[1] * 1e6, b.hi[0] * 1e6, b.hi[1] * 1e6).to_itype(ly.dbu))
     assert cuts.count() > 0 and (cuts - vias).is_empty()
-    assert sum(s.cuts for s in segs if s.axis == "z") == cuts.count()
+    st = coil.kit_stack()
+    assert sum(st["vias"]["TopVia2"] / b.r for b in bars if b.axis == "z") == pytest.approx(cuts.count())
 
 
 def test_ring_bars_follow_the_drawn_guard_ring():
