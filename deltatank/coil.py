@@ -23,7 +23,8 @@ Geometry (um, origin at the coil centre, leads toward -y):
 Why P-S-P in parallel (issue 6): LVS must see every coil (stacked TM2/TM1 coils never
 extract as two devices; concentric single rings, each its own marker, do), and two
 concentric rings alone stop near k = 0.57.  A secondary between two primary rings
-couples to both: PEEC k ~ 0.69 at L1 ~ 155 pH.  The price is L2/L1 ~ 1.4 (the parallel
+couples to both: k 0.66 at L1 157 pH (PEEC at the lead ends, 21 GHz; the field solve of
+the drawing gives k 0.67).  The price is L2/L1 ~ 1.4 (the parallel
 primaries have less inductance than the ring between them): the varactor sees ~0.8 of
 the primary swing, which the thick-oxide MOS varactor tolerates; its C-V flattening at
 that swing is weighed in the milestone-1 analysis.
@@ -34,10 +35,11 @@ for one turn.  LA/LB at the bottom take out the bottom, left and right edges; wi
 on the top edge all four went and the primary came out d = 0 (LVS blind to its size).
 With LC below the top edge, the top edge counts: d = od - 2w for every ring.
 
-The electrical model (``electrical``/``spice_model``) is a PEEC of exactly the bars that
-``draw`` draws (``segments``): arms to the corner centres, leads, TopVia2 stacks and the
-TopMetal1 join, each bar split into filaments across width and thickness, kit sheet
-resistance and thicknesses from the ITF.  Skin and proximity effect follow from the
+The electrical model (``electrical``/``spice_model``) is a PEEC of the metal that ``draw``
+draws (``segments``), meshed for current by ``peec_geometry``: rings as mitered strands,
+leads, TopVia2 stacks and the TopMetal1 join as bars between centre lines, each split
+into filaments across width and thickness, kit sheet resistance and thicknesses from
+the ITF.  Skin and proximity effect follow from the
 filaments (the "stated formula" is the filament PEEC itself: R and L from
 Zb = R + jwLp, Ruehli 1972); the one-sided skin formula t/delta / (1 - exp(-t/delta))
 doubled R of an 8 x 3 um strip against it.  The optional guard ring (a shorted turn
@@ -289,10 +291,9 @@ def _ring_segments(tag, A, w, g, layer, tap=None):
 
 def segments(xf: Transformer, bridges: bool = False):
     """(segs, fills) of the transformer: every TopMetal2/TopMetal1 rectangle and TopVia2
-    array that ``draw`` draws, with its PEEC nodes.  Terminal nodes: P1, P2 (primary
-    lead ends, TopMetal1), PC (centre-tap end), S1, S2 (secondary lead ends).  With
-    ``bridges`` (field-solve geometry): the lead ends are joined by bars with a 1-um
-    gap at x = 0 (the ports PGL-PGR and SGL-SGR)."""
+    array that ``draw`` draws (the node names say what each piece joins; the PEEC meshes
+    the same metal in ``peec_geometry``).  With ``bridges`` (field-solve geometry): the
+    lead ends are joined by bars with a 1-um gap at x = 0, where the ports sit."""
     xf.check()
     T1, T2 = "TopMetal1", xf.metal
     segs, fills = [], []

@@ -91,6 +91,16 @@ def render(run: Path) -> tuple[str, list[dict]]:
             r["points_by"] = {p["vtune"]: p for p in r["points"] if p["tmax"] == max(q["tmax"] for q in r["points"])}
     for name, fn in rows:
         L.append(f"| {name} | {fn(pre) if pre else 'not run'} | {fn(post) if post else 'not run'} |")
+    if pex and pex.get("deembedding"):
+        L += ["", "## Post-layout netlist: what the extraction keeps and removes", "",
+              "Coil capacitance: from the transformer model only (deltatank.coilcap, the metal inside "
+              "the IND markers, which kpex does not see); the coil leads outside the markers are kpex's.",
+              "De-embedding removes, per net pair, only capacitance the kit's device model holds:", "",
+              "| net pair | terminal roles | in the devices [fF] | removed [fF] | held by (kit line), or why kept |",
+              "|---|---|---|---|---|"]
+        for d in pex["deembedding"]:
+            L.append(f"| {d['pair']} | {d['roles']} | {d['in_devices_fF']:.2f} | {d['removed_fF']:.2f} | "
+                     f"{d['held_by'] or 'kept: ' + d.get('why_kept', '')} |")
     text, unmet = spec.report(meas)
     L += ["", "## Specification", "", "```", text, "```", ""]
     return "\n".join(L), meas
