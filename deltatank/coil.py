@@ -263,9 +263,8 @@ def _s(v: float) -> float:
 
 
 def _ring_segments(tag, A, w, g, layer, tap=None):
-    """Square single-turn ring, gap g centred at the bottom: arms run between corner
-    centres (centre-line lengths); the corners' outer quarters are drawn as fills that
-    carry no bar (current crowds to the inner corner).  tap = (half width of the bump,
+    """Square single-turn ring, gap g centred at the bottom, as rectangles: arms between
+    corner centres, the corners' outer quarters as fills.  tap = (half width of the bump,
     bump depth) splits the top arm at x = 0 (node <tag>TC) and widens it inward there."""
     c = A - w / 2
     segs, fills = [], []

@@ -137,3 +137,23 @@ def test_report_rows_carry_the_bench_figures(spine):
     assert by[1]["value"] == [post["f_min"], post["f_max"]]
     assert by[3]["value"] == post["i_core"]
     assert by[4]["value"] == post["startup"]
+
+
+def test_passive_tank_modes_agree_with_the_raw_sweep_and_the_oscillation(spine):
+    """The mode finder's low and high mode against (a) the largest |Z| sample below and
+    above the geometric middle of the two, read straight from the sweep's file (one
+    sample is 1.2 % at 200 points per decade), and (b) the low mode against the
+    oscillation frequency of the transient at the same VTUNE (large-signal bias moves the
+    capacitances: 5 %).  A factor of 2, or the two modes swapped, is far outside both."""
+    for view in ("pre", "post"):
+        r = load(spine / view / "results.json")
+        osc = {p["vtune"]: p["freq"] for p in r["points"] if p["tmax"] == LIM["tmax"]}
+        assert {m["vtune"] for m in r["modes"]} == set(osc)
+        for m in r["modes"]:
+            f, z = np.loadtxt(f"{m['dir']}/zdiff.txt", skiprows=1, unpack=True)
+            mid = np.sqrt(m["f_low"] * m["f_high"])
+            lo, hi = f < mid, f >= mid
+            f_lo, f_hi = f[lo][np.argmax(z[lo])], f[hi][np.argmax(z[hi])]
+            assert abs(m["f_low"] / f_lo - 1) <= 0.012 and abs(m["f_high"] / f_hi - 1) <= 0.012, (view, m)
+            assert m["ratio"] == pytest.approx(m["f_high"] / m["f_low"])
+            assert abs(m["f_low"] / osc[m["vtune"]] - 1) <= 0.05, (view, m["vtune"], m["f_low"], osc)
