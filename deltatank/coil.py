@@ -140,12 +140,6 @@ def kit_stack(pdk_root: Optional[str] = None) -> dict:
     return out
 
 
-def kit_metal(metal: str = "TopMetal2"):
-    """(Rsheet [ohm/sq], thickness [m], source) of a metal from the kit ITF."""
-    st = kit_stack()
-    return st[metal]["rpsq"], st[metal]["t"] * 1e-6, st["source"]
-
-
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
@@ -246,40 +240,31 @@ class Transformer:
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Seg:
-    """A drawn rectangle that is also one PEEC bar.  axis: current direction (x, y; z for
-    a via array); n_lo / n_hi: the nodes at its low / high coordinate end; box in um."""
+    """A drawn rectangle (box in um) on ``layer``; on TopVia2 it is a via array of
+    ``cuts`` cuts (the PEEC meshes the same metal in ``peec_geometry``)."""
     layer: str
     box: tuple
-    axis: str
-    n_lo: str
-    n_hi: str
-    nw: int = 8
-    nt: int = 4
-    cuts: int = 0            # via arrays: number of cuts (resistance RPV / cuts)
+    cuts: int = 0
 
 
 def _s(v: float) -> float:
     return round(round(v / GRID) * GRID, 6)
 
 
-def _ring_segments(tag, A, w, g, layer, tap=None):
+def _ring_segments(A, w, g, layer, tap=None):
     """Square single-turn ring, gap g centred at the bottom, as rectangles: arms between
     corner centres, the corners' outer quarters as fills.  tap = (half width of the bump,
-    bump depth) splits the top arm at x = 0 (node <tag>TC) and widens it inward there."""
+    bump depth) widens the top arm inward around x = 0."""
     c = A - w / 2
     segs, fills = [], []
     if tap:
         nch, tn = tap
-        segs += [Seg(layer, (-c, A - w, -nch, A), "x", tag + "TL", tag + "TNL"),
-                 Seg(layer, (-nch, A - w - tn, 0, A), "x", tag + "TNL", tag + "TC"),
-                 Seg(layer, (0, A - w - tn, nch, A), "x", tag + "TC", tag + "TNR"),
-                 Seg(layer, (nch, A - w, c, A), "x", tag + "TNR", tag + "TR")]
+        segs += [Seg(layer, (-c, A - w, -nch, A)), Seg(layer, (-nch, A - w - tn, nch, A)),
+                 Seg(layer, (nch, A - w, c, A))]
     else:
-        segs.append(Seg(layer, (-c, A - w, c, A), "x", tag + "TL", tag + "TR"))
-    segs += [Seg(layer, (A - w, -c, A, c), "y", tag + "BR", tag + "TR"),
-             Seg(layer, (-A, -c, -A + w, c), "y", tag + "BL", tag + "TL"),
-             Seg(layer, (-c, -A, -g / 2, -A + w), "x", tag + "BL", tag + "EL"),
-             Seg(layer, (g / 2, -A, c, -A + w), "x", tag + "ER", tag + "BR")]
+        segs.append(Seg(layer, (-c, A - w, c, A)))
+    segs += [Seg(layer, (A - w, -c, A, c)), Seg(layer, (-A, -c, -A + w, c)),
+             Seg(layer, (-c, -A, -g / 2, -A + w)), Seg(layer, (g / 2, -A, c, -A + w))]
     for sx in (-1, 1):
         for sy in (-1, 1):
             xa, xb = sorted((sx * c, sx * A))
@@ -290,61 +275,61 @@ def _ring_segments(tag, A, w, g, layer, tap=None):
 
 def segments(xf: Transformer, bridges: bool = False):
     """(segs, fills) of the transformer: every TopMetal2/TopMetal1 rectangle and TopVia2
-    array that ``draw`` draws (the node names say what each piece joins; the PEEC meshes
-    the same metal in ``peec_geometry``).  With ``bridges`` (field-solve geometry): the
-    lead ends are joined by bars with a 1-um gap at x = 0, where the ports sit."""
+    array that ``draw`` draws (the PEEC meshes the same metal in ``peec_geometry``).  With
+    ``bridges`` (field-solve geometry): the lead ends are joined by bars with a 1-um gap
+    at x = 0, where the ports sit (``bridge_gaps``)."""
     xf.check()
     T1, T2 = "TopMetal1", xf.metal
     segs, fills = [], []
     (_, A1, w1, g1), (_, A2, w2, g2), (_, A3, w3, g3) = xf.rings()
     for tag, A, w, g in xf.rings():
         tap = (xf.tap_notch_half, TAP_NOTCH) if tag == "o" else None
-        s_, f_ = _ring_segments(tag, A, w, g, T2, tap)
+        s_, f_ = _ring_segments(A, w, g, T2, tap)
         segs += s_
         fills += f_
     wl, yl = xf.wl, -A1 - xf.lead
     yj = (-A1 - MARGIN - JOIN_H, -A1 - MARGIN)         # TopMetal1 join bar (y range)
-    segs.append(Seg(T2, (-w1 / 2, A1, w1 / 2, A1 + xf.lead), "y", "oTC", "PC", 4, 3))
-    for sgn, side, P, S in ((-1, "L", "P1", "S1"), (1, "R", "P2", "S2")):
+    ym = (yj[0] + yj[1]) / 2
+    segs.append(Seg(T2, (-w1 / 2, A1, w1 / 2, A1 + xf.lead)))              # centre tap
+    for sgn in (-1, 1):
         def xs(a, b):
             return tuple(sorted((sgn * a, sgn * b)))
-        lo_hi = (lambda a, b: (a, b)) if sgn < 0 else (lambda a, b: (b, a))
         # outer ring end: TopVia2 array under the arm's last w1, TopMetal1 lead down
         x0, x1 = xs(g1 / 2, g1 / 2 + w1)
         nv = len(_via_array(x0, -A1, x1, -A1 + w1, TV2_SIZE, TV2_SPACE, TV2_ENC))
-        segs.append(Seg("TopVia2", (x0, -A1, x1, -A1 + w1), "z", "oV" + side, "oE" + side, cuts=nv))
-        ym = (yj[0] + yj[1]) / 2
-        segs.append(Seg(T1, (x0, ym, x1, -A1 + w1), "y", "J" + side, "oV" + side, 6, 3))
-        segs.append(Seg(T1, (x0, yl, x1, ym), "y", P, "J" + side, 6, 3))
+        segs += [Seg("TopVia2", (x0, -A1, x1, -A1 + w1), nv),
+                 Seg(T1, (x0, ym, x1, -A1 + w1)), Seg(T1, (x0, yl, x1, ym))]
         # secondary lead (TopMetal2) from the ring straight down to the lead end
         x0, x1 = xs(g2 / 2, g2 / 2 + wl)
-        segs.append(Seg(T2, (x0, yl, x1, -A2), "y", S, "sE" + side, 4, 3))
+        segs.append(Seg(T2, (x0, yl, x1, -A2)))
         # inner primary lead down to the join, TopVia2 array, TopMetal1 join outward
         x0, x1 = xs(g3 / 2, g3 / 2 + wl)
-        segs.append(Seg(T2, (x0, yj[0], x1, -A3), "y", "iD" + side, "iE" + side, 4, 3))
         nv = len(_via_array(x0, yj[0], x1, yj[1], TV2_SIZE, TV2_SPACE, TV2_ENC))
-        segs.append(Seg("TopVia2", (x0, yj[0], x1, yj[1]), "z", "iV" + side, "iD" + side, cuts=nv))
-        xa, xb = xs(g3 / 2, g1 / 2)
-        a, b = lo_hi("J" + side, "iV" + side)
-        segs.append(Seg(T1, (xa, yj[0], xb, yj[1]), "x", a, b, 4, 3))
+        segs += [Seg(T2, (x0, yj[0], x1, -A3)), Seg("TopVia2", (x0, yj[0], x1, yj[1]), nv),
+                 Seg(T1, xs(g3 / 2, g1 / 2)[:1] + (yj[0],) + xs(g3 / 2, g1 / 2)[1:] + (yj[1],))]
         if bridges:
             # primary: TopMetal1 bar under the lead ends; secondary: leads extended by
             # 2 BRIDGE_H, TopMetal2 bar below the primary's
+            (pa, pb), (sa, sb) = bridge_gaps(xf)
             xa, xb = xs(0.5, g1 / 2 + w1)
-            a, b = lo_hi(P, "PG" + side)
-            segs.append(Seg(T1, (xa, yl - BRIDGE_H, xb, yl), "x", a, b, 4, 3))
+            segs.append(Seg(T1, (xa, pa, xb, pb)))
             x0, x1 = xs(g2 / 2, g2 / 2 + wl)
-            segs.append(Seg(T2, (x0, yl - 2 * BRIDGE_H, x1, yl), "y", "SX" + side, S, 4, 3))
+            segs.append(Seg(T2, (x0, yl - 2 * BRIDGE_H, x1, yl)))
             xa, xb = xs(0.5, g2 / 2 + wl)
-            a, b = lo_hi("SX" + side, "SG" + side)
-            segs.append(Seg(T2, (xa, yl - 3 * BRIDGE_H, xb, yl - 2 * BRIDGE_H), "x", a, b, 4, 3))
-    # the join bar's two ends sit on the outer lead (J) and the inner via (iV); the
-    # orientation above follows the low/high x convention
-    return [Seg(s.layer, tuple(_s(v) for v in s.box), s.axis, s.n_lo, s.n_hi, s.nw, s.nt, s.cuts)
-            for s in segs], [(l, tuple(_s(v) for v in b)) for l, b in fills]
+            segs.append(Seg(T2, (xa, sa, xb, sb)))
+    return [Seg(s.layer, tuple(_s(v) for v in s.box), s.cuts) for s in segs], \
+        [(l, tuple(_s(v) for v in b)) for l, b in fills]
 
 
-def ring_segments(xf: Transformer):
+def bridge_gaps(xf: Transformer):
+    """y ranges (um) of the field solve's port bridges, primary (TopMetal1, right under
+    the lead ends) and secondary (TopMetal2, below it); their 1-um gaps at x = 0 are the
+    ports."""
+    yl = -xf.od1 / 2 - xf.lead
+    return (yl - BRIDGE_H, yl), (yl - 3 * BRIDGE_H, yl - 2 * BRIDGE_H)
+
+
+def ring_bars(xf: Transformer) -> list:
     """The guard ring as PEEC bars, as ``draw_guard_ring`` draws it for blocks/vco_x:
     inner edge ring_gap outside the coil outline, width ring_w, Metal1 and the p+ Activ
     as parallel conductors joined at the corners and at the slit's ends (the contacts
@@ -356,43 +341,35 @@ def ring_segments(xf: Transformer):
     rin = xf.od1 / 2 + xf.ring_gap
     w, h = xf.ring_w, xf.ring_slit / 2
     c = rin + w / 2
-    segs = []
+    out = []
     for layer in ("Metal1", "Activ"):
-        segs += [Seg(layer, (-c, -rin - w, c, -rin), "x", "gBL", "gBR", 2, 1),
-                 Seg(layer, (-rin - w, -c, -rin, c), "y", "gBL", "gTL", 2, 1),
-                 Seg(layer, (rin, -c, rin + w, c), "y", "gBR", "gTR", 2, 1)]
+        items = [("x", (-c, -rin - w, c, -rin), "gBL", "gBR"),
+                 ("y", (-rin - w, -c, -rin, c), "gBL", "gTL"),
+                 ("y", (rin, -c, rin + w, c), "gBR", "gTR")]
         if h > 0 and not (layer == "Metal1" and xf.ring_closed == "Metal1"):
-            segs += [Seg(layer, (-c, rin, -h, rin + w), "x", "gTL", "gSL", 2, 1),
-                     Seg(layer, (h, rin, c, rin + w), "x", "gSR", "gTR", 2, 1)]
+            items += [("x", (-c, rin, -h, rin + w), "gTL", "gSL"), ("x", (h, rin, c, rin + w), "gSR", "gTR")]
         else:
-            segs.append(Seg(layer, (-c, rin, c, rin + w), "x", "gTL", "gTR", 2, 1))
-    return [Seg(s.layer, tuple(_s(v) for v in s.box), s.axis, s.n_lo, s.n_hi, s.nw, s.nt, s.cuts)
-            for s in segs]
+            items.append(("x", (-c, rin, c, rin + w), "gTL", "gTR"))
+        out += [_bar(ax, tuple(_s(v) for v in box), lo, hi, layer, 2, 1) for ax, box, lo, hi in items]
+    return out
 
 
 # ----------------------------------------------------------------------------
 # Electrical model: PEEC of the drawn bars
 # ----------------------------------------------------------------------------
-def peec_bars(segs):
-    """Seg list (the guard ring's) -> deltatank.peec.Bar list (metres), heights and sheet
-    resistances from the kit ITF; a via array is one z bar of resistance RPV / cuts."""
+def bar_box(bar) -> kdb.DBox:
+    """A PEEC bar's footprint (um)."""
+    return kdb.DBox(bar.lo[0] * 1e6, bar.lo[1] * 1e6, bar.hi[0] * 1e6, bar.hi[1] * 1e6)
+
+
+def _bar(axis, box, lo, hi, layer, nw, nt):
+    """One PEEC bar (deltatank.peec.Bar, metres) on ``layer`` over ``box`` (um), at the
+    layer's ITF height and thickness with its sheet resistance."""
     from . import peec
-    st = kit_stack()
-    out = []
-    for s in segs:
-        x0, y0, x1, y1 = (v * 1e-6 for v in s.box)
-        if s.axis == "z":
-            lo_m, hi_m = {"TopVia2": ("TopMetal1", "TopMetal2")}[s.layer]
-            za = (st[lo_m]["z"] + st[lo_m]["t"]) * 1e-6
-            zb = st[hi_m]["z"] * 1e-6
-            out.append(peec.Bar("z", (x0, y0, za), (x1, y1, zb), s.n_lo, s.n_hi,
-                                r=st["vias"][s.layer] / max(s.cuts, 1), tag=s.layer))
-        else:
-            m = st[s.layer]
-            z0, z1 = m["z"] * 1e-6, (m["z"] + m["t"]) * 1e-6
-            out.append(peec.Bar(s.axis, (x0, y0, z0), (x1, y1, z1), s.n_lo, s.n_hi,
-                                rsheet=m["rpsq"], nw=s.nw, nt=s.nt, tag=s.layer))
-    return out
+    m = kit_stack()[layer]
+    x0, y0, x1, y1 = (v * 1e-6 for v in box)
+    return peec.Bar(axis, (x0, y0, m["z"] * 1e-6), (x1, y1, (m["z"] + m["t"]) * 1e-6), lo, hi,
+                    rsheet=m["rpsq"], nw=nw, nt=nt, tag=layer)
 
 
 STRANDS, STRAND_NT = 8, 4     # ring strands across the width, filaments across the thickness
@@ -405,7 +382,7 @@ def _strands(tag, A, w, e, layer, tap=False):
     diagonal, so an inner strand is shorter than an outer one, as the current's path
     is.  All strands join at the ring's ends x = -e / +e (the centre of the lead that
     leaves there: node <tag>EL / <tag>ER) and, with ``tap``, at x = 0 of the top arm
-    (node <tag>TC).  Returns Seg-like tuples (axis, box um, n_lo, n_hi, layer, nw, nt)."""
+    (node <tag>TC).  Returns ``_bar`` arguments (axis, box um, n_lo, n_hi, layer, nw, nt)."""
     from . import peec
     cuts = peec.graded(STRANDS, 0.0, w)
     out = []
@@ -471,16 +448,12 @@ def peec_geometry(xf: Transformer, bridges: bool = False) -> list:
         vias.append(((x0, yj[0], x1, yj[1]), "iV" + side, "iD" + side, nv))
         L("x", xs(xi, xo)[:1] + (yj[0],) + xs(xi, xo)[1:] + (yj[1],), *lohi("J" + side, "iV" + side), T1)
         if bridges:
+            (pa, pb), (sa, sb) = bridge_gaps(xf)
             xa, xb = xs(0.5, xo)
-            L("x", (xa, yl - BRIDGE_H, xb, yl), *lohi(P, "PG" + side), T1)
+            L("x", (xa, pa, xb, pb), *lohi(P, "PG" + side), T1)
             xa, xb = xs(0.5, xs_)
-            L("x", (xa, yl - 3 * BRIDGE_H, xb, yl - 2 * BRIDGE_H), *lohi(S, "SG" + side), T2)
-    out = []
-    for ax, (x0, y0, x1, y1), lo, hi, layer, nw, nt in items:
-        m = st[layer]
-        out.append(peec.Bar(ax, (x0 * 1e-6, y0 * 1e-6, m["z"] * 1e-6),
-                            (x1 * 1e-6, y1 * 1e-6, (m["z"] + m["t"]) * 1e-6), lo, hi,
-                            rsheet=m["rpsq"], nw=nw, nt=nt, tag=layer))
+            L("x", (xa, sa, xb, sb), *lohi(S, "SG" + side), T2)
+    out = [_bar(*it) for it in items]
     za = (st[T1]["z"] + st[T1]["t"]) * 1e-6
     zb = st[T2]["z"] * 1e-6
     for (x0, y0, x1, y1), lo, hi, nv in vias:
@@ -505,17 +478,19 @@ def electrical(xf: Transformer, bridges: bool = False) -> dict:
     (p1-pc, pc-p2, s1-s2) L matrix and resistances for the SPICE model, and R at DC."""
     from . import peec
     import numpy as np
-    solver = peec.Solver(peec_geometry(xf, bridges) + peec_bars(ring_segments(xf)))
+    solver = peec.Solver(peec_geometry(xf, bridges) + ring_bars(xf))
     p1, p2, s1, s2 = ("PGL", "PGR", "SGL", "SGR") if bridges else ("P1", "P2", "S1", "S2")
     P, S = (p1, p2), (s1, s2)
     w = 2 * math.pi * xf.freq
     out = {"freq": xf.freq, "filaments": int(len(solver.f.r))}
-    out.update(_figures(solver.zports(xf.freq, [P, S]), w))
+    # one solve: the two-port (P, S) and the half windings through the centre tap
+    Z = solver.zports(xf.freq, [P, S, (p1, "PC"), ("PC", p2)])
+    out.update(_figures(Z[:2, :2], w))
     zdc = solver.zports(1e3, [P, S])
     out["R1dc"], out["R2dc"] = float(zdc[0, 0].real), float(zdc[1, 1].real)
     out["L1dc"], out["L2dc"] = float(zdc[0, 0].imag / (2 * math.pi * 1e3)), float(zdc[1, 1].imag / (2 * math.pi * 1e3))
-    # three-port for the model: half windings of the primary through the centre tap
-    Z3 = solver.zports(xf.freq, [(p1, "PC"), ("PC", p2), (s1, s2)])
+    # three-port for the model: p1-pc, pc-p2, s1-s2
+    Z3 = Z[np.ix_([2, 3, 1], [2, 3, 1])]
     out["L3"] = (Z3.imag / w).tolist()
     out["R3"] = np.diag(Z3.real).tolist()
     out["Rm3"] = (Z3.real - np.diag(np.diag(Z3.real))).tolist()
@@ -675,7 +650,7 @@ def metal_regions(layout: kdb.Layout, segs, fills) -> dict:
     """{layer: merged Region} of the segments and fills (TopVia2: the cut arrays)."""
     out = {}
     for s in segs:
-        if s.axis == "z":
+        if s.cuts:
             r = out.setdefault(s.layer, kdb.Region())
             for v in _via_array(*s.box, TV2_SIZE, TV2_SPACE, TV2_ENC):
                 r.insert(v.to_itype(layout.dbu))
@@ -917,7 +892,9 @@ def em_layout(xf: Transformer):
     ly.dbu = 0.001
     c = ly.create_cell("xfmr_em")
     segs, fills = segments(xf, bridges=True)
-    regs = metal_regions(ly, segs + ring_segments(xf), fills)
+    regs = metal_regions(ly, segs, fills)
+    for b in ring_bars(xf):
+        regs.setdefault(b.tag, kdb.Region()).insert(bar_box(b).to_itype(ly.dbu))
     for layer in EM_LAYERS:
         if layer in regs:
             c.shapes(_L(ly, layer)).insert(regs[layer])
@@ -943,9 +920,7 @@ def em_geometry(xf: Transformer, json_path: str) -> dict:
     """Write <json>.gds and the JSON that signoff/em.py reads (ports at the bridges'
     1-um gaps at x = 0, the geometry hash); both atomically."""
     ly, c = em_layout(xf)
-    segs, _ = segments(xf, bridges=True)
-    gap = {s.n_hi: s.box for s in segs if s.n_hi in ("PGL", "SGL")}
-    pb, sb = gap["PGL"], gap["SGL"]
+    pb, sb = bridge_gaps(xf)
     gds = os.path.splitext(json_path)[0] + ".gds"
     os.makedirs(os.path.dirname(os.path.abspath(json_path)), exist_ok=True)
     tmp = gds + ".tmp.gds"
@@ -956,8 +931,8 @@ def em_geometry(xf: Transformer, json_path: str) -> dict:
          "layers": {k: list(LAYERS[k]) for k in EM_LAYERS},
          "sheet": {"Activ": st["Activ"]["rpsq"]},
          "symmetry_x0": True,
-         "ports": [{"name": "P", "layer": "TopMetal1", "box": [-0.5, pb[1], 0.5, pb[3]]},
-                   {"name": "S", "layer": xf.metal, "box": [-0.5, sb[1], 0.5, sb[3]]}],
+         "ports": [{"name": "P", "layer": "TopMetal1", "box": [-0.5, pb[0], 0.5, pb[1]]},
+                   {"name": "S", "layer": xf.metal, "box": [-0.5, sb[0], 0.5, sb[1]]}],
          "transformer": asdict(xf)}
     tmp = json_path + ".tmp"
     with open(tmp, "w") as fh:

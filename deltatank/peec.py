@@ -83,7 +83,6 @@ class Filaments:
     lo: np.ndarray          # (n, 3)
     hi: np.ndarray          # (n, 3)
     r: np.ndarray           # ohm
-    bar: np.ndarray         # index of the bar
     n1: np.ndarray
     n2: np.ndarray
     nodes: list = field(default_factory=list)
@@ -91,7 +90,7 @@ class Filaments:
 
 def discretise(bars: list[Bar]) -> Filaments:
     nodes: dict[str, int] = {}
-    ax, lo, hi, r, bi, n1, n2 = [], [], [], [], [], [], []
+    ax, lo, hi, r, n1, n2 = [], [], [], [], [], []
     for k, b in enumerate(bars):
         a = AX[b.axis]
         for n in (b.n1, b.n2):
@@ -101,7 +100,7 @@ def discretise(bars: list[Bar]) -> Filaments:
             raise ValueError(f"bar {k} ({b.tag}) has no length")
         if a == 2:          # via stack: one filament, resistance given
             ax.append(2); lo.append(b.lo); hi.append(b.hi)
-            r.append(b.resistance()); bi.append(k)
+            r.append(b.resistance())
             n1.append(nodes[b.n1]); n2.append(nodes[b.n2])
             continue
         c = 1 - a           # the transverse in-plane axis
@@ -116,10 +115,10 @@ def discretise(bars: list[Bar]) -> Filaments:
                 l3[2], h3[2] = ct[j], ct[j + 1]
                 area = (cw[i + 1] - cw[i]) * (ct[j + 1] - ct[j])
                 ax.append(a); lo.append(tuple(l3)); hi.append(tuple(h3))
-                r.append(L / (sigma * area)); bi.append(k)
+                r.append(L / (sigma * area))
                 n1.append(nodes[b.n1]); n2.append(nodes[b.n2])
     f = Filaments(np.array(ax), np.array(lo, float), np.array(hi, float), np.array(r),
-                  np.array(bi), np.array(n1), np.array(n2))
+                  np.array(n1), np.array(n2))
     f.nodes = list(nodes)
     return f
 
@@ -212,7 +211,7 @@ def partial_L(f: Filaments) -> np.ndarray:
     """Dense partial-inductance matrix of all filaments [H]."""
     n = len(f.r)
     Lp = np.zeros((n, n))
-    size = np.max(np.stack([f.hi - f.lo]), axis=0)
+    size = f.hi - f.lo
     for a in (0, 1, 2):
         idx = np.nonzero(f.axis == a)[0]
         if not len(idx):
@@ -280,17 +279,3 @@ class Solver:
                 if i in pos:
                     P[pos[i], k] += s
         return P.T @ Zn @ P
-
-    def currents(self, freq: float, port: tuple[str, str]) -> np.ndarray:
-        """Filament currents for 1 A into port (a, b)."""
-        w = 2 * math.pi * freq
-        Zb = np.diag(self.f.r).astype(complex) + 1j * w * self.Lp
-        Yb = np.linalg.inv(Zb)
-        Yn = self.A @ Yb @ self.A.T
-        K = self.keep
-        inj = np.zeros(len(self.f.nodes))
-        inj[self.node[port[0]]] += 1
-        inj[self.node[port[1]]] -= 1
-        V = np.zeros(len(self.f.nodes), complex)
-        V[K] = np.linalg.solve(Yn[np.ix_(K, K)], inj[K])
-        return Yb @ (self.A.T @ V)

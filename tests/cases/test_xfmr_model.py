@@ -130,7 +130,7 @@ def test_the_models_bars_are_the_drawn_metal():
         drawn = kdb.Region(c.begin_shapes_rec(ly.layer(*coil.LAYERS[layer]))).merged()
         union = kdb.Region()
         for s in segs:
-            if s.layer == layer and s.axis != "z":
+            if s.layer == layer:
                 union.insert(kdb.DBox(*s.box).to_itype(ly.dbu))
         for lay, b in fills:
             if lay == layer:
@@ -139,7 +139,7 @@ def test_the_models_bars_are_the_drawn_metal():
         mine = kdb.Region()
         for b in bars:
             if b.tag == layer and b.axis != "z":
-                mine.insert(kdb.DBox(b.lo[0] * 1e6, b.lo[1] * 1e6, b.hi[0] * 1e6, b.hi[1] * 1e6).to_itype(ly.dbu))
+                mine.insert(coil.bar_box(b).to_itype(ly.dbu))
         mine = mine.merged()
         assert (mine - drawn).is_empty(), layer
         left = drawn - mine
@@ -150,14 +150,14 @@ def test_the_models_bars_are_the_drawn_metal():
     vias = kdb.Region()
     for b in bars:
         if b.axis == "z":
-            vias.insert(kdb.DBox(b.lo[0] * 1e6, b.lo[1] * 1e6, b.hi[0] * 1e6, b.hi[1] * 1e6).to_itype(ly.dbu))
+            vias.insert(coil.bar_box(b).to_itype(ly.dbu))
     assert cuts.count() > 0 and (cuts - vias).is_empty()
     st = coil.kit_stack()
     assert sum(st["vias"]["TopVia2"] / b.r for b in bars if b.axis == "z") == pytest.approx(cuts.count())
 
 
 def test_ring_bars_follow_the_drawn_guard_ring():
-    """ring_segments (the PEEC's guard ring) covers the ring draw_guard_ring draws for
+    """ring_bars (the PEEC's guard ring) covers the ring draw_guard_ring draws for
     vco_x, Metal1 and Activ, slit included."""
     xf = sizes.transformer(sizes.load("vco_x"))
     ly = kdb.Layout()
@@ -168,9 +168,9 @@ def test_ring_bars_follow_the_drawn_guard_ring():
     for layer in ("Metal1", "Activ"):
         drawn = kdb.Region(c.begin_shapes_rec(ly.layer(*coil.LAYERS[layer]))).merged()
         mine = kdb.Region()
-        for s in coil.ring_segments(xf):
-            if s.layer == layer:
-                mine.insert(kdb.DBox(*s.box).to_itype(ly.dbu))
+        for b in coil.ring_bars(xf):
+            if b.tag == layer:
+                mine.insert(coil.bar_box(b).to_itype(ly.dbu))
         # the bars run to the corner centres: the drawn ring minus the bars is the four
         # outer corner quarters, nothing along the sides or at the slit
         rest = drawn - mine.merged()
