@@ -56,6 +56,22 @@ def startup_time(t, vd, t_enable: float, final_amp: float, frac: float = 0.9) ->
     return float(hit[0, 0] - t_enable)
 
 
+def fundamental(t, y, freq: float) -> float:
+    """Amplitude of y's component at freq over whole cycles of the record (projection on
+    cos and sin, trapezoidal on the non-uniform steps)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    n = int((t[-1] - t[0]) * freq)
+    if n < 1:
+        raise NoOscillation("less than one cycle in the record")
+    m = t <= t[0] + n / freq
+    t, y = t[m], y[m]
+    w = 2 * np.pi * freq
+    span = t[-1] - t[0]
+    a = np.trapezoid(y * np.cos(w * t), t) * 2 / span
+    b = np.trapezoid(y * np.sin(w * t), t) * 2 / span
+    return float(np.hypot(a, b))
+
+
 def average(t, y, t0: float) -> float:
     """Time average of y from t0 to the end (trapezoidal, non-uniform steps)."""
     m = t >= t0

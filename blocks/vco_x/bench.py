@@ -34,12 +34,55 @@ TEMP = _SPEC["temps"]["nominal"]
 T_START_MAX = spec.limit(spec.row(LIM["startup_row"]))
 
 
+PORTS = ["VCC", "GND", "OUTP", "OUTN", "VTUNE", "VB", "EN"]     # vco_x's pin order
+
+
+def base_nodes(dut: Path) -> dict:
+    """The bench's names of the pair's base nodes, {"OUTP": base of the device whose
+    collector is OUTP, "OUTN": ...}, found by walking the DUT netlist from its vco_x
+    subckt down to the npn13G2 instances (pre-layout x1.b1; post-layout the extracted
+    net inside the parasitic subckt, e.g. x1.xpex.kpex_11)."""
+    subs, cur = {}, None
+    for raw in Path(dut).read_text().splitlines():
+        tok = raw.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            cur = tok[1].lower()
+            subs[cur] = {"ports": [x.lower() for x in tok[2:] if "=" not in x], "lines": []}
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur:
+            subs[cur]["lines"].append(tok)
+
+    found = {}
+
+    def walk(sub, path, netmap):
+        for tok in subs[sub]["lines"]:
+            if not tok[0].lower().startswith("x"):
+                continue
+            nodes = [x for x in tok[1:] if "=" not in x]
+            model = nodes[-1].lower()
+            nodes = [netmap.get(x.lower(), f"{path}.{x.lower()}") for x in nodes[:-1]]
+            if model == "npn13g2" and nodes[0] in ("outp", "outn"):
+                found.setdefault(nodes[0].upper(), nodes[1])
+            elif model in subs:
+                walk(model, f"{path}.{tok[0].lower()}", dict(zip(subs[model]["ports"], nodes)))
+
+    if "vco_x" not in subs:
+        raise ValueError(f"{dut}: no .subckt vco_x")
+    walk("vco_x", "x1", {p.lower(): p.lower() for p in PORTS} | {"gnd": "0"})
+    if set(found) != {"OUTP", "OUTN"}:
+        raise ValueError(f"{dut}: no npn13G2 with its collector on OUTP and OUTN")
+    return found
+
+
 def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float, tstop: float) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return env.get_template("tb_startup.spice.j2").render(
         corner=corners.get(corner), temp=temp, vcc=VCC, vb=LIM["vb"], vtune=vtune, tmax=tmax,
-        tstop=tstop, window=LIM["window"], t_en=LIM["t_en"], dut=str(dut))
+        tstop=tstop, window=LIM["window"], t_en=LIM["t_en"], dut=str(dut), base=base_nodes(dut))
 
 
 def modes_deck_text(dut: Path, corner: str, vtune: float, temp: float) -> str:
@@ -95,9 +138,12 @@ def judge_modes(ms: list[dict]) -> list[dict]:
     return errors
 
 
-def measure_point(t, vd, icc, ien, tstop: float) -> dict:
+def measure_point(t, vd, icc, ien, tstop: float, vbc=None, vbd=None) -> dict:
     """The figures of one waveform: f, amplitude, start-up, current, settling, and whether
-    the transient reached tstop.  icc and ien are the currents drawn from VCC and EN."""
+    the transient reached tstop.  icc and ien are the currents drawn from VCC and EN;
+    vbc the pair's base-collector voltages (one row per side), vbd the differential base
+    swing: the peak Vbc over the last window and the swing ratio n of eq. (3.3), the base
+    swing's fundamental over the collectors'."""
     w = LIM["window"]
     pt = {"t_end": float(t[-1]), "reached": bool(t[-1] >= tstop * (1 - 1e-9)),
           "freq": None, "amp": None, "startup": None, "settle": None}
@@ -111,6 +157,11 @@ def measure_point(t, vd, icc, ien, tstop: float) -> dict:
         pt["amp"] = float(0.5 * np.ptp(vd[t >= t0]))
         return pt
     pt.update(freq=st["freq"], amp=st["amp"])
+    m = t >= t0
+    if vbc is not None:
+        pt["vbc_peak"] = float(max(np.max(v[m]) for v in vbc))
+    if vbd is not None:
+        pt["n"] = measure.fundamental(t[m], vbd[m], st["freq"]) / measure.fundamental(t[m], vd[m], st["freq"])
     try:
         pt["startup"] = measure.startup_time(t, vd, LIM["t_en"], st["amp"], LIM["startup_frac"])
     except measure.NoOscillation:
@@ -141,7 +192,8 @@ def simulate(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float, t
                 "startup": None, "settle": None, "exit": proc.returncode}
     d = np.loadtxt(wave, skiprows=1, ndmin=2)
     # source currents flow into the + node: negate for the current drawn
-    return {**base, **measure_point(d[:, 0], d[:, 1], -d[:, 2], -d[:, 3], tstop)}
+    return {**base, **measure_point(d[:, 0], d[:, 1], -d[:, 2], -d[:, 3], tstop,
+                                    vbc=(d[:, 4], d[:, 5]), vbd=d[:, 6])}
 
 
 def run_point(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float,
@@ -192,6 +244,9 @@ def judge(points: list[dict]) -> list[dict]:
         if p["amp"] < LIM["amp_min"]:
             err("amplitude", p, f"amplitude {p['amp']*1e3:.1f} mV below the "
                                 f"{LIM['amp_min']*1e3:.0f} mV floor")
+        if p.get("vbc_peak") is not None and p["vbc_peak"] > LIM["vbc_max"]:
+            err("vbc", p, f"base-collector peak {p['vbc_peak']:.3f} V > {LIM['vbc_max']:g} V: the "
+                          f"pair saturates (forward-biased collector junction)")
         if p["startup"] is None:
             err("startup", p, f"never reached {LIM['startup_frac']:.0%} of its final amplitude")
         elif p["startup"] > T_START_MAX:
@@ -219,7 +274,9 @@ def aggregate(points: list[dict]) -> dict:
     amps = [p["amp"] for p in pts if p["amp"] is not None]
     cur = [p["i_core"] for p in pts if "i_core" in p]
     st = [p["startup"] for p in pts]
+    vbc = [p["vbc_peak"] for p in pts if p.get("vbc_peak") is not None]
     return {"f_min": min(fs, default=None), "f_max": max(fs, default=None),
+            "vbc_peak": max(vbc, default=None),
             "amp_min": min(amps, default=None), "i_core": max(cur, default=None),
             "startup": max(st) if st and all(s is not None for s in st) else None}
 
@@ -271,7 +328,8 @@ def main(argv=None) -> int:
         su = f"{p['startup']*1e9:.2f} ns" if p["startup"] else "-"
         amp = f"{p['amp']*1e3:.0f} mV" if p["amp"] is not None else "-"
         print(f"VTUNE={p['vtune']:.1f} tmax={p['tmax']*1e15:.0f}fs tstop={p['tstop']*1e9:g}ns  f={f}  "
-              f"A={amp}  I={p.get('i_core', float('nan'))*1e3:.2f} mA  startup={su}")
+              f"A={amp}  I={p.get('i_core', float('nan'))*1e3:.2f} mA  startup={su}  "
+              f"Vbc={p.get('vbc_peak', float('nan')):.3f} V  n={p.get('n', float('nan')):.3f}")
     for e in s["errors"]:
         print(f"FAIL [{e['gate']}]: {e['msg']}")
     return 0 if s["ok"] else 1

@@ -23,13 +23,19 @@ run
 set wr_singlescale
 set wr_vecnames
 let vd = v(OUTP) - v(OUTN)
-wrdata wave.txt vd i(Vcc) i(Ven)
+* base-collector voltage of each side of the pair (eq. 3.2) and the differential base swing
+let vbc_p = v({{ base.OUTP }}) - v(OUTP)
+let vbc_n = v({{ base.OUTN }}) - v(OUTN)
+let vbd = v({{ base.OUTP }}) - v({{ base.OUTN }})
+wrdata wave.txt vd i(Vcc) i(Ven) vbc_p vbc_n vbd
 * ngspice's own figures over the last window, for the cross-check of the Python ones
 meas tran vd_max max vd from={{ tstop - window }} to={{ tstop }}
 meas tran vd_min min vd from={{ tstop - window }} to={{ tstop }}
 meas tran icc_avg avg i(Vcc) from={{ tstop - window }} to={{ tstop }}
 meas tran ien_avg avg i(Ven) from={{ tstop - window }} to={{ tstop }}
-print vd_max vd_min icc_avg ien_avg > meas.txt
+meas tran vbcp_max max vbc_p from={{ tstop - window }} to={{ tstop }}
+meas tran vbcn_max max vbc_n from={{ tstop - window }} to={{ tstop }}
+print vd_max vd_min icc_avg ien_avg vbcp_max vbcn_max > meas.txt
 quit
 .endc
 .end

@@ -29,6 +29,19 @@ def fft_freq(t, v, t0, t1) -> float:
     return (k + delta) / (n * dt)
 
 
+def fft_ratio(t, num, den, t0, t1) -> float:
+    """|num| / |den| at den's strongest spectral line (Hann window, zero padding; the
+    window's gain cancels in the ratio)."""
+    tu, a = uniform(t, num, t0, t1)
+    _, b = uniform(t, den, t0, t1)
+    n = 1 << int(np.ceil(np.log2(len(tu) * 16)))
+    w = np.hanning(len(tu))
+    sa = np.abs(np.fft.rfft((a - a.mean()) * w, n))
+    sb = np.abs(np.fft.rfft((b - b.mean()) * w, n))
+    k = int(np.argmax(sb[1:-1])) + 1
+    return float(sa[k] / sb[k])
+
+
 def envelope_startup(t, v, t_en, frac, window) -> float:
     """Time from t_en until the analytic-signal envelope |v + j H(v)| first reaches frac of
     its mean over the last window (envelope ripple is averaged over 8 samples per side)."""
@@ -56,3 +69,9 @@ def read_meas(path: Path) -> dict:
 def read_wave(run_dir: Path):
     d = np.loadtxt(Path(run_dir) / "wave.txt", skiprows=1, ndmin=2)
     return d[:, 0], d[:, 1], d[:, 2], d[:, 3]
+
+
+def read_base(run_dir: Path):
+    """t, vd and the differential base swing vbd of the bench's wave file."""
+    d = np.loadtxt(Path(run_dir) / "wave.txt", skiprows=1, ndmin=2)
+    return d[:, 0], d[:, 1], d[:, 6]

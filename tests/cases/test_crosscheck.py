@@ -4,6 +4,8 @@ of 2, a swapped edge or sense, and min reported for max:
   amplitude   numpy peak-to-peak / 2      vs  ngspice meas max/min in the deck 1 %
   current     numpy trapezoid, negated    vs  ngspice meas avg in the deck     1 %, sign included
   start-up    cycle-peak envelope         vs  analytic-signal (Hilbert) envelope
+  Vbc peak    numpy max of both sides     vs  ngspice meas max per side        1 %, max not min
+  n           projection on the fundamental vs ratio of FFT lines              2 %
   area        layout generator's bbox     vs  KLayout's bbox of the written GDS
 The independent methods are checked first on synthetic waveforms whose answer is known."""
 import numpy as np
@@ -101,6 +103,28 @@ def test_amplitude_and_current_agree_with_ngspice_meas(spine):
         # ngspice gives the current into the source's + node: the core draws the negative
         assert meas_agrees(p["i_core"], -(m["icc_avg"] + m["ien_avg"])), (view, p["vtune"], p["i_core"], m)
         assert p["i_core"] > 0
+
+
+def test_vbc_peak_agrees_with_ngspice_meas(spine):
+    for view, p in points(spine):
+        m = ind.read_meas(f"{p['dir']}/meas.txt")
+        assert meas_agrees(p["vbc_peak"], max(m["vbcp_max"], m["vbcn_max"])), (view, p["vtune"], p, m)
+        assert not meas_agrees(p["vbc_peak"], min(m["vbcp_max"], m["vbcn_max"]) - 0.02)
+
+
+def test_swing_ratio_agrees_with_the_fft(spine):
+    for view, p in points(spine):
+        t, vd, vbd = ind.read_base(p["dir"])
+        n = ind.fft_ratio(t, vbd, vd, t[-1] - W, t[-1])
+        assert abs(p["n"] / n - 1) <= 0.02, (view, p["vtune"], p["n"], n)
+        assert 0.1 < n < 1
+
+
+def test_fundamental_on_a_known_tone():
+    t, v = synth()
+    m = t >= t[-1] - W
+    assert measure.fundamental(t[m], 0.3 * v[m] + 0.1 * v[m] ** 2, 21.3e9) == pytest.approx(0.3 * 0.75, rel=2e-3)
+    assert ind.fft_ratio(t, 0.3 * v, v, t[-1] - W, t[-1]) == pytest.approx(0.3, rel=1e-6)
 
 
 def test_startup_agrees_with_the_analytic_signal_envelope(spine):
