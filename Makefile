@@ -16,7 +16,11 @@ CDL := $(RUN)/$(BLOCK).cdl
 SRC := blocks/$(BLOCK)/sizes.toml blocks/$(BLOCK)/$(BLOCK).spice.j2 deltatank/coil.py \
        deltatank/netlist.py deltatank/templates/devices.j2
 
-.PHONY: all setup layout netlist drc lvs ringcheck xfmr pex sim postsim report test clean em
+# the hand analysis's design point: sizes.toml [design] (tests/cases/test_limits.py holds them equal)
+FC := 22.2e9
+XI := 1
+
+.PHONY: all setup layout netlist drc lvs ringcheck xfmr pex size sim postsim report test clean em
 all: report
 
 setup: .venv/.bootstrapped
@@ -49,13 +53,18 @@ xfmr: | setup
 pex: $(GDS)
 	$(PY) -m signoff.pex $(GDS) $(RUN)/pex
 
+# milestone-1 hand analysis (spec/milestone1.md): the equations' design and the hand figures
+# of the sizes as built, beside the bench's in the report
+size: | setup
+	$(PY) -m deltatank.size --fc $(FC) --xi $(XI) --k 0.63 --out $(RUN)/size
+
 sim: | setup
 	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/pre
 
 postsim: pex
 	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post --dut $(RUN)/pex/$(BLOCK)_post.spice
 
-report: drc lvs ringcheck xfmr sim postsim
+report: drc lvs ringcheck xfmr size sim postsim
 	$(PY) -m signoff.report $(RUN)
 
 # 3-D FEM field solve of the transformer (emerge, own venv .venv-em; README "Field solve"):

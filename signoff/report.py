@@ -43,11 +43,31 @@ def _f(v, scale, fmt="{:.3f}"):
     return "-" if v is None else fmt.format(v / scale)
 
 
+def hand_figure(h: dict | None, name: str) -> str:
+    """The hand analysis's figure for a bench-table row (size.json "as_built"), or '-'."""
+    if not h:
+        return "not run"
+    a = h["as_built"]
+    t = {x["vtune"]: x for x in a["tanks"]}
+    f = {"f at VTUNE 0 V [GHz]": lambda: _f(t[0.0]["low"]["f"], 1e9),
+         "f at VTUNE 1.2 V [GHz]": lambda: _f(t[1.2]["low"]["f"], 1e9),
+         "diff. amplitude at VTUNE 0 V [mV pk]": lambda: _f(t[0.0]["v0"], 1e-3, "{:.0f}"),
+         "diff. amplitude at VTUNE 1.2 V [mV pk]": lambda: _f(t[1.2]["v0"], 1e-3, "{:.0f}"),
+         "core current I(VCC)+I(EN), worst [mA]": lambda: _f(max(x["i_core"] for x in a["tanks"]), 1e-3, "{:.2f}"),
+         "Vbc peak of the pair, worst [V]": lambda: _f(max(x["vbc_peak"] for x in a["tanks"]), 1, "{:.3f}"),
+         "swing ratio n at VTUNE 0 V / 1.2 V": lambda: f"{a['n_on']:.3f} (DC bias)",
+         "passive tank: low / high mode [GHz] (ratio) at VTUNE 0 V; 1.2 V": lambda: "; ".join(
+             f"{x['low']['f'] / 1e9:.2f} / {x['high']['f'] / 1e9:.2f} ({x['high']['f'] / x['low']['f']:.2f}x)"
+             for x in a["tanks"] if x["high"])}
+    return f[name]() if name in f else "-"
+
+
 def render(run: Path) -> tuple[str, list[dict]]:
     pre, post = _load(run / "pre" / "results.json"), _load(run / "post" / "results.json")
     drc, lvs = _load(run / "drc" / "drc.json"), _load(run / "lvs" / "lvs.json")
     ring, pex = _load(run / "ringcheck.json"), _load(run / "pex" / "pex.json")
     xfm = _load(run / "xfmr" / "xfmrcheck.json")
+    hand = _load(run / "size" / "size.json")
     meas = measured(run)
     L = [f"# {BLOCK} spine report", "",
          "Produced by `make` (signoff/report.py) from the run folder; every figure below comes",
@@ -67,13 +87,18 @@ def render(run: Path) -> tuple[str, list[dict]]:
     area = next((m["value"] for m in meas if m["row"] == 6), None)
     if area:
         L.append(f"| core area (bounding box) | {area*1e6:.4f} mm2 | - |")
-    L += ["", "## Bench (tt, 27 C, VCC 1.2 V): pre- and post-layout", "",
-          "| figure | pre-layout | post-layout |", "|---|---|---|"]
+    L += ["", "## Bench (tt, 27 C, VCC 1.2 V): hand analysis, pre- and post-layout", "",
+          "Hand: `python -m deltatank.size` (the milestone-1 equations, spec/milestone1.md) on the "
+          "sizes as built.", "",
+          "| figure | hand | pre-layout | post-layout |", "|---|---|---|---|"]
     rows = [("f at VTUNE 0 V [GHz]", lambda r: _f(r["points_by"][0.0].get("freq"), 1e9)),
             ("f at VTUNE 1.2 V [GHz]", lambda r: _f(r["points_by"][1.2].get("freq"), 1e9)),
             ("diff. amplitude at VTUNE 0 V [mV pk]", lambda r: _f(r["points_by"][0.0]["amp"], 1e-3, "{:.0f}")),
             ("diff. amplitude at VTUNE 1.2 V [mV pk]", lambda r: _f(r["points_by"][1.2]["amp"], 1e-3, "{:.0f}")),
             ("core current I(VCC)+I(EN), worst [mA]", lambda r: _f(r["i_core"], 1e-3, "{:.2f}")),
+            ("Vbc peak of the pair, worst [V]", lambda r: _f(r.get("vbc_peak"), 1, "{:.3f}")),
+            ("swing ratio n at VTUNE 0 V / 1.2 V", lambda r: " / ".join(
+                _f(r["points_by"][v].get("n"), 1) for v in (0.0, 1.2))),
             ("start-up to 90 % amplitude, worst [ns]", lambda r: _f(r["startup"], 1e-9, "{:.2f}")),
             ("tmax/2 check: max |df| / |dA|", lambda r: " / ".join(
                 f"{max(p['tmax_check'][k] for p in r['points_by'].values() if 'tmax_check' in p):.2%}"
@@ -90,7 +115,8 @@ def render(run: Path) -> tuple[str, list[dict]]:
         if r:
             r["points_by"] = {p["vtune"]: p for p in r["points"] if p["tmax"] == max(q["tmax"] for q in r["points"])}
     for name, fn in rows:
-        L.append(f"| {name} | {fn(pre) if pre else 'not run'} | {fn(post) if post else 'not run'} |")
+        L.append(f"| {name} | {hand_figure(hand, name)} | {fn(pre) if pre else 'not run'} | "
+                 f"{fn(post) if post else 'not run'} |")
     if pex and pex.get("deembedding"):
         L += ["", "## Post-layout netlist: what the extraction keeps and removes", "",
               "Coil capacitance: from the transformer model only (deltatank.coilcap, the metal inside "

@@ -77,12 +77,14 @@ def base_nodes(dut: Path) -> dict:
     return found
 
 
-def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float, tstop: float) -> str:
+def deck_text(dut: Path, corner: str, vtune: float, tmax: float, temp: float, tstop: float,
+              base: dict | None = None) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(HERE)),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return env.get_template("tb_startup.spice.j2").render(
         corner=corners.get(corner), temp=temp, vcc=VCC, vb=LIM["vb"], vtune=vtune, tmax=tmax,
-        tstop=tstop, window=LIM["window"], t_en=LIM["t_en"], dut=str(dut), base=base_nodes(dut))
+        tstop=tstop, window=LIM["window"], t_en=LIM["t_en"], dut=str(dut),
+        base=base or base_nodes(dut))
 
 
 def modes_deck_text(dut: Path, corner: str, vtune: float, temp: float) -> str:
@@ -244,7 +246,9 @@ def judge(points: list[dict]) -> list[dict]:
         if p["amp"] < LIM["amp_min"]:
             err("amplitude", p, f"amplitude {p['amp']*1e3:.1f} mV below the "
                                 f"{LIM['amp_min']*1e3:.0f} mV floor")
-        if p.get("vbc_peak") is not None and p["vbc_peak"] > LIM["vbc_max"]:
+        if p.get("vbc_peak") is None:
+            err("vbc", p, "the pair's base-collector voltage was not measured")
+        elif p["vbc_peak"] > LIM["vbc_max"]:
             err("vbc", p, f"base-collector peak {p['vbc_peak']:.3f} V > {LIM['vbc_max']:g} V: the "
                           f"pair saturates (forward-biased collector junction)")
         if p["startup"] is None:

@@ -14,7 +14,7 @@ EPS = 1e-3          # "just": a thousandth of the limit
 def point(vtune=0.0, tmax=TMAX, **kw):
     p = {"vtune": vtune, "tmax": tmax, "corner": "tt", "temp": 27, "tstop": LIM["tstop"],
          "t_end": LIM["tstop"], "reached": True, "retries": 0, "freq": 21e9, "amp": 0.8,
-         "startup": 2e-9, "i_core": 4.7e-3, "settle": {"df": 0.0, "da": 0.0}}
+         "startup": 2e-9, "i_core": 4.7e-3, "settle": {"df": 0.0, "da": 0.0}, "vbc_peak": 0.2}
     p.update(kw)
     return p
 
@@ -47,6 +47,27 @@ def test_amplitude_floor():
     a = LIM["amp_min"]
     assert gates(pair(amp=a, half_amp=a)) == set()
     assert gates(pair(amp=a * (1 - EPS), half_amp=a * (1 - EPS))) == {"amplitude"}
+
+
+def test_vbc_limit():
+    v = LIM["vbc_max"]
+    assert gates(pair(vbc_peak=v)) == set()
+    errs = bench.judge(pair(vbc_peak=v * (1 + EPS)))
+    assert {e["gate"] for e in errs} == {"vbc"} and "saturates" in errs[0]["msg"]
+    assert gates(pair(vbc_peak=None)) == {"vbc"}          # unmeasured is not a pass
+
+
+def test_vbc_peak_is_the_larger_side_over_the_last_window():
+    tstop = LIM["tstop"]
+    t = np.arange(0, tstop + 1e-15, TMAX)
+    v = 0.8 * np.sin(2 * np.pi * 21e9 * t)
+    i = np.full_like(t, 4.7e-3)
+    early = np.where(t < tstop - LIM["window"], 0.9, 0.0)        # a spike before the window
+    p = bench.measure_point(t, v, i, 0 * i, tstop, vbc=(0.1 + 0.2 * np.sin(2 * np.pi * 21e9 * t) + early,
+                                                      0.05 + 0.3 * np.sin(2 * np.pi * 21e9 * t)),
+                            vbd=-0.4 * v)
+    assert p["vbc_peak"] == pytest.approx(0.35, abs=1e-3)
+    assert p["n"] == pytest.approx(0.4, rel=1e-3)
 
 
 def test_startup_limit_is_the_briefs_row_4():
@@ -143,13 +164,14 @@ def test_an_unsettled_point_is_run_longer_by_a_count_then_fails(monkeypatch, tmp
 
 
 def test_worst_case_aggregation_on_a_crafted_set():
-    pts = [point(vtune=0.0, freq=20.5e9, amp=0.9, i_core=4.0e-3, startup=3e-9),
-           point(vtune=0.6, freq=21.5e9, amp=0.5, i_core=6.0e-3, startup=2e-9),
-           point(vtune=1.2, freq=22.5e9, amp=1.2, i_core=5.0e-3, startup=5e-9),
+    pts = [point(vtune=0.0, freq=20.5e9, amp=0.9, i_core=4.0e-3, startup=3e-9, vbc_peak=0.1),
+           point(vtune=0.6, freq=21.5e9, amp=0.5, i_core=6.0e-3, startup=2e-9, vbc_peak=0.3),
+           point(vtune=1.2, freq=22.5e9, amp=1.2, i_core=5.0e-3, startup=5e-9, vbc_peak=0.2),
            # the tmax/2 twins are checks, never figures: extremes here must not leak out
-           point(vtune=0.0, tmax=TMAX / 2, freq=10e9, amp=0.1, i_core=9e-3, startup=9e-9)]
+           point(vtune=0.0, tmax=TMAX / 2, freq=10e9, amp=0.1, i_core=9e-3, startup=9e-9, vbc_peak=0.9)]
     a = bench.aggregate(pts)
-    assert a == {"f_min": 20.5e9, "f_max": 22.5e9, "amp_min": 0.5, "i_core": 6.0e-3, "startup": 5e-9}
+    assert a == {"f_min": 20.5e9, "f_max": 22.5e9, "amp_min": 0.5, "i_core": 6.0e-3, "startup": 5e-9,
+                 "vbc_peak": 0.3}
     pts[1]["startup"] = None
     assert bench.aggregate(pts)["startup"] is None
 

@@ -47,9 +47,9 @@ def tm2_b() -> float:
     return float(json.loads(f.read_text())["drc_rules"]["TM2_b"])
 
 
-def one_percent(v: float) -> float:
-    """v + 1 %, on the layout grid."""
-    return round(round(v * 1.01 / GRID) * GRID, 6)
+def one_percent(v: float, grid: float = GRID) -> float:
+    """v + 1 %, on the layout grid (a multi-finger nmos: its total width on ng x the grid)."""
+    return round(round(v * 1.01 / grid) * grid, 6)
 
 
 def device_diffs(r: dict) -> dict:
@@ -100,7 +100,9 @@ LVS_CASES = {
 def off_size(nominal: dict, key: str):
     """Nominal and off value of a size: +1 % on the grid, or +1 for an integer count."""
     nom = nominal[key]
-    return nom, (int(nom) + 1 if key == "pair.nx_half" else one_percent(nom))
+    if key == "pair.nx_half":
+        return nom, int(nom) + 1
+    return nom, one_percent(nom, GRID * nominal["tail.mt_ng"] if key == "tail.mt_w" else GRID)
 
 
 @pytest.fixture(scope="module")
@@ -176,7 +178,8 @@ def test_device_one_percent_off_fails_lvs_naming_the_device(gates, nominal, case
     side, key, kind, instances, param = LVS_CASES[case]
     nom, off = off_size(nominal, key)
     if key != "pair.nx_half":
-        assert abs(off / nom - 1.01) <= GRID / nom + 1e-12, (nom, off)   # 1 % (on the grid)
+        grid = GRID * nominal["tail.mt_ng"] if key == "tail.mt_w" else GRID
+        assert abs(off / nom - 1.01) <= grid / nom + 1e-12, (nom, off)   # 1 % (on the grid)
     r = result(gates, case)
     assert not r["match"]
     diffs = device_diffs(r)

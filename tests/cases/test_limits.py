@@ -17,7 +17,8 @@ B = RAW["bench"]["vco_x"]
 
 def deck(corner="tt", vtune=0.0, tmax=None, temp=None, tstop=None):
     return bench.deck_text(REPO / "dut.spice", corner, vtune, tmax or B["tmax"],
-                           RAW["temps"]["nominal"] if temp is None else temp, tstop or B["tstop"])
+                           RAW["temps"]["nominal"] if temp is None else temp, tstop or B["tstop"],
+                           base={"OUTP": "x1.b1", "OUTN": "x1.b2"})
 
 
 def test_brief_conditions():
@@ -50,7 +51,7 @@ def test_the_rendered_deck_carries_the_specs_conditions(corner):
     ven = re.search(r"^Ven EN 0 pwl\(0 0 (\S+) 0", text, re.M)
     assert float(ven[1]) == B["t_en"]
     frm = [float(x) for x in re.findall(r"from=(\S+)", text)]
-    assert len(frm) == 4 and frm == pytest.approx([B["tstop"] - B["window"]] * 4)
+    assert len(frm) == 6 and frm == pytest.approx([B["tstop"] - B["window"]] * 6)
 
 
 @pytest.mark.parametrize("vtune", B["vtune"])
@@ -110,3 +111,11 @@ def test_the_mode_bench_reads_its_sweep_and_supply_from_spec(tmp_path):
     assert f"Vcc VCC 0 {RAW['supply']['vcc']}" in text
     assert f".option temp={RAW['temps']['nominal']} tnom=27" in text
     assert bench.LIM["mode_ratio_min"] == b["mode_ratio_min"]
+
+
+def test_the_makefiles_design_point_is_the_sizes():
+    from deltatank import sizes
+    mk = (REPO / "Makefile").read_text()
+    d = sizes.load("vco_x")["design"]
+    assert float(re.search(r"^FC := (\S+)$", mk, re.M)[1]) == d["fc"]
+    assert float(re.search(r"^XI := (\S+)$", mk, re.M)[1]) == d["xi"]

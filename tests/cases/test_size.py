@@ -262,10 +262,13 @@ def test_no_kit_is_nokit(tmp_path):
 
 
 @pytest.fixture(scope="session")
-def design_run(kit_root):
-    """The hand analysis at the [design] point of sizes.toml."""
+def design_run(spine):
+    """The hand analysis at the [design] point of sizes.toml, as `make size` ran it in the
+    spine (the Makefile's FC and XI are that point: test_limits)."""
+    r = load(spine / "size" / "size.json")
     pt = sizes.load("vco_x")["design"]
-    return size.analyse(float(pt["fc"]), float(pt["xi"]), 0.63, CI_RUN / "size_design")
+    assert (r["fc"], r["xi"]) == (pt["fc"], pt["xi"])
+    return r
 
 
 def test_the_sizes_are_what_the_equations_design(design_run):
@@ -302,3 +305,40 @@ def test_hand_figures_agree_with_the_pre_layout_bench(design_run, spine):
         assert t["v0"] == pytest.approx(p["amp"], rel=HAND_VS_SIM["amp"]), (t["vtune"], "V0")
         assert a["n_on"] == pytest.approx(p["n"], rel=HAND_VS_SIM["n"]), (t["vtune"], "n")
     assert a["ratio"] == pytest.approx(pre["f_max"] / pre["f_min"], rel=0.01)
+
+
+def test_the_hand_analysis_uses_the_specs_values(design_run):
+    """One source: the supply, VB, the VTUNE ends, the Vbc limit and the gain rules the
+    hand analysis used are spec/spec.toml's, read here on their own."""
+    import re
+    import tomllib
+    with open(REPO / "spec" / "spec.toml", "rb") as fh:
+        raw = tomllib.load(fh)
+    h, b = raw["hand"], raw["bench"]["vco_x"]
+    a = design_run["as_built"]
+    assert a["vlim"] == pytest.approx(raw["supply"]["vcc"] - b["vb"] + h["vbc_max"], abs=1e-12)
+    assert a["v0_max"] == pytest.approx(2 * a["vlim"] / (1 + a["n_on"]), rel=1e-12)
+    assert [t["vtune"] for t in a["tanks"]] == b["vtune"]
+    assert [v["vtune"] for v in design_run["char"]["varactor"]] == [b["vtune"][0], sum(b["vtune"]) / 2, b["vtune"][1]]
+    for t in a["tanks"]:
+        assert t["vbc_peak"] == pytest.approx(b["vb"] - raw["supply"]["vcc"] + t["v0"] / 2 * (1 + a["n_on"]))
+    gl = min(t["gain_low"] for t in a["tanks"])
+    gh = max(t["gain_high"] for t in a["tanks"])
+    assert size.feasible(a) == (gl >= h["gain_low_min"] and gh <= h["gain_high_max"])
+    # the kit runs carry the corner's library sections
+    deck = (CI_RUN / "vco_x" / "size" / "pair_on" / "char_pair.spice").read_text()
+    libs = dict(re.findall(r"^\.lib\s+(\S+)\s+(\S+)", deck, re.M))
+    c = raw["corners"]["tt"]
+    assert libs == {"cornerHBT.lib": c["hbt"], "cornerMOSlv.lib": c["mos_lv"], "cornerMOShv.lib": c["mos_hv"],
+                    "cornerRES.lib": c["res"], "cornerCAP.lib": c["cap"]}
+    assert re.search(rf"^Vb VB 0 {b['vb']}$", deck, re.M) and re.search(r"^\.option temp=27 tnom=27$", deck, re.M)
+
+
+def test_the_report_carries_the_hand_figures(design_run, spine):
+    text = (spine / "report.md").read_text()
+    a = design_run["as_built"]
+    t0 = next(t for t in a["tanks"] if t["vtune"] == 0.0)
+    row = next(line for line in text.splitlines() if line.startswith("| f at VTUNE 0 V [GHz]"))
+    assert row.split("|")[2].strip() == f"{t0['low']['f'] / 1e9:.3f}"
+    row = next(line for line in text.splitlines() if line.startswith("| Vbc peak of the pair"))
+    assert row.split("|")[2].strip() == f"{max(t['vbc_peak'] for t in a['tanks']):.3f}"

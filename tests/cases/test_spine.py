@@ -39,7 +39,7 @@ def test_post_layout_bench_oscillates_near_the_pre_layout_figures(spine):
 
 def test_report_shows_pre_and_post_and_the_unmet_list(spine):
     md = (spine / "report.md").read_text()
-    assert "| pre-layout | post-layout |" in md and "not run" not in md
+    assert "| hand | pre-layout | post-layout |" in md and "not run" not in md
     assert "UNMET LIST" in md
     measured = load(spine / "measured.json")
     _, unmet = spec.report(measured)

@@ -32,8 +32,9 @@ No HOME of its own is needed.
 | `xfmr` | the transformer model against the stored field solve (geometry hash, L, k, R) | `signoff/xfmrcheck.py` |
 | `em` | (not in `make`) 3-D field solve of the transformer and the ring study -> the stored fixture | `signoff/em.py` |
 | `pex` | kpex 2.5D CC, devices as black boxes; project transformer model put where the coils are | `signoff/pex.py` |
+| `size` | milestone-1 hand analysis: the thesis's equations on the transformer model and kit runs; the design and the hand figures of the sizes as built | `python -m deltatank.size` |
 | `sim`, `postsim` | bench at tt, 27 C, 1.2 V: start-up, f and amplitude at VTUNE 0 / 1.2 V, current; every point settled and again at tmax/2; the passive tank's two modes | `blocks/vco_x/bench.py` |
-| `report` | pre/post figures side by side, spec table, unmet list | `signoff/report.py` |
+| `report` | hand, pre- and post-layout figures side by side, spec table, unmet list | `signoff/report.py` |
 
 `RUN=dir` puts a flow's outputs in another run folder (default `runs/vco_x`); runs are never
 shared between workers.  `DELTATANK_JOBS=n` limits parallel ngspice runs (default: all cores,
@@ -45,12 +46,14 @@ one thread each).
   (`netlist`, `templates/devices.j2`), run folders (`runs`), waveform measurements
   (`measure`), corners, spec checking (`spec`), the transformer geometry and lumped model
   (`coil`: `python -m deltatank.coil --od 90u --w 8u --metal TopMetal2`; its PEEC solver
-  `peec`, its capacitance `coilcap`), kpex glue (`pex`).
+  `peec`, its capacitance `coilcap`), kpex glue (`pex`), the milestone-1 hand analysis
+  (`size`, with its kit runs `templates/char_*.spice.j2`).
 - `blocks/vco_x/` — `sizes.toml` (every size, in one place), `vco_x.spice.j2` (the one
   description: simulation netlist and CDL), `tb_startup.spice.j2`, `bench.py`, `layout.py`.
 - `signoff/` — DRC, LVS, ring check, PEX, report, planted faults.
 - `spec/spec.toml` — the brief's ten specification rows (six binding, four stretch), and the
-  conditions and limits every bench and check reads, each with its reason.
+  conditions and limits every bench and check reads, each with its reason;
+  `spec/milestone1.md` — the milestone that fixed the table from hand analysis.
 - `tests/cases/` — the project's tests; `tests/fixtures/` — files taken from elsewhere.
 
 ## The bench and its gates
@@ -68,12 +71,47 @@ Each point of the bench (VTUNE 0 and 1.2 V) passes these gates, each named in th
 | mode_band | f outside 15-27 GHz (the transformer tank's high mode) |
 | mode_ratio | the passive tank's second impedance peak (EN, VB at 0 V; 5-100 GHz) below 2x its first, at either VTUNE end |
 | amplitude | differential peak below 0.4 V |
+| vbc | the pair's base-collector voltage (either side) above 0.5 V in the last window: the collector junction forward-biased, the pair saturating; or not measured |
 | startup | no oscillation, or 90 % of the final amplitude later than 20 ns after EN |
 
 Every reported figure is also computed a second, independent way in the tests
 (`tests/cases/test_crosscheck.py`): f by FFT against zero crossings (0.1 %), amplitude and
-current by ngspice's own `meas` in the deck (1 %, sign included), start-up by the
-analytic-signal envelope, area by KLayout's bounding box of the GDS.
+current and the Vbc peak by ngspice's own `meas` in the deck (1 %, sign included), the
+swing ratio n (the bases' fundamental over the collectors') by a ratio of FFT lines, start-up
+by the analytic-signal envelope, area by KLayout's bounding box of the GDS.  The bench finds
+the pair's base nodes by walking the DUT netlist (`bench.base_nodes`: `x1.b1` pre-layout, the
+extracted net post-layout).
+
+## Hand analysis (milestone 1)
+
+```
+python -m deltatank.size --fc 20e9 --xi 2 --k 0.63      # the brief's command
+make size                                               # at the design point of sizes.toml
+```
+
+Padovan's equations (ch. 3: (3.1)-(3.6) and (3.13)-(3.14)) on the project's transformer
+model, with small kit runs for what a hand analysis needs from the devices
+(`deltatank/templates/char_*.spice.j2`): the pair's differential G and C and the swing ratio n
+at its DC bias and with the tail off (at two Cbias values, which split Cin into Cbe and the
+Miller-multiplied Cbc), the varactor unit's C and Q at the VTUNE ends, the tail mirror's
+current over its VDS, the MIM cap's area and perimeter coefficients and the poly resistors.
+
+It prints Omega0 of eq. (3.13) against the thesis's 0.89, the sensitivity factor of eq.
+(3.14), as computed: 0.66 at xi 2, k 0.63, not the text's "almost unity".  It then prints:
+- n for the thesis's 320 fF / 10 kohm, and the Cbias that puts n at n_opt;
+- C1, C2 for the low mode at fc, with the varactor fingers and C_F they take;
+- the lossy tank's R_T and Q in both modes;
+- the pair's loop gain in each mode (the low mode must start with 2x, the high mode must not
+  start: <= 0.75);
+- the tail that brings V0 to V0,max of eq. (3.4) (Vbc 0.4 V);
+- the amplitude by the bipolar pair's describing function;
+- the phase-noise estimate of eqs. (3.1)/(3.5);
+- an xi scan.
+
+The last section gives the hand figures of the sizes as they stand, which the report sets
+beside the simulated ones.  `spec/milestone1.md` holds the design choice, the hand-vs-sim
+table and the fixed specification table.  Bad input (xi <= 0, k outside (0, 1), an fc that is
+not a frequency) gives one line and exit 2.
 
 ## Planted faults
 

@@ -1,0 +1,120 @@
+# Milestone 1 — the specification table from hand analysis
+
+The brief: "The first milestone confirms or revises this table from hand analysis, with reasons
+and by a factor of 2 at most; after that it is fixed."  This is that milestone.  The hand
+analysis is `python -m deltatank.size` (equations of Padovan ch. 3,
+`../shared/reference/padovan-2016-phased-array-bicmos.txt`: eq. (3.1) at line 1282, eqs. (3.2)-(3.6)
+at lines 1334-1350, eqs. (3.13)-(3.15) at lines 1421-1432, eq. (3.16) at line 1529), on the project's transformer model and on small kit runs
+of the pair, the varactor, the tail mirror and the MIM cap.  vco_x was re-centred from it:
+
+    python -m deltatank.size --fc 22.2e9 --xi 1 --k 0.63
+
+(`blocks/vco_x/sizes.toml` [design]; `tests/cases/test_size.py` holds the sizes to what this
+command designs).  The brief's own command, `--fc 20e9 --xi 2 --k 0.63`, runs as typed.
+
+## What the equations say
+
+- **Omega0 (eq. 3.13)** at xi 2, k 0.63 is 0.8906: the thesis's "~0.89" holds.
+- **The sensitivity factor (eq. 3.14)** there is 0.663, not the "almost unity" of the thesis text
+  (line 1430). The varactor moves the low mode by 0.66 of what it would move a lone secondary;
+  relative to w0 that is 0.74. At the xi this tank can use (0.96), it is 0.37.
+- **n (eq. 3.3).** The pair of 2 x 12 emitters has Cin = Cbe 46 + Cbc 22 = 68 fF at its DC bias
+  (kit AC run). The thesis's 320 fF / 10 kohm would give n = 0.83 here, outside 0.3-0.6.
+  - In the cross-coupled pair a device's collector swings against its own base. KCL at the base
+    then gives n = (Cb - Cbc)/(Cb + Cbe + Cbc), and the test holds this form to the kit within 2 %
+    at a third Cbias.
+  - Cbias = 81 fF (7.3 x 7.3 um) gives n = 0.397, at n_opt = 0.39 of eq. (3.6).
+- **The high mode decides xi.** Over this transformer (L1 157 pH, L2 224 pH, k 0.663, Q1 19,
+  Q2 13), a larger xi tunes further: 1.10 at xi 0.74, 1.15 at 1.2, 1.19 at 2.
+  - But the primary then carries the high mode with a high impedance, and the pair's -G is flat
+    to 100 GHz (kit).
+  - The hand analysis therefore holds two start-up rules (spec [hand]):
+    - low-mode loop gain >= 2 at both VTUNE ends;
+    - high-mode loop gain <= 0.75, where below 1 the high mode cannot start and 0.75 leaves the
+      x1.3 of gm from 27 C to -40 C.
+  - The tail is sized so that V0 reaches V0,max (eq. 3.4, Vbc 0.4 V) where R_T is largest. With
+    that tail, xi 0.96 is the largest xi that meets both rules; xi 1.2 gives the high mode a gain
+    of 0.95.
+  - This explains the tank that jumped to 47 GHz in issue 6 (xi ~1.5, high-mode gain > 1).
+- **Amplitude** comes from the bipolar pair's describing function, Gm/gm = 2 I1(x)/(x I0(x)). The
+  emitters ride VT ln I0(x) above their DC point, which sets the tail mirror's VDS and so its
+  current.
+
+## Hand against simulation (tt, 27 C; VTUNE 0 V / 1.2 V)
+
+Hand figures are `as built` in `size.json` (`python -m deltatank.size --fc 22.2e9 --xi 1 --k 0.63`). Simulated figures are the bench (`make`): pre-layout and post-layout (kpex 2.5D CC, de-embedded).
+
+| figure | hand | pre-layout sim | post-layout sim | hand vs pre |
+|---|---|---|---|---|
+| f range [GHz] | 20.43-22.99 | 20.41-22.91 | 19.86-22.15 | +0.1 / +0.3 % |
+| tuning ratio | 1.125 | 1.123 | 1.115 | +0.2 % |
+| high / low mode | 2.25 / 2.24 | 2.21 / 2.19 | 2.19 / 2.19 | +2 % |
+| R_T [ohm] (passive tank) | 212 / 321 | 205 / 322 | 211 / 320 | +3 / 0 % |
+| Q (loaded, passive tank) | 13.2 / 16.0 | 12.8 / 16.1 | 13.5 / 16.3 | +3 / -1 % |
+| amplitude V0 [mV pk, diff.] | 497 / 858 | 435 / 734 | 425 / 734 | **+14 / +17 %** |
+| core current [mA] | 3.84 / 4.08 | 3.65 / 3.84 | 3.63 / 3.80 | +5 / +6 % |
+| n | 0.397 (DC bias) | 0.420 / 0.426 | 0.376 / 0.381 | -6 % |
+| Vbc peak [V] (eq. 3.2) | 0.15 / 0.40 | 0.11 / 0.34 | 0.10 / 0.33 | sized for 0.40 |
+| start-up to 90 % [ns] | ~1.4 from the 0.1 fC kick (1/sigma = 0.20 ns) | 2.90 | 3.59 | see below |
+| PN at 1 MHz [dBc/Hz] | -107.2 / -110.8 | ISF method, issue 9 | issue 9 | - |
+| PN at 10 MHz [dBc/Hz] | -127.2 / -130.8 | issue 9 | issue 9 | - |
+
+Sim R_T and Q come from the passive tank's sweep (`tb_modes`, -3 dB width). Hand PN is eq. (3.1)
+with F = 1 + 1/(2n) at the V0 shown. Eq. (3.5) at V0,max gives -110.8.
+
+Where the two differ by more than 10 %:
+- **Amplitude, 14-17 % high by hand.** The frequencies, R_T, Q, n and the current all agree within
+  6 %, so the shortfall is in the collector current's fundamental, not in the tank or the drive.
+  - The describing function takes the collector current as Is exp(Vbe/VT) of the intrinsic
+    junction.
+  - In the 12-emitter npn13G2 the emitter and base series resistances (VBIC re, rbx, rbi) drop
+    tens of mV at the 4-8 mA current peaks. That flattens the pulses, so their fundamental falls
+    short of 2 I1(x)/I0(x).
+  - The tail, sized by hand for V0,max, therefore lands the swing ~0.06 V of Vbc below the 0.4 V
+    it was sized for (sim 0.34 V). This is on the safe side of the bench's 0.5 V forward-bias gate.
+- **Start-up.** The hand figure is the tank's envelope growth alone, sigma = (gain - 1) w0 / 2Q at
+  the low end's gain of 2.0. The bench also includes EN's ramp, the mirror's gate and the 35 x 35 um
+  Ctail charging to VE, about 1.5 ns before the envelope grows.
+
+## Post-layout tt, and what the corners need
+
+- **Post-layout tt, 27 C:**
+  - f 19.86-22.15 GHz (tuning ratio 1.115): the band 20-22 GHz is covered at tt.
+  - Amplitude 425 / 734 mV.
+  - Core current 3.80 mA.
+  - Vbc peak 0.33 V.
+  - Start-up 3.6 ns.
+- **DRC 0, LVS match, ring check pass.** Area 0.037 mm2.
+- **What the corners need.**
+  - From the corner spread that issue 8 measured, f_lo rises x1.03 at ff/125 C and f_hi falls
+    x0.966 at ss/125 C.
+  - So tt needs f_lo <= 19.42 GHz and f_hi >= 22.77 GHz: a tuning ratio of at least 1.173, or
+    1.185 with a 0.5 % margin at each end.
+  - The tank gives 1.115 post-layout, the most the high-mode rule allows.
+  - **The trim of issue 8 must add at least x1.052-1.063 (5-6 %) of coarse range** on top of
+    VTUNE's, in steps shorter than VTUNE's 11 % less the 0.5 % overlap between codes.
+  - A switched MIM bank on the primary lowers xi as it switches in: it does not raise the
+    high-mode gain.
+
+## The table (fixed from here on)
+
+Each row: the brief's figure; kept or revised (once, by at most a factor of 2, 6 dB); the
+hand figure it rests on; the reason.  `tests/cases/test_milestone.py` holds `spec/spec.toml`
+to this table: a limit changed there, or a revision added, fails CI.
+
+| row | name | kind | brief's figure | decision | limit in force | hand figure | reason |
+|---|---|---|---|---|---|---|---|
+| 1 | tuning | binding | 20-22 GHz at every corner | kept | 20-22 GHz | 20.43-22.99 GHz at tt (ratio 1.125) | the tank alone cannot reach the 1.173 the corners need without starting the high mode; the brief's trim (issue 8) adds the 5-6 % it lacks, so the row stands as written |
+| 2 | phase_noise_1M | binding | -100 dBc/Hz at 1 MHz, typical | kept | -100 dBc/Hz | -107.2 dBc/Hz (VTUNE 0, eq. 3.1 with F = 1 + 1/2n); -110.8 by eq. 3.5 | 7 dB inside, for the sources eq. (3.5) leaves out (base resistance, varactor, tail: the thesis puts the tail below 5 % in class C) |
+| 3 | core_current | binding | 10 mA | kept | 10 mA | 4.08 mA | the swing is Vbc-limited at 4.1 mA; the limit leaves room for the XDB loop's OTA (thesis: 0.22 mA) and the trim's switches |
+| 4 | startup_xdb | binding | 20 ns, all corners, -40 to 125 C | kept | 20 ns | envelope 1/sigma = 0.20 ns at gain 2.0; ~2.3 ns from thermal noise (kT/C) | the tank starts in a few ns, so the row budgets the XDB bias loop's settling, which the XDB issue designs |
+| 5 | divider_counts | binding | counts over the full tuning range | kept | true | npn13G2 peak fT ~420 GHz; a CML latch toggles to ~fT/4-fT/5, far above 23 GHz | no hand figure argues for a change |
+| 6 | core_area | binding | 0.2 mm2 | kept | 0.2 mm2 | 0.037 mm2 today, + trim bank + XDB OTA (thesis 0.029 mm2) | below 0.1 mm2 by hand |
+| 7 | phase_noise_10M | stretch | -120 dBc/Hz at 10 MHz | kept | -120 dBc/Hz | -127.2 dBc/Hz (1/f^2 from 1 MHz) | as row 2 |
+| 8 | vce_peak_ff | stretch | 1.6 V at the fast corner | kept | 1.6 V | 1.32 V (VCC + V0/2 - VE at VTUNE 1.2 V, tt) | 0.28 V inside before the ff corner's spread |
+| 9 | ring_spread | stretch | reported | kept | reported | none (no ring monitor yet) | reported, gates nothing |
+| 10 | fom | stretch | reported | kept | reported | -186.8 dBc/Hz (eq. 3.16 at VTUNE 0 V: -107.2 dBc/Hz, 20.43 GHz, 4.6 mW) | reported, gates nothing |
+
+No row is revised. The one tolerance revised at this milestone's time, the transformer
+model against the field solve (spec [xfmr]: L and k to 6 % where issue 6 asked 3 %), is a check
+of the project's own model, not a row of the brief's table; its reason stands in spec.toml.
