@@ -37,7 +37,7 @@ from __future__ import annotations
 import argparse
 import math
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -697,13 +697,16 @@ def report(r: dict) -> str:
     inr = lambda x: "in" if hand["n_range"][0] <= x <= hand["n_range"][1] else "OUTSIDE"
     p(f"  n (eq. 3.3) at the thesis's 320 fF / 10 kohm: {th['n_320f_10k']:.3f} ({inr(th['n_320f_10k'])} "
       f"0.3-0.6; Miller form {th['n_320f_miller']:.3f}; 1/(2 pi Rb Cb) {th['rbias_corner']/1e6:.0f} MHz)")
-    p(f"  Cbias for n_opt {N_OPT:.3f} (eq. 3.6): {d['cb_want']*1e15:.1f} fF -> cmim {d['cb_side']:g} x "
-      f"{d['cb_side']:g} um, {d['cbias']*1e15:.1f} fF: n {d['n_on']:.3f} at bias, {d['n_off']:.3f} "
-      f"tail off ({inr(d['n_on'])}/{inr(d['n_off'])} 0.3-0.6)")
+    p(f"  Cbias: n_opt {N_OPT:.3f} (eq. 3.6) wants {d['cb_want']*1e15:.1f} fF; the design takes the n "
+      + ("nearest it at which both start-up rules hold" if d["feasible"] else
+         "of n_opt (no n in 0.3-0.6 meets both start-up rules at this xi)")
+      + f": cmim {d['cb_side']:g} x {d['cb_side']:g} um, "
+      f"{d['cbias']*1e15:.1f} fF, n {d['n_on']:.3f} at bias, {d['n_off']:.3f} tail off "
+      f"({inr(d['n_on'])}/{inr(d['n_off'])} 0.3-0.6)")
     p("")
     p(f"Design for the low mode at {r['fc']/1e9:g} GHz, xi {r['xi']:g}: C1 {d['c1_want']*1e15:.1f} fF, "
-      f"C2 {d['c2_want']*1e15:.1f} fF; varactor unit {d['cv'][0]*1e15:.1f} -> {d['cv'][2]*1e15:.1f} fF "
-      f"(Q >= {d['qv']:.0f})")
+      f"C2 {d['c2_want']*1e15:.1f} fF; varactor of Nx {d['nx']}: {d['cv'][0]*1e15:.1f} -> "
+      f"{d['cv'][2]*1e15:.1f} fF (Q >= {d['qv']:.0f})")
     z = d["sizes"]
     p(f"  -> {z['count']} varactors of Nx {z['nx']}, C_F 2 x cmim {z['cf_side']:g} x {z['cf_side']:g} um, Cbias "
       f"{z['cb_side']:g} x {z['cb_side']:g} um, tail mt_w {z['mt_w']:g} um (V0 = V0,max where R_T peaks)")

@@ -342,3 +342,16 @@ def test_the_report_carries_the_hand_figures(design_run, spine):
     assert row.split("|")[2].strip() == f"{t0['low']['f'] / 1e9:.3f}"
     row = next(line for line in text.splitlines() if line.startswith("| Vbc peak of the pair"))
     assert row.split("|")[2].strip() == f"{max(t['vbc_peak'] for t in a['tanks']):.3f}"
+
+
+def test_the_start_up_rules_at_their_limits():
+    """feasible(): the low mode's gain at least gain_low_min at every VTUNE end, the high
+    mode's at most gain_high_max at every end; just inside passes, just past fails."""
+    lo, hi, e = HAND["gain_low_min"], HAND["gain_high_max"], 1e-3
+
+    def ev(gl, gh):
+        return {"tanks": [{"gain_low": 5.0, "gain_high": 0.1}, {"gain_low": gl, "gain_high": gh}]}
+    assert size.feasible(ev(lo, hi))
+    assert size.feasible(ev(lo * (1 + e), hi * (1 - e)))
+    assert not size.feasible(ev(lo * (1 - e), hi))
+    assert not size.feasible(ev(lo, hi * (1 + e)))

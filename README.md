@@ -117,7 +117,7 @@ not a frequency) gives one line and exit 2.
 
 The brief's six faults, each on a copy in its own run folder, each with its own failure:
 tail at a quarter -> start-up/amplitude; varactor width halved -> tuning row (and its span
-collapses); Cbias cut to 30 fF -> start-up; VTUNE shorted to GND in the layout -> LVS names
+collapses; the lighter secondary also lifts R_T, and the pair's Vbc peaks 0.6 V at VTUNE 1.2 V: gate vbc); Cbias cut to 30 fF -> start-up; VTUNE shorted to GND in the layout -> LVS names
 both nets; a TopMetal2 spacing cut -> DRC TM2.b and nothing else; the guard ring deleted ->
 the ring check fails while DRC and LVS stay clean (`tests/cases/test_faults.py`,
 `tests/cases/test_layout_faults.py`).

@@ -51,8 +51,8 @@ Hand figures are `as built` in `size.json` (`python -m deltatank.size --fc 22.2e
 | high / low mode | 2.25 / 2.24 | 2.21 / 2.19 | 2.19 / 2.19 | +2 % |
 | R_T [ohm] (passive tank) | 212 / 321 | 205 / 322 | 211 / 320 | +3 / 0 % |
 | Q (loaded, passive tank) | 13.2 / 16.0 | 12.8 / 16.1 | 13.5 / 16.3 | +3 / -1 % |
-| amplitude V0 [mV pk, diff.] | 497 / 858 | 435 / 734 | 425 / 734 | **+14 / +17 %** |
-| core current [mA] | 3.84 / 4.08 | 3.65 / 3.84 | 3.63 / 3.80 | +5 / +6 % |
+| amplitude V0 [mV pk, diff.] | 497 / 858 | 434 / 733 | 424 / 733 | **+15 / +17 %** |
+| core current [mA] | 3.84 / 4.08 | 3.64 / 3.83 | 3.62 / 3.79 | +5 / +7 % |
 | n | 0.397 (DC bias) | 0.420 / 0.426 | 0.376 / 0.381 | -6 % |
 | Vbc peak [V] (eq. 3.2) | 0.15 / 0.40 | 0.11 / 0.34 | 0.10 / 0.33 | sized for 0.40 |
 | start-up to 90 % [ns] | ~1.4 from the 0.1 fC kick (1/sigma = 0.20 ns) | 2.90 | 3.59 | see below |
@@ -63,8 +63,8 @@ Sim R_T and Q come from the passive tank's sweep (`tb_modes`, -3 dB width). Hand
 with F = 1 + 1/(2n) at the V0 shown. Eq. (3.5) at V0,max gives -110.8.
 
 Where the two differ by more than 10 %:
-- **Amplitude, 14-17 % high by hand.** The frequencies, R_T, Q, n and the current all agree within
-  6 %, so the shortfall is in the collector current's fundamental, not in the tank or the drive.
+- **Amplitude, 15-17 % high by hand.** The frequencies, R_T, Q, n and the current all agree within
+  7 %, so the shortfall is in the collector current's fundamental, not in the tank or the drive.
   - The describing function takes the collector current as Is exp(Vbe/VT) of the intrinsic
     junction.
   - In the 12-emitter npn13G2 the emitter and base series resistances (VBIC re, rbx, rbi) drop
@@ -80,8 +80,8 @@ Where the two differ by more than 10 %:
 
 - **Post-layout tt, 27 C:**
   - f 19.86-22.15 GHz (tuning ratio 1.115): the band 20-22 GHz is covered at tt.
-  - Amplitude 425 / 734 mV.
-  - Core current 3.80 mA.
+  - Amplitude 424 / 733 mV.
+  - Core current 3.79 mA.
   - Vbc peak 0.33 V.
   - Start-up 3.6 ns.
 - **DRC 0, LVS match, ring check pass.** Area 0.037 mm2.
