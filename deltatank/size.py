@@ -23,18 +23,20 @@ block's sizes.toml) and on kit devices characterised by small ngspice runs
               with F = 1 + 1/(2n) at V0 = V0,max; at a smaller V0, eq. (3.1) with that F.
   eq. (3.6)   n_opt = (sqrt(17) - 1) / 8.
 
-The design: C2 and C1 put the low mode at fc (xi = (w1/w2)^2, VTUNE at the middle of the
-varactor's capacitance range); the varactor count and the fixed primary cap C_F follow
-from the kit's unit varactor, the pair's and the coil's own capacitances; Cbias from
-eq. (3.3) at n_opt; the lossy tank (coil R from the PEEC with a square-root skin law,
-varactor Q from the kit) gives R_T and Q of both modes; the tail current puts V0 at
-V0,max where R_T is largest (class C, narrow pulses: the collector current's fundamental
-is twice its mean, so V0 = I_tail R_T); the pair's -G (kit, at its bias) against each
-mode's R_T is its small-signal loop gain: the low mode must start, the high mode must not.
+The design: C2 and C1 put the low mode at fc (xi = (w1/w2)^2, VTUNE at mid-range); the
+varactor fingers and the fixed primary cap C_F follow from the kit's unit varactor and the
+pair's and coil's own capacitances.  The lossy tank (coil R from the PEEC with a
+square-root skin law, varactor Q from the kit) gives R_T and Q of both modes.  The pair's
+-G (kit, at its DC bias, scaled with the tail current) times each mode's R_T is that
+mode's small-signal loop gain: the low mode must start with margin, the high mode must not
+start (spec [hand]).  The tail is sized so that V0 reaches V0,max where R_T is largest; the
+amplitude follows from the bipolar pair's describing function.  Cbias gives the n nearest
+n_opt at which both start-up rules hold.
 """
 from __future__ import annotations
 
 import argparse
+import copy
 import math
 import sys
 from dataclasses import dataclass
@@ -294,7 +296,7 @@ def char_pair(run_dir: Path, s: dict, corner: str, temp: float, vcc: float, vb: 
     ac = np.loadtxt(d / "pair_ac.txt", skiprows=1, ndmin=2)
     return {"itail": op["itail"], "iref": op["iref"], "ve": op["v(e)"], "vbe": op["vbe"],
             "f": ac[:, 0].tolist(), "g": ac[:, 1].tolist(), "c": ac[:, 2].tolist(),
-            "n": (ac[:, 3] + 1j * ac[:, 4]).real.tolist(), "n_abs": np.abs(ac[:, 3] + 1j * ac[:, 4]).tolist()}
+            "n": ac[:, 3].tolist()}     # n's in-phase part (its quadrature part is ~3 % of it)
 
 
 def char_tail(run_dir: Path, s: dict, corner: str, temp: float, vcc: float) -> dict:
@@ -341,7 +343,7 @@ def characterise(out: Path, s: dict, corner: str, temp: float, fc: float) -> dic
     # the kit is characterised at fixed reference sizes (spec [hand]), not at today's, so
     # that the design is a function of fc and xi alone: re-running it on its own result
     # gives the same sizes
-    s = {sec: dict(v) for sec, v in s.items()}
+    s = copy.deepcopy(s)
     s["varactor"]["nx"] = hand["char_varactor_nx"]
     s["tail"]["mt_w"] = hand["char_mt_w"]
     cb_side, cb2 = hand["char_cbias_sides"]
@@ -555,7 +557,7 @@ def design(fc: float, xi: float, cf: dict, ch: dict, s: dict, temp: float) -> di
             raise ValueError(f"xi {xi:g} at {fc/1e9:g} GHz needs C1 {c1*1e15:.1f} fF, below the "
                              f"pair's and coil's own {(c1 - c_f)*1e15:.1f} fF")
         cf_side = cmim_side(c_f / 2, cm)                 # two anti-parallel halves
-        s2 = {sec: dict(v) for sec, v in s.items()}
+        s2 = copy.deepcopy(s)
         s2["bias"].update(cb_w=cb_side, cb_l=cb_side)
         s2["varactor"].update(count=count, nx=nx)
         s2["tank"].update(cf_w=cf_side, cf_l=cf_side)
