@@ -25,7 +25,7 @@ command designs).  The brief's own command, `--fc 20e9 --xi 2 --k 0.63`, runs as
     at a third Cbias.
   - Cbias = 81 fF (7.3 x 7.3 um) gives n = 0.397, at n_opt = 0.39 of eq. (3.6).
 - **The high mode decides xi.** Over this transformer (L1 157 pH, L2 224 pH, k 0.663, Q1 19,
-  Q2 13), a larger xi tunes further: 1.10 at xi 0.74, 1.15 at 1.2, 1.19 at 2.
+  Q2 13), a larger xi tunes further: 1.10 at xi 0.76, 1.15 at 1.23, 1.19 at 2.0.
   - But the primary then carries the high mode with a high impedance, and the pair's -G is flat
     to 100 GHz (kit).
   - The hand analysis therefore holds two start-up rules (spec [hand]):
@@ -33,8 +33,8 @@ command designs).  The brief's own command, `--fc 20e9 --xi 2 --k 0.63`, runs as
     - high-mode loop gain <= 0.75, where below 1 the high mode cannot start and 0.75 leaves the
       x1.3 of gm from 27 C to -40 C.
   - The tail is sized so that V0 reaches V0,max (eq. 3.4, Vbc 0.4 V) where R_T is largest. With
-    that tail, xi 0.96 is the largest xi that meets both rules; xi 1.2 gives the high mode a gain
-    of 0.95.
+    that tail, xi 0.96 is the largest xi that meets both rules; xi 1.23 (three Nx-9 units) gives the
+    high mode a gain of 0.99 and the low mode only 1.90 at VTUNE 0.
   - This explains the tank that jumped to 47 GHz in issue 6 (xi ~1.5, high-mode gain > 1).
 - **Amplitude** comes from the bipolar pair's describing function, Gm/gm = 2 I1(x)/(x I0(x)). The
   emitters ride VT ln I0(x) above their DC point, which sets the tail mirror's VDS and so its
@@ -107,7 +107,7 @@ to this table: a limit changed there, or a revision added, fails CI.
 | 1 | tuning | binding | 20-22 GHz at every corner | kept | 20-22 GHz | 20.43-22.99 GHz at tt (ratio 1.125) | the tank alone cannot reach the 1.173 the corners need without starting the high mode; the brief's trim (issue 8) adds the 5-6 % it lacks, so the row stands as written |
 | 2 | phase_noise_1M | binding | -100 dBc/Hz at 1 MHz, typical | kept | -100 dBc/Hz | -107.2 dBc/Hz (VTUNE 0, eq. 3.1 with F = 1 + 1/2n); -110.8 by eq. 3.5 | 7 dB inside, for the sources eq. (3.5) leaves out (base resistance, varactor, tail: the thesis puts the tail below 5 % in class C) |
 | 3 | core_current | binding | 10 mA | kept | 10 mA | 4.08 mA | the swing is Vbc-limited at 4.1 mA; the limit leaves room for the XDB loop's OTA (thesis: 0.22 mA) and the trim's switches |
-| 4 | startup_xdb | binding | 20 ns, all corners, -40 to 125 C | kept | 20 ns | envelope 1/sigma = 0.20 ns at gain 2.0; ~2.3 ns from thermal noise (kT/C) | the tank starts in a few ns, so the row budgets the XDB bias loop's settling, which the XDB issue designs |
+| 4 | startup_xdb | binding | 20 ns, all corners, -40 to 125 C | kept | 20 ns | envelope 1/sigma = 0.20 ns at gain 2.0; ~1.6 ns from thermal noise (kT/C: 0.14 mV on C1) | the tank starts in a few ns, so the row budgets the XDB bias loop's settling, which the XDB issue designs |
 | 5 | divider_counts | binding | counts over the full tuning range | kept | true | npn13G2 peak fT ~420 GHz; a CML latch toggles to ~fT/4-fT/5, far above 23 GHz | no hand figure argues for a change |
 | 6 | core_area | binding | 0.2 mm2 | kept | 0.2 mm2 | 0.037 mm2 today, + trim bank + XDB OTA (thesis 0.029 mm2) | below 0.1 mm2 by hand |
 | 7 | phase_noise_10M | stretch | -120 dBc/Hz at 10 MHz | kept | -120 dBc/Hz | -127.2 dBc/Hz (1/f^2 from 1 MHz) | as row 2 |
