@@ -470,7 +470,7 @@ def evaluate(s: dict, cf: dict, ch: dict, fc: float, temp: float) -> dict:
     lim = spec.limits()
     hand = lim["hand"]
     vcc, vb = lim["supply"]["vcc"], lim["bench"]["vco_x"]["vb"]
-    cm, var, pf = ch["passives"], ch["varactor"], pair_figures(ch, fc)
+    cm, var, pf = ch["passives"], ch["varactor"], ch["cin_fig"]
     scale = s["varactor"]["nx"] / ch["varactor_nx"]   # the unit scales with its fingers
     cv_max, cv_mid, cv_min = (r["c"] * scale for r in var)
     qv = min(r["q"] for r in var)
@@ -529,7 +529,7 @@ def design(fc: float, xi: float, cf: dict, ch: dict, s: dict, temp: float) -> di
     if none did, the n_opt design)."""
     from scipy.optimize import brentq
     hand = spec.limits()["hand"]
-    cm, var, pf = ch["passives"], ch["varactor"], pair_figures(ch, fc)
+    cm, var, pf = ch["passives"], ch["varactor"], ch["cin_fig"]
     p_on = pf["on"]
     cb_of = lambda n: (n * (p_on["cbe"] + p_on["cbc"]) + p_on["cbc"]) / (1 - n)   # Miller form
     cb_want = cb_of(N_OPT)
@@ -612,7 +612,7 @@ def analyse(fc: float, xi: float, k: float, out: Path, block: str = "vco_x",
     (out / "size.json").unlink(missing_ok=True)
     cf = coil_figures(sizes.transformer(s))
     ch = characterise(out, s, corner, temp, fc)
-    pf = pair_figures(ch, fc)
+    pf = ch["cin_fig"]
     thesis = {"omega0": omega0(xi, k), "omega0_high": omega0(xi, k, high=True),
               "sens": sensitivity(xi, k), "mode_ratio": mode_ratio(xi, k),
               "n_320f_10k": swing_ratio(THESIS_CBIAS, pf["on"]["cin"], THESIS_RBIAS, fc),
