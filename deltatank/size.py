@@ -148,7 +148,7 @@ def modes_lossless(c1: float, c2: float, l1: float, l2: float, k: float) -> tupl
 @dataclass(frozen=True)
 class Tank:
     """Differential lumped tank: the transformer (L1, L2, k with series R1, R2 that grow
-    as Rdc + (R(f0) - Rdc) sqrt(f/f0), the skin law), C1 (+ shunt G1) across the
+    as Rdc + (R(f0) - Rdc) sqrt(f/f0), the skin law), C1 across the
     primary, across the secondary the varactor bank cv (series-R form, Q qv at f0) and
     cs (lossless) and shunt g2; the coil's primary-secondary capacitances as the
     two-port they make: cx across each winding, cc coupling (coil_figures)."""
@@ -164,7 +164,6 @@ class Tank:
     cv: float
     qv: float
     cs: float = 0.0
-    g1: float = 0.0
     g2: float = 0.0
     cc: float = 0.0
     cx: float = 0.0
@@ -184,7 +183,7 @@ class Tank:
         zl[:, 0, 1] = zl[:, 1, 0] = 1j * w * m
         yv = 1 / (rsv + 1 / (1j * w * self.cv)) if self.cv else 0.0
         yc = np.empty((len(f), 2, 2), complex)
-        yc[:, 0, 0] = 1j * w * (self.c1 + self.cx) + self.g1
+        yc[:, 0, 0] = 1j * w * (self.c1 + self.cx)
         yc[:, 1, 1] = 1j * w * (self.cs + self.cx) + self.g2 + yv
         yc[:, 0, 1] = yc[:, 1, 0] = -1j * w * self.cc
         return np.linalg.inv(np.linalg.inv(zl) + yc)[:, 0, 0]
@@ -321,7 +320,9 @@ def coil_figures(xf: coil.Transformer) -> dict:
     differential two-port: a ground cap counts half; of the primary-secondary caps, the pair
     whose ends move together in the low mode (p1 and the secondary end of the same sense)
     is a coupling cc, the anti-phase pair adds half its value to each side and couples
-    with the opposite sign."""
+    with the opposite sign.  For eq. (3.13), which takes C1 and C2 as the capacitance
+    across each winding, c1_eq and c2_eq fold them in: in the low mode the in-phase caps
+    carry almost no current, the anti-phase ones load both windings."""
     e = coil.electrical(xf)
     caps = coil.model_caps(xf)
     flip = e["L3"][0][2] < 0
@@ -331,7 +332,9 @@ def coil_figures(xf: coil.Transformer) -> dict:
             "r1dc": e["R1dc"], "r2dc": e["R2dc"], "q1": e["Q1"], "q2": e["Q2"], "f0": e["freq"],
             "c1_coil": c("p1", "sub") / 2, "c2_coil": c("s1", "sub") / 2,
             "cc_coil": (c("p1", s_in) - c("p1", s_anti)) / 2,
-            "cx_coil": (c("p1", s_in) + c("p1", s_anti)) / 2}
+            "cx_coil": (c("p1", s_in) + c("p1", s_anti)) / 2,
+            "c1_eq": c("p1", "sub") / 2 + c("p1", s_anti),
+            "c2_eq": c("s1", "sub") / 2 + c("p1", s_anti)}
 
 
 def characterise(out: Path, s: dict, corner: str, temp: float, fc: float) -> dict:
@@ -480,18 +483,16 @@ def evaluate(s: dict, cf: dict, ch: dict, fc: float, temp: float) -> dict:
     n_off = swing_ratio_miller(cb, pf["off"]["cbe"], pf["off"]["cbc"])
     c1_pair = (_pair_at(ch, "on", "c", fc, cb) + _pair_at(ch, "off", "c", fc, cb)) / 2
     c_f = 2 * cmim_c(s["tank"]["cf_w"], s["tank"]["cf_l"], cm)
-    # eq. (3.13) takes C1 and C2 as the capacitance across each winding: the coil's
-    # anti-phase P-S caps load both sides, its in-phase ones carry almost no current
-    c1 = c1_pair + cf["c1_coil"] + cf["cx_coil"] - cf["cc_coil"] + c_f
-    c2s = [cf["c2_coil"] + cf["cx_coil"] - cf["cc_coil"] + count * c for c in (cv_max, cv_mid, cv_min)]
+    c1 = c1_pair + cf["c1_eq"] + c_f                  # across each winding, for eq. (3.13)
+    c2s = [cf["c2_eq"] + count * c for c in (cv_max, cv_mid, cv_min)]
     lo, mid, hi = (modes_lossless(c1, c2, cf["l1"], cf["l2"], cf["k"]) for c2 in c2s)
     xi = (cf["l2"] * c2s[1]) / (cf["l1"] * c1)
     g2 = 1 / (2 * ch["passives"]["r_gate"])          # the two gate resistors, differentially
     tanks = []
     for cvar, vt in ((count * cv_max, var[0]["vtune"]), (count * cv_min, var[-1]["vtune"])):
         t = Tank(l1=cf["l1"], l2=cf["l2"], k=cf["k"], r1=cf["r1"], r2=cf["r2"], r1dc=cf["r1dc"],
-                 r2dc=cf["r2dc"], f0=cf["f0"], c1=c1 - cf["cx_coil"] + cf["cc_coil"], cv=cvar,
-                 qv=qv, cs=c2s[0] - count * cv_max - cf["cx_coil"] + cf["cc_coil"], g2=g2,
+                 r2dc=cf["r2dc"], f0=cf["f0"], c1=c1_pair + cf["c1_coil"] + c_f, cv=cvar,
+                 qv=qv, cs=cf["c2_coil"], g2=g2,
                  cc=cf["cc_coil"], cx=cf["cx_coil"])
         pk = t.resonances(*hand["mode_search"])
         low, high = pk[0], (pk[1] if len(pk) > 1 else None)
@@ -538,11 +539,11 @@ def design(fc: float, xi: float, cf: dict, ch: dict, s: dict, temp: float) -> di
     # characterised Nx each
     nx_unit = int(ch["varactor_nx"])
     per_finger = var[1]["c"] / nx_unit
-    fingers = max(1, round((c2_want - cf["c2_coil"] - cf["cx_coil"] + cf["cc_coil"]) / per_finger))
+    fingers = max(1, round((c2_want - cf["c2_eq"]) / per_finger))
     count = math.ceil(fingers / nx_unit)
     nx = max(1, round(fingers / count))
     cv_mid = var[1]["c"] * nx / nx_unit
-    c2 = cf["c2_coil"] + cf["cx_coil"] - cf["cc_coil"] + count * cv_mid
+    c2 = cf["c2_eq"] + count * cv_mid
     target = 2 * math.pi * fc * math.sqrt(cf["l2"] * c2)
     if target >= 1:
         raise ValueError(f"{count} varactors put the secondary alone below {fc/1e9:g} GHz")
@@ -552,7 +553,7 @@ def design(fc: float, xi: float, cf: dict, ch: dict, s: dict, temp: float) -> di
     def build(cb_side: float) -> dict:
         cb = cmim_c(cb_side, cb_side, cm)
         c1_pair = (_pair_at(ch, "on", "c", fc, cb) + _pair_at(ch, "off", "c", fc, cb)) / 2
-        c_f = c1 - c1_pair - cf["c1_coil"] - cf["cx_coil"] + cf["cc_coil"]
+        c_f = c1 - c1_pair - cf["c1_eq"]
         if c_f <= 0:
             raise ValueError(f"xi {xi:g} at {fc/1e9:g} GHz needs C1 {c1*1e15:.1f} fF, below the "
                              f"pair's and coil's own {(c1 - c_f)*1e15:.1f} fF")
