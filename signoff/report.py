@@ -43,25 +43,6 @@ def _f(v, scale, fmt="{:.3f}"):
     return "-" if v is None else fmt.format(v / scale)
 
 
-def hand_figure(h: dict | None, name: str) -> str:
-    """The hand analysis's figure for a bench-table row (size.json "as_built"), or '-'."""
-    if not h:
-        return "not run"
-    a = h["as_built"]
-    t = {x["vtune"]: x for x in a["tanks"]}
-    f = {"f at VTUNE 0 V [GHz]": lambda: _f(t[0.0]["low"]["f"], 1e9),
-         "f at VTUNE 1.2 V [GHz]": lambda: _f(t[1.2]["low"]["f"], 1e9),
-         "diff. amplitude at VTUNE 0 V [mV pk]": lambda: _f(t[0.0]["v0"], 1e-3, "{:.0f}"),
-         "diff. amplitude at VTUNE 1.2 V [mV pk]": lambda: _f(t[1.2]["v0"], 1e-3, "{:.0f}"),
-         "core current I(VCC)+I(EN), worst [mA]": lambda: _f(max(x["i_core"] for x in a["tanks"]), 1e-3, "{:.2f}"),
-         "Vbc peak of the pair, worst [V]": lambda: _f(max(x["vbc_peak"] for x in a["tanks"]), 1, "{:.3f}"),
-         "swing ratio n at VTUNE 0 V / 1.2 V": lambda: f"{a['n_on']:.3f} (DC bias)",
-         "passive tank: low / high mode [GHz] (ratio) at VTUNE 0 V; 1.2 V": lambda: "; ".join(
-             f"{x['low']['f'] / 1e9:.2f} / {x['high']['f'] / 1e9:.2f} ({x['high']['f'] / x['low']['f']:.2f}x)"
-             for x in a["tanks"] if x["high"])}
-    return f[name]() if name in f else "-"
-
-
 def render(run: Path) -> tuple[str, list[dict]]:
     pre, post = _load(run / "pre" / "results.json"), _load(run / "post" / "results.json")
     drc, lvs = _load(run / "drc" / "drc.json"), _load(run / "lvs" / "lvs.json")
@@ -91,32 +72,45 @@ def render(run: Path) -> tuple[str, list[dict]]:
           "Hand: `python -m deltatank.size` (the milestone-1 equations, spec/milestone1.md) on the "
           "sizes as built.", "",
           "| figure | hand | pre-layout | post-layout |", "|---|---|---|---|"]
-    rows = [("f at VTUNE 0 V [GHz]", lambda r: _f(r["points_by"][0.0].get("freq"), 1e9)),
-            ("f at VTUNE 1.2 V [GHz]", lambda r: _f(r["points_by"][1.2].get("freq"), 1e9)),
-            ("diff. amplitude at VTUNE 0 V [mV pk]", lambda r: _f(r["points_by"][0.0]["amp"], 1e-3, "{:.0f}")),
-            ("diff. amplitude at VTUNE 1.2 V [mV pk]", lambda r: _f(r["points_by"][1.2]["amp"], 1e-3, "{:.0f}")),
-            ("core current I(VCC)+I(EN), worst [mA]", lambda r: _f(r["i_core"], 1e-3, "{:.2f}")),
-            ("Vbc peak of the pair, worst [V]", lambda r: _f(r.get("vbc_peak"), 1, "{:.3f}")),
+    # each row: name, its figure from a bench result, its hand figure from size.json's
+    # "as_built" (None: the hand analysis has no such figure)
+    ht = lambda a: {x["vtune"]: x for x in a["tanks"]}
+    rows = [("f at VTUNE 0 V [GHz]", lambda r: _f(r["points_by"][0.0].get("freq"), 1e9),
+             lambda a: _f(ht(a)[0.0]["low"]["f"], 1e9)),
+            ("f at VTUNE 1.2 V [GHz]", lambda r: _f(r["points_by"][1.2].get("freq"), 1e9),
+             lambda a: _f(ht(a)[1.2]["low"]["f"], 1e9)),
+            ("diff. amplitude at VTUNE 0 V [mV pk]", lambda r: _f(r["points_by"][0.0]["amp"], 1e-3, "{:.0f}"),
+             lambda a: _f(ht(a)[0.0]["v0"], 1e-3, "{:.0f}")),
+            ("diff. amplitude at VTUNE 1.2 V [mV pk]", lambda r: _f(r["points_by"][1.2]["amp"], 1e-3, "{:.0f}"),
+             lambda a: _f(ht(a)[1.2]["v0"], 1e-3, "{:.0f}")),
+            ("core current I(VCC)+I(EN), worst [mA]", lambda r: _f(r["i_core"], 1e-3, "{:.2f}"),
+             lambda a: _f(max(x["i_core"] for x in a["tanks"]), 1e-3, "{:.2f}")),
+            ("Vbc peak of the pair, worst [V]", lambda r: _f(r.get("vbc_peak"), 1, "{:.3f}"),
+             lambda a: _f(max(x["vbc_peak"] for x in a["tanks"]), 1, "{:.3f}")),
             ("swing ratio n at VTUNE 0 V / 1.2 V", lambda r: " / ".join(
-                _f(r["points_by"][v].get("n"), 1) for v in (0.0, 1.2))),
-            ("start-up to 90 % amplitude, worst [ns]", lambda r: _f(r["startup"], 1e-9, "{:.2f}")),
+                _f(r["points_by"][v].get("n"), 1) for v in (0.0, 1.2)),
+             lambda a: f"{a['n_on']:.3f} (DC bias)"),
+            ("start-up to 90 % amplitude, worst [ns]", lambda r: _f(r["startup"], 1e-9, "{:.2f}"), None),
             ("tmax/2 check: max |df| / |dA|", lambda r: " / ".join(
                 f"{max(p['tmax_check'][k] for p in r['points_by'].values() if 'tmax_check' in p):.2%}"
-                for k in ("df", "da")) if any('tmax_check' in p for p in r['points_by'].values()) else "-"),
+                for k in ("df", "da")) if any('tmax_check' in p for p in r['points_by'].values()) else "-",
+             None),
             ("settled: retries (tstop)", lambda r: ", ".join(
-                f"{p['retries']} ({p['tstop']*1e9:g} ns)" for p in r["points_by"].values())),
+                f"{p['retries']} ({p['tstop']*1e9:g} ns)" for p in r["points_by"].values()), None),
             ("passive tank: low / high mode [GHz] (ratio) at VTUNE 0 V; 1.2 V", lambda r: "; ".join(
                 f"{m['f_low'] / 1e9:.2f} / " + (f"{m['f_high'] / 1e9:.2f} ({m['ratio']:.2f}x)" if m["ratio"]
                                                else "none in the sweep")
-                for m in r.get("modes", []) if m.get("f_low")) or "-"),
+                for m in r.get("modes", []) if m.get("f_low")) or "-",
+             lambda a: "; ".join(f"{x['low']['f'] / 1e9:.2f} / {x['high']['f'] / 1e9:.2f} "
+                                 f"({x['high']['f'] / x['low']['f']:.2f}x)" for x in a["tanks"] if x["high"])),
             ("bench verdict", lambda r: "pass" if r["ok"] else "FAIL: " + "; ".join(
-                f"[{e['gate']}] {e['msg']}" for e in r["errors"]))]
+                f"[{e['gate']}] {e['msg']}" for e in r["errors"]), None)]
     for r in (pre, post):
         if r:
             r["points_by"] = {p["vtune"]: p for p in r["points"] if p["tmax"] == max(q["tmax"] for q in r["points"])}
-    for name, fn in rows:
-        L.append(f"| {name} | {hand_figure(hand, name)} | {fn(pre) if pre else 'not run'} | "
-                 f"{fn(post) if post else 'not run'} |")
+    for name, fn, hand_fn in rows:
+        h = "not run" if not hand else hand_fn(hand["as_built"]) if hand_fn else "-"
+        L.append(f"| {name} | {h} | {fn(pre) if pre else 'not run'} | {fn(post) if post else 'not run'} |")
     if pex and pex.get("deembedding"):
         L += ["", "## Post-layout netlist: what the extraction keeps and removes", "",
               "Coil capacitance: from the transformer model only (deltatank.coilcap, the metal inside "
