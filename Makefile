@@ -5,7 +5,10 @@
 RUN     ?= runs/vco_x
 BLOCK   := vco_x
 PY      := .venv/bin/python
-PDK_ROOT ?= /opt/pdk
+# the kit is where $PDK_ROOT says, on every machine: no default path (one line and stop)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: export PDK_ROOT=<the directory holding ihp-sg13g2>)
+endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
@@ -20,11 +23,15 @@ SRC := blocks/$(BLOCK)/sizes.toml blocks/$(BLOCK)/$(BLOCK).spice.j2 deltatank/co
 FC := 22.2e9
 XI := 1
 
-.PHONY: all setup layout netlist drc lvs ringcheck xfmr pex size sim postsim report test clean em
+# the extreme corners the post-layout bench runs at besides tt (spec [corners]); CI's short
+# form: typical and these two at the nominal temperature
+CORNERS_X := ss ff
+
+.PHONY: all setup layout netlist drc lvs centroid ringcheck xfmr pex size sim postsim corners report test clean em
 all: report
 
 setup: .venv/.bootstrapped
-.venv/.bootstrapped: scripts/bootstrap.sh scripts/install_kpex.sh pyproject.toml
+.venv/.bootstrapped: scripts/bootstrap.sh scripts/install_kpex.sh scripts/find_python.sh pyproject.toml
 	bash scripts/bootstrap.sh
 	touch $@
 
@@ -43,12 +50,18 @@ drc: $(GDS)
 lvs: $(GDS) $(CDL)
 	$(PY) -m signoff.lvs $(GDS) $(CDL) $(BLOCK) $(RUN)/lvs
 
+# the pair in common centroid with dummies, read from the layout as LVS extracted it
+centroid: lvs
+	$(PY) -m signoff.centroid $(RUN)/lvs/$(BLOCK).lvsdb $(BLOCK) $(RUN)/centroid.json
+
 ringcheck: $(GDS)
 	$(PY) -m signoff.ringcheck $(GDS) $(BLOCK) $(RUN)/ringcheck.json
 
-# the transformer model against the stored field solve (tests/cases/em_$(BLOCK)_xfmr.json)
+# the transformer model against the stored field solve (tests/cases/em_$(BLOCK)_xfmr.json).
+# A miss (exit 1) is a measured figure that stands in the unmet list (spec/deliverables.toml
+# xfmr_model), not a broken flow; bad input or a crash (exit 2) stops it.
 xfmr: | setup
-	$(PY) -m signoff.xfmrcheck $(BLOCK) $(RUN)/xfmr
+	$(PY) -m signoff.xfmrcheck $(BLOCK) $(RUN)/xfmr || [ $$? -eq 1 ]
 
 pex: $(GDS)
 	$(PY) -m signoff.pex $(GDS) $(RUN)/pex
@@ -64,7 +77,14 @@ sim: | setup
 postsim: pex
 	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post --dut $(RUN)/pex/$(BLOCK)_post.spice
 
-report: drc lvs ringcheck xfmr size sim postsim
+# the post-layout bench at the extreme corners: a gate that fails there is a finding for the
+# unmet list (spec/deliverables.toml vco_x_corner_gates, rows 1 and 3), not a broken flow
+corners: pex
+	for c in $(CORNERS_X); do \
+	  $(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post_$$c --dut $(RUN)/pex/$(BLOCK)_post.spice \
+	    --corner $$c || [ $$? -eq 1 ] || exit 1; done
+
+report: drc lvs centroid ringcheck xfmr size sim postsim corners
 	$(PY) -m signoff.report $(RUN)
 
 # 3-D FEM field solve of the transformer (emerge, own venv .venv-em; README "Field solve"):
@@ -79,7 +99,7 @@ em: | setup
 	$(PY) -m signoff.xfmrcheck --store $(BLOCK) $(RUN)/em
 
 test: setup
-	$(PY) -m pytest -p no:cacheprovider tests/cases
+	$(PY) -m pytest -p no:cacheprovider --durations=15 tests/cases
 
 clean:
 	rm -rf runs

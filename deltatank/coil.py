@@ -63,6 +63,8 @@ from typing import Optional
 
 import klayout.db as kdb
 
+from . import kit         # stdlib only: layout.py runs this module inside KLayout
+
 # --- sg13g2 layer numbers (layer, datatype), read from
 # $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs
 LAYERS = {
@@ -100,11 +102,12 @@ SLIT_MIN = 0.5          # guard-ring slit: Act.b 0.21, M1.e 0.22, pSD cut 0.06 n
 #   CONDUCTOR TopMetal2 {THICKNESS=3.0 WMIN=2.0 SMIN=2.0 RPSQ=0.011 }
 #   VIA TopVia2 { FROM=TopMetal1 TO=TopMetal2  AREA=0.81   RPV=1.1 }
 # (the LVS deck res_extraction.lvs has the same RSH_RES_TOPMETAL2 = 0.011).
-ITF_REL = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
+ITF_REL = kit.ITF_REL
 
 
-class NoITF(ValueError):
-    pass
+class NoITF(ValueError, kit.NoKit):
+    """No kit ITF: a ValueError for the command line (one line, exit 2), a NoKit for the
+    tests (``nokit``, never a pass)."""
 
 
 @functools.lru_cache(maxsize=None)
@@ -113,7 +116,10 @@ def kit_stack(pdk_root: Optional[str] = None) -> dict:
     "vias": {name: rpv}}.  The ITF lists layers top-down; dielectric thicknesses stack
     from the substrate up, and each conductor sits on the dielectric listed just below
     it (the ITF convention; its thickness does not add to the stack)."""
-    path = os.path.join(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), ITF_REL)
+    try:
+        path = os.path.join(pdk_root, ITF_REL) if pdk_root else str(kit.itf())
+    except kit.NoKit as exc:
+        raise NoITF(str(exc)) from None
     try:
         lines = open(path).read().splitlines()
     except OSError as exc:

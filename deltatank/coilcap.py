@@ -81,8 +81,10 @@ import scipy.sparse as sp
 import scipy.sparse.linalg as spl
 import klayout.db as kdb
 
+from . import kit
+
 EPS0 = 8.8541878128e-3          # vacuum permittivity [fF/um]
-ITF_REL = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
+ITF_REL = kit.ITF_REL
 # (layer, datatype), from the kit's layers_definitions.lvs (as deltatank/coil.py)
 METAL_LD = {"TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 VIA_LD = (133, 0)               # TopVia2: joins TopMetal1 and TopMetal2
@@ -133,7 +135,7 @@ def itf_stack(path: Optional[str] = None, dielectric_scale: float = 1.0) -> Stac
     1.5 um oxTopMetal2 layers above it).  The substrate plane is the bottom of the lowest
     layer (the STI ``Trench``).  ``dielectric_scale`` scales every dielectric thickness (only
     for showing that the check can fail)."""
-    path = path or os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), ITF_REL)
+    path = path or str(kit.itf())           # NoKit without $PDK_ROOT or its ITF
     items = []
     with open(path) as fh:
         for line in fh:

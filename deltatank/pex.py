@@ -127,7 +127,7 @@ def to_ngspice(kpex_netlist_text: str, coil_subckt_map: CoilMap | None,
 
 
 def transformer_map(model: str, primary: tuple[str, str, str], secondary: tuple[str, str],
-                    sub: str = "sub!", name: str = "XTR1") -> CoilMap:
+                    name: str = "XTR1") -> CoilMap:
     """Handler for the project's P-S-P transformer `.subckt <model> p1 p2 pc s1 s2 sub`.
 
     The layout holds three coil devices: the outer primary ring (inductor3 on p1, pc, p2),
@@ -138,8 +138,12 @@ def transformer_map(model: str, primary: tuple[str, str, str], secondary: tuple[
     winding sense.  Checks that pc really is the inductor3's centre tap (middle terminal)
     and that no other coil is present, so a layout change that moves, drops or adds a
     coil fails here instead of simulating the wrong thing.  The three devices become one
-    model instance; its substrate terminal goes to ``sub`` (the coil's capacitance to
-    the substrate is in the model, the marker keeps kpex from extracting it)."""
+    model instance; its substrate terminal goes to the net the coils' own substrate
+    terminals extracted to (the coil's capacitance to the substrate is in the model, the
+    marker keeps kpex from extracting it).  That net is named by the layout -- GND where
+    the guard ring ties the substrate to the GND label -- never a fixed ``sub!``: ngspice
+    has no global nodes, so a ``sub!`` that no other line names is a floating local node
+    (seen: the model's substrate left on xpex.sub!, f off by 0.05 %)."""
     p1, p2, pc = primary
     s1, s2 = secondary
 
@@ -153,6 +157,10 @@ def transformer_map(model: str, primary: tuple[str, str, str], secondary: tuple[
                              f"one inductor2 on {secondary}; found: {found}")
         if pri[0].nets[1] != pc:
             raise ValueError(f"{pc} is not the centre tap of {pri[0].name} (nets {pri[0].nets})")
+        subs = {d.nets[-1] for d in coils}
+        if len(subs) != 1:
+            raise ValueError(f"the coils' substrate terminals extracted to different nets {sorted(subs)}")
+        sub = subs.pop()
         desc = " + ".join(f"{d.name} {d.model} {' '.join(f'{k}={v}' for k, v in d.params.items())}"
                           for d in (pri[0], sec[0], inner[0]))
         return [f"* {desc}", f"{name} {p1} {p2} {pc} {s1} {s2} {sub} {model}"]
@@ -309,3 +317,85 @@ def deembed_table(report: list[dict]) -> str:
                      + (r["held_by"] or "") + (f"{'; ' if r['held_by'] else ''}kept: {r['why_kept']}"
                                                if r.get("why_kept") else ""))
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------------------
+# Floating nodes
+# ---------------------------------------------------------------------------------------
+# ngspice has no global nodes: a name such as ``sub!`` inside a subckt is a local node of
+# each instance, and one that nothing else names floats (``.option rshunt`` only keeps the
+# matrix regular).  The check: flatten the netlist from its top subckt and join every node
+# to the nodes it has a DC path to (resistors, inductors, sources, the terminals of a kit
+# device other than a capacitor); a node with no DC path to a port of the top subckt or to
+# ground floats.  Conductors that the extraction reports only through their coupling
+# capacitances (kpex's Cext lines: pieces of metal no device terminal touches) are what
+# they are and are not counted; a device or model terminal left on such a node is.
+
+CAP_MODELS = ("cap_cmim",)
+
+
+def _subckts(text: str) -> dict[str, dict]:
+    subs, cur = {}, None
+    for line in _logical_lines(text):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            cur = subs[tok[1]] = {"ports": [t for t in tok[2:] if "=" not in t], "lines": []}
+        elif head == ".ends":
+            cur = None
+        elif cur is not None and not head.startswith("."):
+            cur["lines"].append(tok)
+    return subs
+
+
+def floating_nodes(text: str, top: str) -> list[str]:
+    """Nodes of the flattened subckt ``top`` (hierarchical names, e.g. xpex.sub!) that a
+    device or model terminal names but that have no DC path to a port of ``top`` or to
+    ground."""
+    subs = _subckts(text)
+    if top not in subs:
+        raise ValueError(f"no .subckt {top}")
+    parent: dict[str, str] = {}
+
+    def find(n):
+        while parent.setdefault(n, n) != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    def join(a, b):
+        parent[find(a)] = find(b)
+
+    terminal, cap_only = set(), set()
+
+    def walk(name, path, netmap):
+        local = lambda n: "0" if n.lower() in ("0", "gnd") and n not in netmap else netmap.get(n, f"{path}{n}")
+        for tok in subs[name]["lines"]:
+            head = tok[0].lower()
+            pos = [t for t in tok[1:] if "=" not in t]
+            if head[0] == "k":                      # couples inductors: no nodes
+                continue
+            if head[0] == "x":
+                model, nodes = pos[-1], [local(n) for n in pos[:-1]]
+                if model in subs:                   # a model's pins are terminals too
+                    terminal.update(nodes)
+                    walk(model, f"{path}{tok[0].lower()}.", dict(zip(subs[model]["ports"], nodes)))
+                    continue
+                terminal.update(nodes)
+                if model not in CAP_MODELS:         # a kit device: its terminals are one node
+                    for n in nodes[1:]:
+                        join(nodes[0], n)
+                continue
+            nodes = [local(n) for n in pos[:2]]
+            if head[0] == "c":
+                cap_only.update(nodes)
+                continue
+            terminal.update(nodes)
+            if head[0] in "rlv":
+                join(nodes[0], nodes[1])
+
+    walk(top, "", {p: p for p in subs[top]["ports"]})
+    anchors = {find(p) for p in subs[top]["ports"]} | {find("0")}
+    return sorted(n for n in terminal if find(n) not in anchors)

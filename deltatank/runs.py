@@ -1,7 +1,8 @@
 """Run folders and parallel tool runs.
 
 One folder per run, never shared; one thread per ngspice run; the cores are split
-among parallel runs by count (``jobs``), never by time.
+among parallel runs by count (``jobs``), never by time.  ``jobs`` caps the ngspice
+processes alive at once in this Python process as a whole, pools within pools included.
 """
 from __future__ import annotations
 
@@ -10,6 +11,7 @@ import os
 import shutil
 import subprocess
 import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,12 +36,39 @@ def fresh(path: Path) -> Path:
     return path
 
 
+# The cap on ngspice processes alive at once, taken at the leaf (``ngspice``): pools nest
+# (test_faults runs plants in parallel, each plant's bench runs its points in parallel), and
+# a cap per pool would multiply (4 plants x jobs() points).  Outer pools only wait.  Sized
+# from jobs() once, at the first run; ``reset_slots`` makes the next run read it again.
+_slots: threading.BoundedSemaphore | None = None
+_slots_lock = threading.Lock()
+
+
+def _ngspice_slots() -> threading.BoundedSemaphore:
+    global _slots
+    with _slots_lock:
+        if _slots is None:
+            _slots = threading.BoundedSemaphore(jobs())
+        return _slots
+
+
+def reset_slots() -> None:
+    """Forget the cap; the next ngspice run sizes it from DELTATANK_JOBS again.  Runs alive
+    now keep their slots in the old one, so call it only between runs (tests)."""
+    global _slots
+    with _slots_lock:
+        _slots = None
+
+
 def ngspice(deck: Path) -> subprocess.CompletedProcess:
-    """Run one ngspice deck in batch mode in its own folder with the kit's .spiceinit."""
+    """Run one ngspice deck in batch mode in its own folder with the kit's .spiceinit,
+    waiting for a free slot first: at most jobs() ngspice processes of this Python process
+    are alive at once, however the callers' pools nest."""
     deck = Path(deck)
     kit.write_spiceinit(deck.parent)
-    with open(deck.parent / "ngspice.log", "w") as log:
-        return subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=kit.env(),
+    env = kit.env()
+    with _ngspice_slots(), open(deck.parent / "ngspice.log", "w") as log:
+        return subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
                               stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
 
 

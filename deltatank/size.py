@@ -31,7 +31,9 @@ square-root skin law, varactor Q from the kit) gives R_T and Q of both modes.  T
 mode's small-signal loop gain: the low mode must start with margin, the high mode must not
 start (spec [hand]).  The tail is sized so that V0 reaches V0,max where R_T is largest; the
 amplitude follows from the bipolar pair's describing function.  Cbias gives the n nearest
-n_opt at which both start-up rules hold.
+n_opt at which both start-up rules hold.  For the sizes as built, the start-up time from EN
+(startup(): the bias coming up, then the bench's kick growing by the same describing
+function; one kit run of the tail's turn-on, templates/char_tail_on.spice.j2).
 """
 from __future__ import annotations
 
@@ -308,6 +310,24 @@ def char_tail(run_dir: Path, s: dict, corner: str, temp: float, vcc: float) -> d
             "mt_w": s["tail"]["mt_w"]}
 
 
+def char_tail_on(run_dir: Path, s: dict, corner: str, temp: float, vcc: float, ve: float,
+                 en_rise: float) -> dict:
+    """The block's tail mirror as built, EN ramped 0 -> VCC in en_rise as the bench ramps
+    it, its drain held at ve: the tail current's turn-on (the reference resistor charging
+    the mirror's gates).  Returns the final current i_on and the charge lag t_lag =
+    t_end - Q(t_end)/i_on: the delay of a step of i_on that delivers the same charge.  The
+    mirror settles in < 1 ns; 2 ns leaves it settled (checked: the last 10 % within 0.1 %)."""
+    tstop = 2e-9
+    d = _run(run_dir, "char_tail_on", _render(
+        "char_tail_on.spice.j2", s=s, corner=corners.get(corner), temp=temp, vcc=vcc, ve=ve,
+        en_rise=en_rise, tstep=1e-12, tstop=tstop))
+    t, i = np.loadtxt(d / "tail_on.txt", skiprows=1, ndmin=2).T
+    late = i[t >= 0.9 * t[-1]]
+    if t[-1] < tstop * (1 - 1e-9) or np.ptp(late) > 1e-3 * abs(i[-1]):
+        raise RuntimeError(f"the tail's turn-on did not settle by {tstop*1e9:g} ns (see {d})")
+    return {"i_on": float(i[-1]), "t_lag": float(t[-1] - np.trapezoid(i, t) / i[-1]), "ve": ve}
+
+
 def _at(ch: dict, key: str, f: float) -> float:
     return float(np.interp(f, ch["f"], ch[key]))
 
@@ -466,6 +486,62 @@ def operating_point(ch: dict, tanks: list, mt_w: float, n: float, vlim: float,
                                              t["low"]["q"], temp) for fo in hand["foff"]}
         out.append(r)
     return {"ve_dc": ve_dc, "i_dc": i_dc, "iref": iref, "tanks": out}
+
+
+def startup(t: dict, ev: dict, ch: dict, s: dict, on: dict, temp: float) -> dict:
+    """Start-up by hand at one VTUNE end (a tank of operating_point): the time from EN until
+    the envelope reaches startup_frac of the final amplitude V0, as the bench measures it.
+    The model, read off the bench's waveforms (EN, the mirror's gate G, the emitters E, the
+    envelope), in three steps:
+      1. Bias.  EN low leaves E where the pair holds it as emitter followers at leakage
+         (VE_off, the kit run with the tail off).  Until the tail has pulled Ctail from there
+         down to the DC point VE_dc, the pair carries no current.  The tail's current comes
+         up with its gate (EN's ramp, the reference resistor charging the mirror's gates;
+         kit run of the mirror as built, char_tail_on), which delays its charge by t_lag:
+             t_bias = t_lag + Ctail (VE_off - VE_dc) / I_on.
+      2. The kick.  The bench's kick (spec [hand] kick_charge into OUTP at EN; half of it
+         is differential) leaves the low mode ringing at A_kick = q / 2 / C_eff, where
+         C_eff = Q / (w0 R_T) is the low mode's parallel capacitance at the primary.  With
+         the pair off it decays at w0/2Q for t_bias, to A_on.
+      3. Growth.  The envelope grows as dA/dt = sigma A, sigma = (gain(x) Gm(x)/gm - 1)
+         w0/2Q, x = n A / 2VT: the same describing function, and the same class-C rise of
+         VE and the mirror's current with it, that set V0 (operating_point).  While A is
+         small sigma = (gain - 1) w0/2Q; it falls to 0 at V0.  t_grow is the integral of
+         dA / (sigma A) from A_on to startup_frac V0.
+    t_start = t_bias + t_grow.  Left out: thermal noise (the bench has none, its kick
+    starts it) and E's fall dragging the mirror's gate (its gate-drain capacitance).
+    Returns the steps' figures and t_start (None where the low mode cannot start)."""
+    from scipy.integrate import quad
+    from scipy.special import ive
+    lim = spec.limits()
+    q_kick, frac = lim["hand"]["kick_charge"], lim["bench"]["vco_x"]["startup_frac"]
+    vt, n, ve_dc = _vt(temp), ev["n_on"], ev["ve_dc"]
+    ctail = cmim_c(s["tail"]["ct_w"], s["tail"]["ct_l"], ch["passives"])
+    ve_off = ch["pair_off"]["ve"]
+    t_bias = on["t_lag"] + ctail * (ve_off - ve_dc) / on["i_on"]
+    lo = t["low"]
+    w0 = 2 * math.pi * lo["f"]
+    decay = w0 / (2 * lo["q"])
+    c_eff = lo["q"] / (w0 * lo["rt"])
+    a_kick = q_kick / 2 / c_eff
+    a_on = a_kick * math.exp(-decay * t_bias)
+    out = {"t_bias": t_bias, "t_lag": on["t_lag"], "ctail": ctail, "ve_off": ve_off,
+           "c_eff": c_eff, "a_kick": a_kick, "a_on": a_on,
+           "sigma": (t["gain_low"] - 1) * decay, "t_grow": None, "t_start": None}
+    if t["x"] <= 0 or t["gain_low"] <= 1:         # the small signal cannot grow
+        return out
+    i_char = ch["pair_on"]["itail"]
+
+    def sigma(x):          # operating_point's loop gain at drive x, less the loss
+        ve = ve_dc + vt * (math.log(ive(0, x)) + x)
+        gain = t["g_low"] * _tail_current(ch, s["tail"]["mt_w"], ve) / i_char * lo["rt"]
+        return decay * (gain * 2 * ive(1, x) / (x * ive(0, x)) - 1)
+
+    x_on, x_end = n * a_on / (2 * vt), frac * t["x"]
+    t_grow = quad(lambda lx: 1 / sigma(math.exp(lx)), math.log(x_on), math.log(x_end),
+                  limit=200)[0] if x_on < x_end else 0.0
+    out.update(t_grow=t_grow, t_start=t_bias + t_grow)
+    return out
 
 
 def evaluate(s: dict, cf: dict, ch: dict, fc: float, temp: float) -> dict:
@@ -635,10 +711,16 @@ def analyse(fc: float, xi: float, k: float, out: Path, block: str = "vco_x",
                      "i_core": max(t["i_core"] for t in dd["tanks"]),
                      "pn1m": max(list(t["pn"].values())[0] for t in dd["tanks"])})
     ok = [sc for sc in scan if sc["feasible"]]
+    # the sizes as built, with their start-up (the tail's turn-on: one kit run of them)
+    built = evaluate(s, cf, ch, fc, temp)
+    on = char_tail_on(out / "tail_on", s, corner, temp, lim["supply"]["vcc"], built["ve_dc"],
+                      hand["en_rise"])
+    for t in built["tanks"]:
+        t["startup"] = startup(t, built, ch, s, on, temp)
     res = {"block": block, "corner": corner, "temp": temp, "fc": fc, "xi": xi, "k": k,
            "coil": cf, "pair": pf, "thesis": thesis, "design": d, "scan": scan,
            "xi_best": max(sc["xi"] for sc in ok) if ok else None,
-           "as_built": evaluate(s, cf, ch, fc, temp),
+           "as_built": built,
            "char": {"passives": ch["passives"], "varactor": ch["varactor"],
                     **{kk: {x: ch[kk][x] for x in ("itail", "iref", "ve", "vbe")}
                        for kk in ch if kk.startswith("pair")}}}
@@ -736,6 +818,20 @@ def report(r: dict) -> str:
     p(f"blocks/{r['block']}/sizes.toml as it stands: {a['count']} varactors of Nx {a['nx']}, C_F {a['cf_side']:g} um, "
       f"Cbias {a['cb_side']:g} um, mt_w {a['mt_w']:g} um")
     _figures(p, a, hand)
+    frac = spec.limits()["bench"]["vco_x"]["startup_frac"]
+    p(f"  start-up, EN to {frac:.0%} of V0 (startup(): bias, then the kick's "
+      f"{hand['kick_charge']*1e15:g} fC growing at sigma by the describing function):")
+    for t in a["tanks"]:
+        su = t.get("startup")
+        if not su:
+            continue
+        if su["t_start"] is None:
+            p(f"  {t['vtune']:5.2f} does not start (low-mode gain {t['gain_low']:.2f})")
+            continue
+        p(f"  {t['vtune']:5.2f} {su['t_start']*1e9:.2f} ns: bias {su['t_bias']*1e9:.2f} ns (gate "
+          f"{su['t_lag']*1e9:.2f} + Ctail {su['ctail']*1e12:.2f} pF from VE {su['ve_off']:.3f} V), "
+          f"kick {su['a_kick']*1e3:.3f} mV -> {su['a_on']*1e3:.4f} mV, 1/sigma "
+          f"{1/su['sigma']*1e9:.3f} ns, growth {su['t_grow']*1e9:.2f} ns")
     return "\n".join(lines)
 
 

@@ -88,35 +88,90 @@ def passes(row: dict, v) -> bool:
     raise ValueError(f"row {row['id']}: unknown check {chk!r}")
 
 
-def evaluate(row: dict, measured: list[dict]) -> tuple[bool, str]:
-    """(met, why) for one row."""
+def margin(row: dict, v) -> float | None:
+    """How far ``v`` lies inside the row's limit, as a fraction of the limit (negative:
+    past it); None for a value that cannot be judged (missing, sign-flipped, swapped
+    range) or a row that only reports.  The worst point of a row is its lowest margin."""
+    lim, chk = limit(row), row["check"]
+    if chk in ("report", "true") or v is None or isinstance(v, bool):
+        return None
+    if chk == "covers":
+        lo, hi = v
+        if lo > hi or (row.get("positive") and lo <= 0):
+            return None
+        return min((lim[0] - lo) / lim[0], (hi - lim[1]) / lim[1])
+    if row.get("positive") and v <= 0:
+        return None
+    if chk == "max":
+        return (lim - v) / abs(lim)
+    if chk == "min":
+        return (v - lim) / abs(lim)
+    raise ValueError(f"row {row['id']}: unknown check {chk!r}")
+
+
+def _label(m: dict) -> str:
+    parts = [m.get("block"), m.get("corner"), f"{m['temp']:g} C" if m.get("temp") is not None else None,
+             m.get("view")]
+    return "/".join(str(x) for x in parts if x is not None)
+
+
+def conditions(row: dict) -> list[tuple]:
+    """Every (block, corner, temperature) the row's ``need`` names (None: any)."""
     need = row.get("need", {})
-    mine = [m for m in measured if m["row"] == row["id"]]
-    want = list(itertools.product(need.get("blocks", [None]), need.get("corners", [None]),
+    return list(itertools.product(need.get("blocks", [None]), need.get("corners", [None]),
                                   need.get("temps", [None])))
-    missing, failing = [], []
-    for blk, cor, tmp in want:
-        hits = [m for m in mine if m.get("view") == need.get("view", m.get("view"))
-                and (blk is None or m.get("block") == blk)
+
+
+def evaluate(row: dict, measured: list[dict]) -> tuple[bool, str]:
+    """(met, why) for one row.  Met only when every condition its ``need`` names has an
+    entry in the needed view and every such entry passes.  ``why`` says first what fails,
+    with the worst point, then what is not yet measured, block by block; a row measured
+    and failing is never reported as merely "not measured"."""
+    need = row.get("need", {})
+    view = need.get("view")
+    mine = [m for m in measured if m["row"] == row["id"] and (view is None or m.get("view") == view)]
+    missing: dict = {}
+    judged = []
+    for blk, cor, tmp in conditions(row):
+        hits = [m for m in mine if (blk is None or m.get("block") == blk)
                 and (cor is None or m.get("corner") == cor)
                 and (tmp is None or m.get("temp") == tmp)]
-        label = "/".join(str(x) for x in (blk, cor, f"{tmp} C" if tmp is not None else None) if x is not None)
         if not hits:
-            missing.append(label or "any")
-        failing += [m for m in hits if not passes(row, m["value"])]
-    seen = "; ".join(f"{fmt(row, m['value'])} ({m.get('block')} {m.get('corner', '')} {m.get('view')})"
-                     for m in mine) or "not measured"
-    why = seen
+            missing.setdefault(blk, []).append("/".join(
+                str(x) for x in (cor, f"{tmp:g} C" if tmp is not None else None) if x is not None))
+        judged += [m for m in hits if m not in judged]
+    failing = [m for m in judged if not passes(row, m["value"])]
+    parts = []
     if failing:
-        why += " — FAILS the limit"
-    if missing:
-        why += " — not yet measured at " + ", ".join(missing[:3]) + \
-            (f" and {len(missing) - 3} more conditions" if len(missing) > 3 else "")
-    return (not failing and not missing), why
+        # worst first: unjudgeable values (sign, swapped range, missing) before the rest
+        key = lambda m: (margin(row, m["value"]) is not None, margin(row, m["value"]) or 0.0)
+        worst = sorted(failing, key=key)[0]
+        mg = margin(row, worst["value"])
+        parts.append(f"FAILS at {len(failing)} of {len(judged)} measured points; worst "
+                     f"{fmt(row, worst['value'])} at {_label(worst)}"
+                     + (f" ({-mg:.1%} past the limit)" if mg is not None else " (not a valid figure)")
+                     + (f" [{worst['note']}]" if worst.get("note") else ""))
+    elif judged and row["check"] != "report":
+        ms = [(margin(row, m["value"]), m) for m in judged]
+        mg, worst = min(((x, m) for x, m in ms if x is not None), key=lambda t: t[0], default=(None, judged[0]))
+        parts.append(f"passes at {len(judged)} measured points; worst {fmt(row, worst['value'])} at "
+                     f"{_label(worst)}" + (f" ({mg:.1%} inside)" if mg is not None else ""))
+    elif judged:
+        parts.append("; ".join(f"{fmt(row, m['value'])} at {_label(m)}" for m in judged))
+    for blk, conds in missing.items():
+        whole = blk is not None and not any(m.get("block") == blk for m in mine)
+        if whole:
+            parts.append(f"{blk}: not measured")
+        else:
+            parts.append((f"{blk}: " if blk else "") + "not yet measured at " + ", ".join(conds[:4])
+                         + (f" and {len(conds) - 4} more" if len(conds) > 4 else ""))
+    return (not failing and not missing), "; ".join(parts) or "not measured"
 
 
 def report(measured: list[dict], rows: list[dict] | None = None) -> tuple[str, list[dict]]:
-    rows = rows or table()
+    """The specification table as text, and the rows that stand in the unmet list: every
+    binding row not met, and every stretch row not measured at all (not built)."""
+    rows = table() if rows is None else rows
     lines, unmet = [], []
     lines.append(f"{'row':>3}  {'kind':8} {'limit (brief)':>22}  status  measured")
     for r in rows:
@@ -124,14 +179,11 @@ def report(measured: list[dict], rows: list[dict] | None = None) -> tuple[str, l
         lim = "(reported)" if r["check"] == "report" else fmt(r, limit(r))
         if "revised" in r:
             lim += f" (brief {fmt(r, r['limit'])}: {r['revised']['reason']})"
+        measured_any = any(m["row"] == r["id"] for m in measured)
         status = "met" if met else ("unmet" if r["kind"] == "binding" else "-")
         lines.append(f"{r['id']:>3}  {r['kind']:8} {lim:>22}  {status:6}  {r['name']}: {why}")
-        if r["kind"] == "binding" and not met:
-            unmet.append({"id": r["id"], "name": r["name"], "text": r["text"], "why": why})
-    lines.append("")
-    lines.append(f"UNMET LIST ({len(unmet)} binding rows not met or not yet measured):")
-    for u in unmet:
-        lines.append(f"  row {u['id']} {u['name']}: {u['text']} | {u['why']}")
+        if (r["kind"] == "binding" and not met) or (r["kind"] == "stretch" and not measured_any):
+            unmet.append({"id": r["id"], "name": r["name"], "kind": r["kind"], "text": r["text"], "why": why})
     return "\n".join(lines), unmet
 
 

@@ -12,15 +12,14 @@ bash "$REPO/scripts/check_tools.sh" || exit 1
 KLAYOUT_MINOR=$(klayout -v 2>/dev/null | sed -n 's/^KLayout \([0-9]*\.[0-9]*\).*/\1/p' | head -1)
 
 # --- Python 3.11 venv with the pinned packages ----------------------------------------
-PY311=${PY311:-}
-for cand in "$PY311" python3.11 /root/.pyenv/versions/3.11*/bin/python3.11 /usr/bin/python3.11; do
-    if [ -n "$cand" ] && "$cand" -c 'import sys; assert sys.version_info[:2] == (3, 11)' 2>/dev/null; then
-        PY311=$cand; break
-    fi
-    PY311=""
-done
-[ -n "$PY311" ] || die "no Python 3.11 found (set PY311)"
-[ -x "$REPO/.venv/bin/python" ] || "$PY311" -m venv "$REPO/.venv" || die "python3.11 -m venv .venv failed"
+# found by name (python3.11 on PATH, else pyenv), never by a path of one machine;
+# PY311 (or PYTHON_3_11) names one explicitly
+. "$REPO/scripts/find_python.sh"
+if [ ! -x "$REPO/.venv/bin/python" ]; then
+    PYTHON_3_11=${PY311:-${PYTHON_3_11:-}}
+    PY311=$(find_python 3.11) || die "no Python 3.11 found (python3.11 on PATH, pyenv prefix 3.11, or set PY311)"
+    "$PY311" -m venv "$REPO/.venv" || die "$PY311 -m venv .venv failed"
+fi
 
 # every pin of pyproject.toml installed at its version, and deltatank importable
 pins_ok() {

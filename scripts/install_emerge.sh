@@ -28,16 +28,11 @@ if [ -x "$VENV/bin/python" ] && have; then
     exit 0
 fi
 
-PY=""
-for cand in /root/.pyenv/versions/3.11.7/bin/python python3.11 python3; do
-    if command -v "$cand" >/dev/null 2>&1 && \
-       "$cand" -c 'import sys; assert sys.version_info[:2] == (3, 11)' 2>/dev/null; then
-        PY="$cand"; break
-    fi
-done
-[ -n "$PY" ] || fail "no Python 3.11 interpreter found (/root/.pyenv/versions/3.11.7 expected)"
-
 if [ ! -x "$VENV/bin/python" ]; then
+    # A Python 3.11 found by name: python3.11 on PATH, else pyenv; PYTHON_3_11 names one
+    # explicitly.  Never a path of one machine.
+    . "$REPO/scripts/find_python.sh"
+    PY=$(find_python 3.11) || fail "no Python 3.11 interpreter found (python3.11 on PATH, pyenv prefix 3.11, or set PYTHON_3_11)"
     "$PY" -m venv "$VENV" >/dev/null || fail "could not create venv $VENV"
 fi
 "$VENV/bin/python" -m pip install -q --disable-pip-version-check \

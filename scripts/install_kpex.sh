@@ -47,17 +47,12 @@ if [ -x "$VENV/bin/kpex" ] && "$VENV/bin/python" -c "import klayout_pex, klayout
     exit 0
 fi
 
-# Find a Python 3.12 interpreter (pyenv provides 3.12.1 beside the default 3.11).
-PY=""
-for cand in /root/.pyenv/versions/3.12.1/bin/python3.12 "$(PYENV_VERSION=3.12.1 command -v python3.12 2>/dev/null)" python3.12; do
-    if [ -n "$cand" ] && PYENV_VERSION=3.12.1 "$cand" -c 'import sys; assert sys.version_info[:2]==(3,12)' 2>/dev/null; then
-        PY="$cand"; break
-    fi
-done
-[ -n "$PY" ] || fail "no Python 3.12 interpreter found (pyenv 3.12.1 expected)"
-
 if [ ! -x "$VENV/bin/python" ]; then
-    PYENV_VERSION=3.12.1 "$PY" -m venv "$VENV" >/dev/null || fail "could not create venv $VENV"
+    # A Python 3.12 found by name: python3.12 on PATH, else pyenv (which here has 3.12 beside
+    # the default 3.11); PYTHON_3_12 names one explicitly.  Never a path of one machine.
+    . "$REPO/scripts/find_python.sh"
+    PY=$(find_python 3.12) || fail "no Python 3.12 interpreter found (python3.12 on PATH, pyenv prefix 3.12, or set PYTHON_3_12)"
+    "$PY" -m venv "$VENV" >/dev/null || fail "could not create venv $VENV"
 fi
 
 # uv resolves and installs much faster than pip; bootstrap it inside the venv.

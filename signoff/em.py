@@ -47,9 +47,12 @@ import sys
 import tempfile
 import time
 
+# stdlib only, so it imports in .venv-em too (run from the repository, as `make em` does)
+from deltatank import kit
+
 UM = 1e-6
 MU0 = 4e-7 * math.pi
-ITF_REL = "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
+ITF_REL = kit.ITF_REL
 SI_EPS, SI_RHO_OHMCM = 11.9, 50.0          # substrate: eps_r, resistivity [ohm*cm]
 THICK_MIN = 1.0                             # um: thicker ITF conductors are 3-D bodies
 VIA_CLOSE = 0.6                             # um: closing distance that merges a via array
@@ -575,15 +578,17 @@ def main(argv=None) -> int:
     a.workdir = os.path.dirname(os.path.abspath(a.out))
     try:
         g = load_geom(a.geom)
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        itf = read_itf(os.path.join(pdk, ITF_REL))
+        itf = read_itf(str(kit.itf()))
+        # the result names the ITF relative to $PDK_ROOT: a stored fixture holds no path of
+        # the machine that solved it
+        itf["path"] = "$PDK_ROOT/" + ITF_REL
         geo = read_shapes(g, itf, g["symmetry_x0"])
         for p in g["ports"]:
             _check_port_gap(geo["layers"][p["layer"]]["region"], p["box"], g["symmetry_x0"])
         t0 = time.time()
         res = build_and_solve(g, itf, geo, a)
         wall = time.time() - t0
-    except InputError as e:
+    except (InputError, kit.NoKit) as e:
         print(f"em: error: {e}", file=sys.stderr)
         return 2
     except (KeyboardInterrupt, SystemExit):

@@ -9,6 +9,8 @@ never on the real views, and the step that must catch it is run on that copy.
                 naming both nets
   ring_deleted  the substrate ring around the tank removed        -> ringcheck must fail
                 (DRC and LVS stay clean: the coil stays in its subcell)
+  net_open      the VTUNE spine cut across just above its pin     -> LVS must fail, naming
+                VTUNE (the brief's "a net opened in the layout")
   circuit (circuit(): size overrides for the bench):
   tail_quarter         tail device at a quarter of its width      -> start-up / amplitude
   varactor_half_width  varactor width halved                      -> the tuning row
@@ -24,7 +26,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-LAYOUT_FAULTS = ("tm2_spacing", "vtune_short", "ring_deleted")
+LAYOUT_FAULTS = ("tm2_spacing", "vtune_short", "ring_deleted", "net_open")
 CIRCUIT_FAULTS = ("tail_quarter", "varactor_half_width", "cbias_30f")
 FAULTS = LAYOUT_FAULTS + CIRCUIT_FAULTS
 GRID = 0.005            # um, the kit's manufacturing grid
@@ -120,6 +122,11 @@ def plant_layout(fault: str, gds: Path, out: Path, gap: float | None = None) -> 
     elif fault == "vtune_short":
         hook = hooks["vtune_short"]
         top.shapes(ly.layer(*hook["layer"])).insert(kdb.DBox(*hook["box"]))
+    elif fault == "net_open":
+        hook = hooks["net_open"]
+        cut = kdb.Region(kdb.DBox(*hook["box"]).to_itype(ly.dbu))
+        if not _clip_cell(ly, top, _layer(ly, hook["layer"]), cut):
+            raise ValueError(f"net_open: nothing on {hook['layer_name']} under {hook['box']} to cut")
     else:   # ring_deleted: the ring is drawn in the top cell; the coil stays in its subcell
         ring = hooks["guard_ring"]
         m = float(ring.get("psd_margin", 0.0))

@@ -115,7 +115,8 @@ def compare(lvsdb: Path, cdl: Path | None = None, topcell: str | None = None) ->
     """Status of every circuit pair and every non-matching object in the cross-reference.
 
     ``problems`` starts with the findings that name the cause — a short (one layout net
-    holding two labels), a label on the wrong net (swapped pins), a device whose size has
+    holding two labels), a label on the wrong net (swapped pins), an open (a pin's label cut
+    off from its devices), a device whose size has
     no counterpart on the other side (with the parameter and both values) — and then
     lists every non-matching net, pin and device pair, layout side first."""
     lvs = kdb.LayoutVsSchematic()
@@ -139,9 +140,16 @@ def compare(lvsdb: Path, cdl: Path | None = None, topcell: str | None = None) ->
 
         st = _status(cp.status())
         circuits[name] = st
-        # nets: shorts (several labels on one layout net) and labels on the wrong net
+        # nets: shorts (several labels on one layout net), labels on the wrong net, and
+        # opens (a schematic pin's net is an unlabelled layout net: its label sits on a
+        # piece cut off from it, which LVS purges as floating)
+        sch_pins = {p.second().name() for p in xref.each_pin_pair(cp) if p.second() is not None}
         for pair in xref.each_net_pair(cp):
             x, y = pair.first(), pair.second()
+            if x is not None and _auto(x.name) and y is not None and y.name in sch_pins:
+                findings.append(f"{name}: open: schematic pin net {y.name} is the unlabelled layout net "
+                                f"{x.name}: the {y.name} label is cut off from the devices on it")
+                continue
             if x is None or _auto(x.name):
                 continue
             labels = sorted(set(x.name.split(",")))

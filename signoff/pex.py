@@ -67,7 +67,7 @@ def post_netlist(kpex_text: str, ref_text: str) -> tuple[str, list]:
     # the substrate is GND (ptap ring and taps); other labelled nets stay internal
     conn = ["GND" if p == "sub!" else p for p in ext_pins]
     xf = sizes.transformer(sizes.load(BLOCK))
-    return "\n".join([
+    text = "\n".join([
         f"* {BLOCK} post-layout: kpex 2.5D CC extraction + project transformer model",
         "* de-embedded device-internal caps that the kit models hold (fF): "
         + (", ".join(f"{r['pair']} {r['removed_fF']:.1f} ({r['roles']})" for r in deembedding if r["removed_fF"] > 0)
@@ -79,7 +79,12 @@ def post_netlist(kpex_text: str, ref_text: str) -> tuple[str, list]:
         body,
         f".subckt {BLOCK} {' '.join(PINS)}",
         f"Xpex {' '.join(conn)} {BLOCK}_pex",
-        f".ends {BLOCK}", ""]), deembedding
+        f".ends {BLOCK}", ""])
+    floating = pex.floating_nodes(text, BLOCK)
+    if floating:
+        raise ValueError(f"post-layout {BLOCK} has floating nodes (no DC path to a pin or ground): "
+                         f"{', '.join(floating)}")
+    return text, deembedding
 
 
 def run(gds: Path, run_dir: Path, threads: int = 1) -> dict:

@@ -10,7 +10,7 @@ import json
 import sys
 from pathlib import Path
 
-from deltatank import spec, tools
+from deltatank import ledger, spec, tools
 
 BLOCK = "vco_x"
 
@@ -19,16 +19,28 @@ def _load(p: Path):
     return json.loads(p.read_text()) if p.is_file() else None
 
 
+def bench_runs(run: Path) -> dict:
+    """{folder name: results} of every bench run in the run folder: pre, post (tt) and
+    post_<corner> (the extreme corners)."""
+    out = {}
+    for d in sorted(Path(run).iterdir()):
+        r = _load(d / "results.json")
+        if r and d.name.split("_")[0] in ("pre", "post"):
+            out[d.name] = r
+    return out
+
+
 def measured(run: Path) -> list[dict]:
-    """Spec entries from the run's results (only what was actually run)."""
+    """Spec entries from the run's results (only what was actually run).  A bench whose
+    gates failed still gives its figures, with the failed gates as a note; one that did
+    not oscillate gives no figure (None), which fails its rows instead of leaving them
+    unmeasured."""
     out = []
-    for view in ("pre", "post"):
-        r = _load(run / view / "results.json")
-        if not r:
-            continue
-        base = {"block": BLOCK, "corner": r["corner"], "temp": r["temp"], "view": view}
-        if r["f_min"] and r["f_max"]:
-            out.append({**base, "row": 1, "value": [r["f_min"], r["f_max"]]})
+    for name, r in bench_runs(run).items():
+        base = {"block": BLOCK, "corner": r["corner"], "temp": r["temp"], "view": name.split("_")[0]}
+        if not r["ok"]:
+            base["note"] = "bench gates failed: " + ", ".join(sorted({e["gate"] for e in r["errors"]}))
+        out.append({**base, "row": 1, "value": [r["f_min"], r["f_max"]] if r["f_min"] and r["f_max"] else None})
         out.append({**base, "row": 3, "value": r["i_core"]})
         if r["startup"]:
             out.append({**base, "row": 4, "value": r["startup"]})
@@ -58,6 +70,9 @@ def render(run: Path) -> tuple[str, list[dict]]:
         L.append(f"| DRC (full deck + antenna, no density) | {drc['errors']} errors | {drc['seconds']:.1f} s |")
     if lvs:
         L.append(f"| LVS (deep) | {'match' if lvs['match'] else 'MISMATCH'} | {lvs['seconds']:.1f} s |")
+    cen = _load(run / "centroid.json")
+    if cen:
+        L.append(f"| pair in common centroid with dummies | {'pass' if cen['ok'] else 'FAIL'}: {cen['why']} | - |")
     if ring:
         L.append(f"| substrate ring check | {'pass' if ring['ok'] else 'FAIL'}: {ring['why']} | - |")
     if xfm:
@@ -90,7 +105,8 @@ def render(run: Path) -> tuple[str, list[dict]]:
             ("swing ratio n at VTUNE 0 V / 1.2 V", lambda r: " / ".join(
                 _f(r["points_by"][v].get("n"), 1) for v in (0.0, 1.2)),
              lambda a: f"{a['n_on']:.3f} (DC bias)"),
-            ("start-up to 90 % amplitude, worst [ns]", lambda r: _f(r["startup"], 1e-9, "{:.2f}"), None),
+            ("start-up to 90 % amplitude, worst [ns]", lambda r: _f(r["startup"], 1e-9, "{:.2f}"),
+             lambda a: _f(max(x["startup"]["t_start"] for x in a["tanks"]), 1e-9, "{:.2f}")),
             ("tmax/2 check: max |df| / |dA|", lambda r: " / ".join(
                 f"{max(p['tmax_check'][k] for p in r['points_by'].values() if 'tmax_check' in p):.2%}"
                 for k in ("df", "da")) if any('tmax_check' in p for p in r['points_by'].values()) else "-",
@@ -121,8 +137,22 @@ def render(run: Path) -> tuple[str, list[dict]]:
         for d in pex["deembedding"]:
             L.append(f"| {d['pair']} | {d['roles']} | {d['in_devices_fF']:.2f} | {d['removed_fF']:.2f} | "
                      f"{d['held_by'] or 'kept: ' + d.get('why_kept', '')} |")
-    text, unmet = spec.report(meas)
-    L += ["", "## Specification", "", "```", text, "```", ""]
+    text, _ = spec.report(meas)
+    corner_runs = {k: v for k, v in bench_runs(run).items() if k.startswith("post_")}
+    if corner_runs:
+        L += ["", "## Post-layout at the extreme corners (27 C)", "",
+              "| corner | f VTUNE 0 / 1.2 V [GHz] | amplitude min [mV] | current [mA] | Vbc peak [V] | bench |",
+              "|---|---|---|---|---|---|"]
+        for k, r in corner_runs.items():
+            pb = {p["vtune"]: p for p in r["points"] if p["tmax"] == max(q["tmax"] for q in r["points"])}
+            L.append(f"| {r['corner']} | {' / '.join(_f(pb[v].get('freq'), 1e9) for v in sorted(pb))} | "
+                     f"{_f(r['amp_min'], 1e-3, '{:.0f}')} | {_f(r['i_core'], 1e-3, '{:.2f}')} | "
+                     f"{_f(r.get('vbc_peak'), 1, '{:.3f}')} | "
+                     + ("pass" if r["ok"] else "FAIL: " + "; ".join(f"[{e['gate']}] {e['msg']}" for e in r["errors"]))
+                     + " |")
+    L += ["", "## Specification", "", "```", text, "",
+          "The unmet list as `make` can judge it (make test runs the tests that prove the rest):",
+          ledger.render(ledger.unmet(meas, ledger.NOT_RUN, run), ledger.unjudged(ledger.NOT_RUN)), "```", ""]
     return "\n".join(L), meas
 
 

@@ -11,7 +11,12 @@ was solved for; this check
     is not the stored one (the drawing changed since the solve: run ``make em``);
   * builds the model of that geometry (ports at the bridge gaps, as the solve has them),
     simulates it in ngspice as a two-port at the solve's frequency, and holds its L1, L2,
-    k, R1 and R2 against the field's, with the tolerances of spec/spec.toml [xfmr].
+    k (with its sign: a secondary wound the other way round fails), R1, R2, Q1 and Q2
+    against the field's, with the tolerances of spec/spec.toml [xfmr].
+
+A miss is a measured figure, not a broken flow: the result (with every difference) goes
+to RUN_DIR/xfmrcheck.json and into the unmet list (spec/deliverables.toml, xfmr_model);
+the command exits 1 on a miss, 2 on bad input.
 
   python -m signoff.xfmrcheck BLOCK RUN_DIR [FIELD.json]   -> RUN_DIR/xfmrcheck.json
   python -m signoff.xfmrcheck --geometries BLOCK DIR        (make em: the solves' inputs)
@@ -28,7 +33,7 @@ from pathlib import Path
 from deltatank import coil, kit, runs, sizes, spec, tools
 
 REPO = Path(__file__).resolve().parent.parent
-FIGURES = ("L1", "L2", "k", "R1", "R2")
+FIGURES = ("L1", "L2", "k", "R1", "R2", "Q1", "Q2")
 
 
 def field_path(block: str) -> Path:
@@ -39,15 +44,15 @@ def limits() -> dict:
     """{figure: relative tolerance} and the frequency, from spec/spec.toml [xfmr]."""
     try:
         x = spec.limits()["xfmr"]
-        tol = {"L1": x["l_tol"], "L2": x["l_tol"], "k": x["k_tol"], "R1": x["r_tol"], "R2": x["r_tol"]}
+        tol = {"L1": x["l_tol"], "L2": x["l_tol"], "k": x["k_tol"], "R1": x["r_tol"], "R2": x["r_tol"],
+               "Q1": x["q_tol"], "Q2": x["q_tol"]}
         freq = x["freq"]
     except (KeyError, TypeError) as exc:
         raise ValueError(f"spec/spec.toml [xfmr] lacks {exc}") from None
     for k, v in {**tol, "freq": freq}.items():
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
             raise ValueError(f"spec [xfmr] {k} must be a positive number, not {v!r}")
-    asked = {f: x.get(f"asked_{'l' if f[0] == 'L' else 'k'}_tol") for f in ("L1", "L2", "k")}
-    return {"tol": tol, "freq": float(freq), "asked": asked}
+    return {"tol": tol, "freq": float(freq)}
 
 
 def em_transformer(block: str):
@@ -96,12 +101,11 @@ def twoport(model_text: str, name: str, freq: float, run_dir: Path) -> dict:
 
 def compare(model: dict, field: dict, tol: dict) -> list[dict]:
     """Per figure: model, field, relative difference (model/field - 1), tolerance, ok.
-    k compares by magnitude (a port's sense only sets its sign)."""
+    Every figure compares with its sign: both sides put the ports the same way round
+    (p1-p2, s1-s2), so a k of the other sign is a secondary wound the other way."""
     out = []
     for f in FIGURES:
         m, e = float(model[f]), float(field[f])
-        if f == "k":
-            m, e = abs(m), abs(e)
         if not (math.isfinite(m) and math.isfinite(e)) or e <= 0:
             out.append({"figure": f, "model": m, "field": e, "rel": None, "tol": tol[f], "ok": False})
             continue
@@ -143,10 +147,9 @@ def check(block: str, run_dir: Path, field: Path | None = None) -> dict:
     model = twoport(text, name, lim["freq"], Path(run_dir) / "twoport")
     rows = compare(model, fd, lim["tol"])
     bad = [r for r in rows if not r["ok"]]
-    asked = lambda f: (f"; issue 6 asked +-{lim['asked'][f] * 100:g} %" if lim["asked"].get(f) else "")
     why = "; ".join(f"{r['figure']}: model {r['model']:.4g} vs field {r['field']:.4g} "
-                    f"({(r['rel'] or float('nan')) * 100:+.2f} %, limit +-{r['tol'] * 100:g} %{asked(r['figure'])})"
-                    for r in rows)
+                    f"({(r['rel'] if r['rel'] is not None else float('nan')) * 100:+.2f} %, "
+                    f"limit +-{r['tol'] * 100:g} %{'' if r['ok'] else ' FAILS'})" for r in rows)
     return {**res, "ok": not bad, "failed": bad[0]["figure"] if bad else None, "rows": rows,
             "model": model, "why": why}
 

@@ -24,7 +24,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from deltatank import corners, measure, netlist, runs, spec, tools
+from deltatank import corners, kit, measure, netlist, runs, spec, tools
 
 HERE = Path(__file__).resolve().parent
 _SPEC = spec.limits()
@@ -161,7 +161,11 @@ def measure_point(t, vd, icc, ien, tstop: float, vbc=None, vbd=None) -> dict:
     pt.update(freq=st["freq"], amp=st["amp"])
     m = t >= t0
     if vbc is not None:
-        pt["vbc_peak"] = float(max(np.max(v[m]) for v in vbc))
+        # the larger of the two sides, and which side it is (OUTP: the device whose
+        # collector is OUTP): a mismatched pair saturates on its worse side first
+        peaks = [float(np.max(v[m])) for v in vbc]
+        side = int(np.argmax(peaks))
+        pt["vbc_peak"], pt["vbc_side"] = peaks[side], PORTS[2 + side]
     if vbd is not None:
         pt["n"] = measure.fundamental(t[m], vbd[m], st["freq"]) / measure.fundamental(t[m], vd[m], st["freq"])
     try:
@@ -288,7 +292,8 @@ def aggregate(points: list[dict]) -> dict:
 def bench(out: Path, dut: Path | None = None, corner: str = "tt", overrides: dict | None = None,
           temp: float = TEMP) -> dict:
     """All points in parallel, one run folder each; returns and writes results.json."""
-    corners.get(corner)                 # refuse a bad corner before any run folder is made
+    corners.get(corner)                 # refuse a bad corner, or no kit, before any run folder is made
+    kit.require()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     (out / "results.json").unlink(missing_ok=True)

@@ -725,6 +725,10 @@ def build(s):
     y_pin = fb[0] - 1.5
     d.rect("M2", -spw, y_pin, spw, sp.bottom)
     d.pin("M2", "VTUNE", B(-spw, y_pin, spw, y_pin + 0.6))
+    # fault hook: a cut across the VTUNE spine just above its pin opens the net (the pin
+    # keeps its label, the varactor wells lose it)
+    hooks["net_open"] = {"layer": list(LY["M2"]), "layer_name": "Metal2",
+                         "box": [-spw - 0.1, y_pin + 1.0, spw + 0.1, y_pin + 1.5], "net": "VTUNE"}
     # GND M2 pad on the frame 0.3 um beside the VTUNE spine (fault hook: bridge them)
     gpad = B(spw + 0.3, fb[0], spw + 1.9, fb[1])
     d.stack(gpad, "M1", "M2")
@@ -794,6 +798,7 @@ def main():
                        "width": o.right - i.right, "net": "GND",
                        "encloses": "IND (27/0) markers of the transformer"},
         "vtune_short": hooks["vtune_short"],
+        "net_open": hooks["net_open"],
         "tm2_spacing_cut": hooks["tm2_spacing_cut"],
         "pins": {"VCC": "TopMetal2", "GND": "Metal1", "OUTP": "TopMetal1", "OUTN": "TopMetal1",
                  "VTUNE": "Metal2", "VB": "Metal4", "EN": "Metal1", "VG1": "TopMetal2", "VG2": "TopMetal2"},

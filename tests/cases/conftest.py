@@ -6,16 +6,20 @@ import json
 import os
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
 
-from deltatank import kit, runs, spec
+from deltatank import kit, ledger, runs, spec, tools
 
 REPO = Path(__file__).resolve().parents[2]
 # one run folder per test run (a nested run, as in test_nokit, gets its own)
 CI_RUN = Path(os.environ.get("DELTATANK_CI_RUN", REPO / "runs" / "ci")).resolve()
 SPINE = CI_RUN / "vco_x"
+# the time of each stage of this run, printed at its end (module set-ups that run flows add
+# theirs; pytest's --durations lists the slowest tests)
+STAGES: dict[str, float] = {}
 
 
 @pytest.fixture(scope="session")
@@ -28,23 +32,42 @@ def kit_root():
 def spine(kit_root):
     """`make` on vco_x into runs/ci/vco_x, once per session (-k: every step runs, each test
     then judges its own step's result)."""
+    t0 = time.perf_counter()
     proc = subprocess.run(["make", "-k", f"RUN={SPINE}", "report"], cwd=REPO,
                           capture_output=True, text=True)
+    STAGES["spine: make report (layout, DRC, LVS, ring check, PEX, benches, report)"] = time.perf_counter() - t0
     (CI_RUN).mkdir(parents=True, exist_ok=True)
     (CI_RUN / "make_spine.out").write_text(proc.stdout + proc.stderr)
     return SPINE
 
 
-def pool(jobs: dict) -> dict:
+@pytest.fixture(scope="module")
+def hand_and_bench(spine):
+    """The spine's hand figures as built (size.json), and its pre-layout bench points and
+    passive-tank modes by VTUNE, for the tests that hold the one against the other."""
+    a = load(spine / "size" / "size.json")["as_built"]
+    pre = load(spine / "pre" / "results.json")
+    tmax = spec.limits()["bench"]["vco_x"]["tmax"]
+    pts = {p["vtune"]: p for p in pre["points"] if p["tmax"] == tmax}
+    modes = {m["vtune"]: m for m in pre["modes"]}
+    assert sorted(pts) == sorted(modes) == sorted(t["vtune"] for t in a["tanks"])
+    return a, pts, modes
+
+
+def pool(jobs: dict, stage: str) -> dict:
     """Run {name: callable} (DRC / LVS / layout runs) at most two at a time; each result,
-    or the exception it raised, which ``result`` re-raises in the test that owns the job."""
+    or the exception it raised, which ``result`` re-raises in the test that owns the job.
+    The pool's time is the stage time of ``stage``."""
     def one(item):
         name, fn = item
         try:
             return name, fn()
         except Exception as exc:    # noqa: BLE001 - handed to the test that owns the job
             return name, exc
-    return dict(runs.parallel(one, list(jobs.items()), min(2, runs.jobs())))
+    t0 = time.perf_counter()
+    out = dict(runs.parallel(one, list(jobs.items()), min(2, runs.jobs())))
+    STAGES[stage] = time.perf_counter() - t0
+    return out
 
 
 def result(results: dict, name: str):
@@ -65,6 +88,18 @@ def pytest_sessionstart(session):
     if CI_RUN.exists():
         shutil.rmtree(CI_RUN)
     CI_RUN.mkdir(parents=True)
+
+
+# every test's outcome in this run, by node id under tests/cases: the ledger's proofs
+OUTCOMES: dict[str, str] = {}
+
+
+def pytest_runtest_logreport(report):
+    nid = report.nodeid.removeprefix("tests/cases/")
+    if report.when == "call" or report.outcome != "passed":
+        # a failed or skipped set-up or tear-down decides; a pass needs the call's pass
+        if OUTCOMES.get(nid) in (None, "passed"):
+            OUTCOMES[nid] = "nokit" if getattr(report, "nokit", False) else report.outcome
 
 
 @pytest.hookimpl(hookwrapper=True)
@@ -94,8 +129,18 @@ def pytest_sessionfinish(session, exitstatus):
 
 
 def pytest_terminal_summary(terminalreporter):
+    """The specification table and the one unmet list: binding rows not met, stretch rows
+    not measured, and every ledger item not proven by this run's tests and checks."""
     m = SPINE / "measured.json"
     measured = json.loads(m.read_text()) if m.is_file() else []
-    text, unmet = spec.report(measured)
-    terminalreporter.section(f"specification (spine run: {SPINE})")
+    text, _ = spec.report(measured)
+    entries = ledger.unmet(measured, OUTCOMES, SPINE)
+    tools.write_json(CI_RUN / "unmet.json", entries)
+    terminalreporter.section(f"specification and unmet list (spine run: {SPINE})")
     terminalreporter.write_line(text)
+    terminalreporter.write_line("")
+    terminalreporter.write_line(ledger.render(entries))
+    if STAGES:
+        terminalreporter.section("stage times")
+        for name, sec in STAGES.items():
+            terminalreporter.write_line(f"{sec:8.1f} s  {name}")

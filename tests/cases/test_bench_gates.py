@@ -66,8 +66,11 @@ def test_vbc_peak_is_the_larger_side_over_the_last_window():
     p = bench.measure_point(t, v, i, 0 * i, tstop, vbc=(0.1 + 0.2 * np.sin(2 * np.pi * 21e9 * t) + early,
                                                       0.05 + 0.3 * np.sin(2 * np.pi * 21e9 * t)),
                             vbd=-0.4 * v)
-    assert p["vbc_peak"] == pytest.approx(0.35, abs=1e-3)
+    assert p["vbc_peak"] == pytest.approx(0.35, abs=1e-3) and p["vbc_side"] == "OUTN"
     assert p["n"] == pytest.approx(0.4, rel=1e-3)
+    q = bench.measure_point(t, v, i, 0 * i, tstop, vbc=(0.05 + 0.3 * np.sin(2 * np.pi * 21e9 * t),
+                                                      0.1 + 0.2 * np.sin(2 * np.pi * 21e9 * t)), vbd=-0.4 * v)
+    assert q["vbc_peak"] == pytest.approx(0.35, abs=1e-3) and q["vbc_side"] == "OUTP"
 
 
 def test_startup_limit_is_the_briefs_row_4():

@@ -4,9 +4,11 @@ of 2, a swapped edge or sense, and min reported for max:
   amplitude   numpy peak-to-peak / 2      vs  ngspice meas max/min in the deck 1 %
   current     numpy trapezoid, negated    vs  ngspice meas avg in the deck     1 %, sign included
   start-up    cycle-peak envelope         vs  analytic-signal (Hilbert) envelope
-  Vbc peak    numpy max of both sides     vs  ngspice meas max per side        1 %, max not min
+  Vbc peak    numpy max of both sides     vs  ngspice meas max of the side it  1 %, and that side
+              and the side it names           names, and of the other side          the larger
   n           projection on the fundamental vs ratio of FFT lines              2 %
-  area        layout generator's bbox     vs  KLayout's bbox of the written GDS
+  area        layout generator's bbox     vs  gdstk's extent of the written GDS  1e-6
+              (KLayout, as drawn)             (another library, all shapes flattened)
 The independent methods are checked first on synthetic waveforms whose answer is known."""
 import numpy as np
 import pytest
@@ -105,11 +107,27 @@ def test_amplitude_and_current_agree_with_ngspice_meas(spine):
         assert p["i_core"] > 0
 
 
+def vbc_agrees(p: dict, m: dict) -> bool:
+    """The reported Vbc peak is ngspice's max of the side the bench names, within 1 %, and
+    that side is the larger (by more than 1 mV if the bench named the smaller one)."""
+    mine, other = ((m["vbcp_max"], m["vbcn_max"]) if p["vbc_side"] == "OUTP" else (m["vbcn_max"], m["vbcp_max"]))
+    return meas_agrees(p["vbc_peak"], mine) and mine >= other - 1e-3
+
+
+def test_vbc_cross_check_fails_min_reported_for_max():
+    m = {"vbcp_max": 0.40, "vbcn_max": 0.30}
+    assert vbc_agrees({"vbc_peak": 0.40, "vbc_side": "OUTP"}, m)
+    assert not vbc_agrees({"vbc_peak": 0.30, "vbc_side": "OUTN"}, m)       # min for max
+    assert not vbc_agrees({"vbc_peak": 0.30, "vbc_side": "OUTP"}, m)       # the smaller value, side right
+    assert not vbc_agrees({"vbc_peak": 0.40, "vbc_side": "OUTN"}, m)       # the side wrong
+    assert not vbc_agrees({"vbc_peak": -0.40, "vbc_side": "OUTP"}, m)      # sign
+    assert not vbc_agrees({"vbc_peak": 0.40 * 1.011, "vbc_side": "OUTP"}, m)
+
+
 def test_vbc_peak_agrees_with_ngspice_meas(spine):
     for view, p in points(spine):
         m = ind.read_meas(f"{p['dir']}/meas.txt")
-        assert meas_agrees(p["vbc_peak"], max(m["vbcp_max"], m["vbcn_max"])), (view, p["vtune"], p, m)
-        assert not meas_agrees(p["vbc_peak"], min(m["vbcp_max"], m["vbcn_max"]) - 0.02)
+        assert vbc_agrees(p, m), (view, p["vtune"], p["vbc_peak"], p["vbc_side"], m)
 
 
 def test_swing_ratio_agrees_with_the_fft(spine):
@@ -144,20 +162,28 @@ def test_reported_worst_cases_are_the_extremes_of_the_points(spine):
         assert r["startup"] == max(p["startup"] for p in pts)
 
 
-def test_area_agrees_with_the_gds_bounding_box(spine):
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(spine / "vco_x.gds"))
-    bb = ly.cell("vco_x").dbbox()
+def test_area_agrees_with_an_independent_reader_of_the_gds(spine):
+    """The reported area (the generator's KLayout bounding box) against gdstk's: another
+    library reads the written GDS, flattens every polygon, path and reference of the top
+    cell, and takes their extent.  Half a micron on a side (a shape forgotten at the edge)
+    is far outside 1e-6."""
+    import gdstk
+    lib = gdstk.read_gds(str(spine / "vco_x.gds"))
+    top = next(c for c in lib.cells if c.name == "vco_x")
+    (x1, y1), (x2, y2) = top.bounding_box()
+    unit = lib.unit / 1e-6                                      # user units -> um
+    area = (x2 - x1) * (y2 - y1) * unit ** 2 * 1e-12
     meas = load(spine / "measured.json")
-    area = next(m["value"] for m in meas if m["row"] == 6)
-    assert area == pytest.approx(bb.width() * bb.height() * 1e-12, rel=1e-6)
+    reported = next(m["value"] for m in meas if m["row"] == 6)
+    assert reported == pytest.approx(area, rel=1e-6)
+    side = (x2 - x1) * unit
+    assert reported != pytest.approx(area * (1 + 0.5 / side), rel=1e-6)
 
 
 def test_report_rows_carry_the_bench_figures(spine):
     meas = load(spine / "measured.json")
     post = load(spine / "post" / "results.json")
-    by = {m["row"]: m for m in meas if m.get("view") == "post"}
+    by = {m["row"]: m for m in meas if m.get("view") == "post" and m.get("corner") == "tt"}
     assert by[1]["value"] == [post["f_min"], post["f_max"]]
     assert by[3]["value"] == post["i_core"]
     assert by[4]["value"] == post["startup"]

@@ -2,9 +2,10 @@
 test_layout_faults.py), each on a copy in its own run folder: CI fails unless the bench or
 the specification catches each with its own, named failure."""
 import re
+import time
 
 import pytest
-from conftest import CI_RUN
+from conftest import CI_RUN, STAGES
 
 from blocks.vco_x import bench
 from deltatank import runs, sizes, spec
@@ -18,8 +19,10 @@ PLANTS = {"nominal": {}, **{k: faults.circuit(k, S) for k in faults.CIRCUIT_FAUL
 @pytest.fixture(scope="module")
 def benches(kit_root):
     """The pre-layout bench on every plant at tt, all at once (each in its own folder)."""
+    t0 = time.perf_counter()
     out = runs.parallel(lambda k: (k, bench.bench(FAULTS / k, overrides=PLANTS[k])), list(PLANTS),
                         n=len(PLANTS))
+    STAGES["planted circuit faults: pre-layout bench on 4 plants"] = time.perf_counter() - t0
     return dict(out)
 
 

@@ -4,6 +4,7 @@ to catch it, and nothing else.
 
   tm2_spacing   TopMetal2 square 1 um beside the VCC lead   -> DRC: TM2.b and only TM2.b
   vtune_short   Metal2 bridge VTUNE - GND                   -> LVS fails, naming VTUNE and GND
+  net_open      the VTUNE spine cut above its pin           -> LVS fails, naming VTUNE
   ring_deleted  guard ring removed (p+, contacts, Metal1;   -> ring check fails (encloses), while
                 the coil left in its cell)                     the same copy is DRC-clean and
                                                                LVS-matched to the spine's CDL
@@ -28,15 +29,16 @@ def planted(spine, fault, **kw):
 @pytest.fixture(scope="module")
 def caught(spine):
     """Plant the three faults, then their DRC / LVS runs two at a time."""
-    tm2, vt, ring = (planted(spine, f) for f in ("tm2_spacing", "vtune_short", "ring_deleted"))
+    tm2, vt, ring, op = (planted(spine, f) for f in ("tm2_spacing", "vtune_short", "ring_deleted", "net_open"))
     cdl = spine / "vco_x.cdl"
     jobs = {
         "tm2_drc": lambda: drc.run(tm2, TOP, FAULTS / "tm2_spacing" / "drc"),
         "ring_drc": lambda: drc.run(ring, TOP, FAULTS / "ring_deleted" / "drc"),
         "vtune_lvs": lambda: lvs.run(vt, cdl, TOP, FAULTS / "vtune_short" / "lvs"),
         "ring_lvs": lambda: lvs.run(ring, cdl, TOP, FAULTS / "ring_deleted" / "lvs"),
+        "open_lvs": lambda: lvs.run(op, cdl, TOP, FAULTS / "net_open" / "lvs"),
     }
-    return pool(jobs)
+    return pool(jobs, "planted layout faults: DRC and LVS of their copies")
 
 
 def test_tm2_spacing_cut_is_caught_by_drc_as_TM2b_only(caught):
@@ -50,6 +52,13 @@ def test_vtune_shorted_to_ground_fails_lvs_naming_VTUNE_and_GND(caught):
     assert not r["match"]
     shorts = [p for p in r["problems"] if ": short:" in p]
     assert any("VTUNE" in p and "GND" in p for p in shorts), r["problems"]
+
+
+def test_opened_net_fails_lvs_naming_the_net(caught):
+    r = result(caught, "open_lvs")
+    assert not r["match"], r
+    assert r["problems"] and ": open: schematic pin net VTUNE " in r["problems"][0], r["problems"]
+    assert not any(": short:" in p for p in r["problems"]), r["problems"]
 
 
 def test_deleted_guard_ring_fails_the_ring_check_but_stays_drc_clean_and_lvs_matched(spine, caught):

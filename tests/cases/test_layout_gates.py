@@ -139,7 +139,7 @@ def gates(spine, nominal):
     jobs["pin_swap"] = lambda: lvs.run(faults.swap_texts(gds, GATES / "pin_swap" / "vco_x.gds", "VB", "EN"),
                                        cdl, TOP, GATES / "pin_swap" / "lvs")
     jobs["ring_notch_drc"] = lambda: drc.run(ring_notch(spine), TOP, GATES / "ring_notch" / "drc")
-    return pool(jobs)
+    return pool(jobs, f"layout gates at their edges: {len(jobs)} DRC/LVS runs")
 
 
 def ring_notch(spine) -> Path:
@@ -361,3 +361,54 @@ def test_ring_contact_gap_just_inside_the_limit_passes(spine):
     assert lim - pitch - 1e-9 < gap <= lim
     assert r["ok"], r
     assert r["contact_gap"] == pytest.approx(gap, abs=1e-3)
+
+
+# ---------------------------------------------------------------- the pair's common centroid
+def row(*roles, pitch=15.05, shift=None):
+    """Devices in a row of the given roles (D dummy, P on OUTP, N on OUTN), Nx 6, one part
+    moved by ``shift`` = (index, dx)."""
+    nets = {"D": ("GND", "GND", "GND"), "P": ("OUTP", "B2", "E"), "N": ("OUTN", "B1", "E")}
+    out = [{"x": i * pitch, "y": -98.71, "nx": 6.0, "nets": dict(zip("CBE", nets[r]), S="GND")}
+           for i, r in enumerate(roles)]
+    if shift:
+        out[shift[0]]["x"] += shift[1]
+    return out
+
+
+def test_pair_is_common_centroid_with_dummies(spine):
+    """The spine's pair as LVS extracted it (make centroid): D P N N P D, centroids equal."""
+    from signoff import centroid
+    r = json.loads((spine / "centroid.json").read_text())
+    assert r["ok"], r["why"]
+    assert [x.split("@")[0] for x in r["row"]] == ["dummy", "OUTP", "OUTN", "OUTN", "OUTP", "dummy"]
+    assert centroid.check(centroid.devices(spine / "lvs" / "vco_x.lvsdb", TOP)) == r
+
+
+@pytest.mark.parametrize("roles, failed", [
+    ("DPNNPD", None), ("DNPPND", None),
+    ("DPPNND", "centroid"), ("DPNPND", "centroid"),      # A A B B, A B A B
+    ("PNNPDD", "dummies"), ("DPNNP", "dummies"),         # a dummy at one end only
+    ("DPNNDD", "sides"), ("DPNDNPD", "sides"),           # unequal sides, a dummy inside
+])
+def test_the_centroid_check_on_planted_rows(roles, failed):
+    from signoff import centroid
+    r = centroid.check(row(*roles))
+    assert r["failed"] == failed and r["ok"] is (failed is None), r
+
+
+@pytest.mark.parametrize("dx, ok", [(2 * GRID, True), (2 * GRID + 2 * GRID, False)])
+def test_the_centroid_tolerance_is_one_grid_step(dx, ok):
+    """One OUTP part moved by dx moves its side's centroid by dx/2: one grid step passes,
+    two fail."""
+    from signoff import centroid
+    assert centroid.check(row(*"DPNNPD", shift=(1, dx)))["ok"] is ok
+
+
+def test_a_second_row_or_a_mixed_nx_fails():
+    from signoff import centroid
+    devs = row(*"DPNNPD")
+    devs[2]["y"] += 5.0
+    assert centroid.check(devs)["failed"] == "row"
+    devs = row(*"DPNNPD")
+    devs[1]["nx"] = 8.0
+    assert centroid.check(devs)["failed"] == "sides"

@@ -11,6 +11,8 @@ root or sense, and min for max:
   amplitude          Bessel describing fn  vs  numeric Fourier series of exp(x cos)
   the design         sizes.toml            vs  what the equations design at its [design] point
   hand vs sim        size.json as built    vs  the spine's pre-layout bench (milestone table)
+Vbc peak, start-up and phase noise by hand against the bench and the simulated tank:
+tests/cases/test_hand_vbc.py, test_hand_startup.py, test_hand_pn.py (spec [hand]).
 """
 import json
 import math

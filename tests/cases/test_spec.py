@@ -87,36 +87,69 @@ def test_a_revised_limit_is_used_and_printed_beside_the_briefs():
     assert "12 mA (brief 10 mA: hand analysis)" in text
 
 
-def test_nothing_measured_lists_all_six_binding_rows():
+ALL = [(b, c, t) for b in ("vco_x", "vco_xdb") for c in ("tt", "ss", "ff") for t in (-40, 27, 125)]
+
+
+def everywhere(row, value, view="post"):
+    return [{"row": row, "block": b, "corner": c, "temp": t, "view": view, "value": value} for b, c, t in ALL]
+
+
+def test_nothing_measured_lists_every_binding_row_and_every_stretch_row():
+    """Binding rows stand until met; a stretch row gates nothing but stands as not built
+    until it is measured at all."""
     _, unmet = spec.report([])
-    assert [u["id"] for u in unmet] == [1, 2, 3, 4, 5, 6]
+    assert [u["id"] for u in unmet] == list(range(1, 11))
+    _, unmet = spec.report([{**TT, "row": 7, "value": -90.0}])     # measured (and missing): out
+    assert 7 not in [u["id"] for u in unmet]
 
 
 def test_a_met_row_leaves_the_list_and_a_miss_stays_with_its_value():
-    meas = [{**TT, "row": 3, "value": 4e-3},
-            {"row": 6, "block": "vco_x", "view": "layout", "value": 0.2e-6 * (1 + EPS)}]
+    meas = everywhere(3, 4e-3) + [{"row": 6, "block": b, "view": "layout", "value": 0.2e-6 * (1 + EPS)}
+                                  for b in ("vco_x", "vco_xdb")]
     text, unmet = spec.report(meas)
     ids = [u["id"] for u in unmet]
     assert 3 not in ids and 6 in ids
-    assert "0.2 mm2" in next(u["why"] for u in unmet if u["id"] == 6)
-    assert "FAILS" in next(u["why"] for u in unmet if u["id"] == 6)
-    assert "UNMET LIST" in text
+    why = next(u["why"] for u in unmet if u["id"] == 6)
+    assert "0.2 mm2" in why and why.startswith("FAILS at 2 of 2")
 
 
 def test_a_sign_flipped_current_stays_in_the_list():
-    _, unmet = spec.report([{**TT, "row": 3, "value": -4.7e-3}])
-    assert 3 in [u["id"] for u in unmet]
+    meas = everywhere(3, 4e-3)
+    meas[0]["value"] = -4.7e-3
+    _, unmet = spec.report(meas)
+    why = next(u["why"] for u in unmet if u["id"] == 3)
+    assert why.startswith("FAILS at 1 of 18") and "not a valid figure" in why
 
 
-def test_tuning_needs_every_corner_and_post_layout():
-    tt_only = [{**TT, "row": 1, "value": [19.5e9, 22.5e9]}]
-    assert not spec.evaluate(ROWS[1], tt_only)[0]
-    pre = [{**TT, "row": 1, "view": "pre", "corner": c, "value": [19.5e9, 22.5e9]} for c in ("tt", "ss", "ff")]
-    assert not spec.evaluate(ROWS[1], pre)[0]
-    post = [{**TT, "row": 1, "corner": c, "value": [19.5e9, 22.5e9]} for c in ("tt", "ss", "ff")]
-    assert spec.evaluate(ROWS[1], post)[0]
-    narrow = post[:2] + [{**TT, "row": 1, "corner": "ff", "value": [20.5e9, 22.5e9]}]
-    assert not spec.evaluate(ROWS[1], narrow)[0]
+def test_tuning_needs_every_corner_temperature_variant_and_post_layout():
+    r = ROWS[1]
+    assert r["need"] == {"blocks": ["vco_x", "vco_xdb"], "corners": ["tt", "ss", "ff"],
+                         "temps": [-40, 27, 125], "view": "post"}
+    good = [19.5e9, 22.5e9]
+    assert spec.evaluate(r, everywhere(1, good))[0]
+    assert not spec.evaluate(r, everywhere(1, good, view="pre"))[0]
+    assert not spec.evaluate(r, everywhere(1, good)[1:])[0]                  # one condition missing
+    assert not spec.evaluate(r, [m for m in everywhere(1, good) if m["block"] == "vco_x"])[0]
+    narrow = everywhere(1, good)
+    narrow[5]["value"] = [20.5e9, 22.5e9]
+    met, why = spec.evaluate(r, narrow)
+    assert not met and "FAILS at 1 of 18" in why and "worst 20.5-22.5 GHz at vco_x/ss/125 C/post" in why
+
+
+def test_current_needs_every_corner_and_temperature_and_area_every_variant():
+    assert ROWS[3]["need"] == ROWS[1]["need"]
+    assert ROWS[2]["need"]["blocks"] == ROWS[6]["need"]["blocks"] == ["vco_x", "vco_xdb"]
+
+
+def test_a_measured_failing_row_is_never_reported_as_only_unmeasured():
+    met, why = spec.evaluate(ROWS[1], [{**TT, "row": 1, "corner": "ff", "value": [21.3e9, 22.4e9]}])
+    assert not met and why.startswith("FAILS at 1 of 1 measured points; worst 21.3-22.4 GHz at vco_x/ff/27 C/post")
+    assert "not yet measured at tt/-40 C" in why
+
+
+def test_a_passing_row_reports_its_worst_margin():
+    met, why = spec.evaluate(ROWS[3], everywhere(3, 4e-3)[:-1] + [everywhere(3, 9e-3)[-1]])
+    assert met and "worst 9 mA at vco_xdb/ff/125 C/post (10.0% inside)" in why
 
 
 def test_vco_x_startup_does_not_stand_in_for_xdb():

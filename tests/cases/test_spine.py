@@ -1,5 +1,7 @@
 """The vco_x spine, end to end on the real views: netlist -> simulation -> layout -> DRC ->
 LVS -> substrate-ring check -> PEX -> post-layout simulation -> report."""
+from pathlib import Path
+
 from conftest import load
 
 from deltatank import spec
@@ -40,11 +42,30 @@ def test_post_layout_bench_oscillates_near_the_pre_layout_figures(spine):
 def test_report_shows_pre_and_post_and_the_unmet_list(spine):
     md = (spine / "report.md").read_text()
     assert "| hand | pre-layout | post-layout |" in md and "not run" not in md
-    assert "UNMET LIST" in md
+    assert "UNMET LIST" in md and "## Post-layout at the extreme corners" in md
     measured = load(spine / "measured.json")
     _, unmet = spec.report(measured)
     ids = {u["id"] for u in unmet}
-    # not built yet, so they must stand in the list: phase noise, XDB start-up, divider;
-    # tuning is measured at tt only
-    assert {1, 2, 4, 5} <= ids
+    # not built yet, so they must stand in the list: phase noise, XDB start-up, divider,
+    # and tuning, current and area, which need the XDB variant too
+    assert {1, 2, 3, 4, 5, 6} <= ids
     assert {m["row"] for m in measured} >= {1, 3, 4, 6}
+
+
+def test_rows_are_measured_at_typical_and_two_extreme_corners(spine):
+    """The post-layout bench runs at tt and at the extreme corners ss and ff (make's
+    corners step); rows 1 and 3 carry an entry from each, with the bench's own figures,
+    and a corner whose gates failed says so in its entry."""
+    measured = load(spine / "measured.json")
+    for corner, folder in (("tt", "post"), ("ss", "post_ss"), ("ff", "post_ff")):
+        r = load(spine / folder / "results.json")
+        assert r["corner"] == corner and r["temp"] == 27
+        for row, value in ((1, [r["f_min"], r["f_max"]] if r["f_min"] else None), (3, r["i_core"])):
+            hits = [m for m in measured if m["row"] == row and m["view"] == "post" and m["corner"] == corner]
+            assert len(hits) == 1 and hits[0]["value"] == value and hits[0]["temp"] == 27, (row, corner, hits)
+            assert ("note" in hits[0]) == (not r["ok"]), hits[0]
+    # each corner really ran its own kit sections (not tt's again)
+    for corner, folder in (("ss", "post_ss"), ("ff", "post_ff")):
+        r = load(spine / folder / "results.json")
+        deck = (Path(r["points"][0]["dir"]) / "tb_startup.spice").read_text()
+        assert f".lib cornerHBT.lib {spec.limits()['corners'][corner]['hbt']}" in deck

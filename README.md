@@ -6,7 +6,8 @@ plain (X) and a dynamic-biasing (XDB) variant, with trim, scan chain, CML divide
 monitors and pads to come.  Today the spine is built: the `vco_x` core from netlist to
 post-layout check.
 
-On a fresh machine (the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and KLayout 0.30 on PATH):
+On a fresh machine (the kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and KLayout 0.30 on PATH;
+`PDK_ROOT` has no default: unset, `make` and every kit command stop with one line):
 
 ```
 make          # the whole vco_x flow, ending in runs/vco_x/report.md
@@ -18,6 +19,8 @@ ngspice 45 and KLayout 0.30 are checked on PATH and installed with apt when miss
 version stops with one line); a Python 3.11 venv `.venv` gets the versions pinned in
 `pyproject.toml` (numpy, scipy, jinja2, pytest, and the klayout module at the binary's minor
 version); `scripts/check_tools.sh` is the tool check alone; `scripts/install_kpex.sh` puts klayout-pex 0.6.12 in a Python 3.12 venv `.venv-kpex`.
+Pythons are found by name (`scripts/find_python.sh`): `python3.11` / `python3.12` on PATH, else
+`pyenv prefix 3.11` / `3.12`; `PYTHON_3_11` / `PYTHON_3_12` (or `PY311`) name one explicitly.
 No HOME of its own is needed.
 
 ## The flow (`make` targets)
@@ -28,17 +31,19 @@ No HOME of its own is needed.
 | `layout` | GDS by KLayout Python, kit PCells by reference, own transformer | `blocks/vco_x/layout.py` |
 | `drc` | kit's run_drc.py: full deck + extra rules + antenna, no density (block); zero errors | `signoff/drc.py` |
 | `lvs` | kit's run_lvs.py, deep mode; result read from the .lvsdb cross-reference | `signoff/lvs.py` |
+| `centroid` | own check on the LVS-extracted layout: the pair's npn13G2 in one row, dummies at both ends, OUTP and OUTN with equal parts and centroids within a grid step (A B B A) | `signoff/centroid.py` |
 | `ringcheck` | own check: a substrate ring encloses the tank, one slit, tied down, no metal loop around the coil | `signoff/ringcheck.py` |
-| `xfmr` | the transformer model against the stored field solve (geometry hash, L, k, R) | `signoff/xfmrcheck.py` |
+| `xfmr` | the transformer model against the stored field solve (geometry hash; L1, L2, k 3 %; R, Q 35 %); a miss stands in the unmet list | `signoff/xfmrcheck.py` |
 | `em` | (not in `make`) 3-D field solve of the transformer and the ring study -> the stored fixture | `signoff/em.py` |
-| `pex` | kpex 2.5D CC, devices as black boxes; project transformer model put where the coils are | `signoff/pex.py` |
+| `pex` | kpex 2.5D CC, devices as black boxes; project transformer model put where the coils are, its substrate pin on the coils' extracted substrate net; a netlist with a floating node (no DC path to a pin or ground) is refused | `signoff/pex.py` |
 | `size` | milestone-1 hand analysis: the thesis's equations on the transformer model and kit runs; the design and the hand figures of the sizes as built | `python -m deltatank.size` |
 | `sim`, `postsim` | bench at tt, 27 C, 1.2 V: start-up, f and amplitude at VTUNE 0 / 1.2 V, current; every point settled and again at tmax/2; the passive tank's two modes | `blocks/vco_x/bench.py` |
-| `report` | hand, pre- and post-layout figures side by side, spec table, unmet list | `signoff/report.py` |
+| `corners` | the post-layout bench at the extreme corners ss and ff (27 C); a gate failing there is a finding for the unmet list, not a broken flow | `blocks/vco_x/bench.py --corner` |
+| `report` | hand, pre- and post-layout figures side by side, the extreme corners, spec table, unmet list | `signoff/report.py` |
 
 `RUN=dir` puts a flow's outputs in another run folder (default `runs/vco_x`); runs are never
-shared between workers.  `DELTATANK_JOBS=n` limits parallel ngspice runs (default: all cores,
-one thread each).
+shared between workers.  `DELTATANK_JOBS=n` caps the ngspice runs alive at once in one process,
+pools within pools included (default: all cores, one thread each).
 
 ## Layout of the repository
 
@@ -76,9 +81,11 @@ Each point of the bench (VTUNE 0 and 1.2 V) passes these gates, each named in th
 
 Every reported figure is also computed a second, independent way in the tests
 (`tests/cases/test_crosscheck.py`): f by FFT against zero crossings (0.1 %), amplitude and
-current and the Vbc peak by ngspice's own `meas` in the deck (1 %, sign included), the
-swing ratio n (the bases' fundamental over the collectors') by a ratio of FFT lines, start-up
-by the analytic-signal envelope, area by KLayout's bounding box of the GDS.  The bench finds
+current by ngspice's own `meas` in the deck (1 %, sign included), the Vbc peak by `meas`
+of the side the bench names (and that side must be the larger: a min-for-max plant fails),
+the swing ratio n (the bases' fundamental over the collectors') by a ratio of FFT lines,
+start-up by the analytic-signal envelope, area by another library (gdstk) reading the
+written GDS.  The bench finds
 the pair's base nodes by walking the DUT netlist (`bench.base_nodes`: `x1.b1` pre-layout, the
 extracted net post-layout).
 
@@ -105,6 +112,11 @@ It prints Omega0 of eq. (3.13) against the thesis's 0.89, the sensitivity factor
   start: <= 0.75);
 - the tail that brings V0 to V0,max of eq. (3.4) (Vbc 0.4 V);
 - the amplitude by the bipolar pair's describing function;
+- the start-up time from EN: the bias coming up (the mirror's gate, Ctail pulled to VE), then
+  the envelope growing at sigma = (gain - 1) w0/2Q from the bench's stated 0.08 fC kick to
+  90 % of V0 (held against the bench in `tests/cases/test_hand_startup.py`; the hand Vbc and
+  phase noise likewise in `test_hand_vbc.py` and `test_hand_pn.py`, the latter against a
+  numeric Leeson evaluation of the simulated tank's sweep);
 - the phase-noise estimate of eqs. (3.1)/(3.5);
 - an xi scan.
 
@@ -119,14 +131,33 @@ The brief's six faults, each on a copy in its own run folder, each with its own 
 tail at a quarter -> start-up/amplitude; varactor width halved -> tuning row (and its span
 collapses; the lighter secondary also lifts R_T, and the pair's Vbc peaks 0.6 V at VTUNE 1.2 V: gate vbc); Cbias cut to 30 fF -> start-up; VTUNE shorted to GND in the layout -> LVS names
 both nets; a TopMetal2 spacing cut -> DRC TM2.b and nothing else; the guard ring deleted ->
-the ring check fails while DRC and LVS stay clean (`tests/cases/test_faults.py`,
-`tests/cases/test_layout_faults.py`).
+the ring check fails while DRC and LVS stay clean; and the brief's generic "net opened in
+the layout": the VTUNE spine cut above its pin -> LVS names the open (the VTUNE label cut
+off from the varactor wells) (`tests/cases/test_faults.py`,
+`tests/cases/test_layout_faults.py`).  The tail fault's phase-noise half waits for the
+phase-noise command and stands in the unmet list.
 
-## Specification and the unmet list
+## Specification, the ledger and the unmet list
 
-`python -m deltatank.spec runs/vco_x/measured.json` holds measured figures against
-`spec/spec.toml`.  Every binding row not met or not yet measured stands in the unmet list,
-which `make test` prints on every run.  No release is cut while it holds a row.
+`spec/spec.toml` holds the brief's ten rows; `spec/deliverables.toml` (the ledger) every
+cell, command, layout rule, view, fault and CI item the brief asks for, each with its
+proof: tests under `tests/cases` that must exist, run and pass in this run, or a check's
+result file in the spine run folder that must say `ok`.  Nothing marks an item done by
+hand (`deltatank/ledger.py` refuses any other key).
+
+The unmet list is one list, printed by `make test` at the end of every run (and written
+to `runs/ci/unmet.json`): every binding row not met -- a row measured and failing says so
+with its worst point, what is not measured yet is named condition by condition -- every
+stretch row not measured at all, and every ledger item not proven, with "not built" when
+its proof does not exist yet; the next release's cells are in it, marked.  It is empty
+only when all are.  No release is cut while it holds an entry.  Rows hold over their whole
+`need`: rows 1 and 3 at tt, ss and ff and at -40, 27 and 125 C; rows 1, 2, 3 and 6 for
+each VCO variant (vco_x and vco_xdb).  CI measures them post-layout at tt and at the two
+extreme corners ss and ff (27 C; `make corners`).
+
+`python -m deltatank.spec runs/vco_x/measured.json` prints the specification table of a
+run; `python -m deltatank.ledger runs/vco_x` the unmet list as far as it can be judged
+without running the tests (`make`'s report prints it too).
 
 ## Notes
 
@@ -201,23 +232,24 @@ table per net pair, with the kit line).
 leads joined by port bridges; stored result `tests/cases/em_vco_x_xfmr.json` with the hash
 of the drawing it was solved for; CI fails when the drawing no longer has that hash):
 
-| | model | field solve | difference | limit (issue 6 asked) |
+| | model | field solve | difference | limit (spec [xfmr]) |
 |---|---|---|---|---|
-| L1 [pH] | 184.7 | 178.6 | +3.4 % | 6 % (3 %) |
-| L2 [pH] | 247.1 | 238.0 | +3.8 % | 6 % (3 %) |
-| k | 0.646 | 0.673 | -3.9 % | 6 % (3 %) |
-| R1 [ohm] / Q1 | 1.61 / 15.2 | 1.20 / 19.7 | +34 % | 50 % |
-| R2 [ohm] / Q2 | 2.52 / 13.0 | 2.00 / 15.7 | +26 % | 50 % |
+| L1 [pH] | 184.7 | 178.6 | +3.4 % | 3 % (misses) |
+| L2 [pH] | 247.1 | 238.0 | +3.8 % | 3 % (misses) |
+| k | 0.646 | 0.673 | -3.9 % | 3 %, with its sign (misses) |
+| R1 [ohm] / Q1 | 1.61 / 15.2 | 1.20 / 19.7 | +34 % / -23 % | 35 % |
+| R2 [ohm] / Q2 | 2.52 / 13.0 | 2.00 / 15.7 | +26 % / -17 % | 35 % |
 
-The 3 % issue 6 asked for is not met, and the reason is the field solve's metal model:
-emerge gives metal a surface impedance, and on 3-um TopMetal2 at a 0.63-um skin depth that
-model is itself off by more than 3 %.  On a lone 40-um loop (no coupling, negligible
-capacitance) it gives L 3.5 % below the filament PEEC at 21 GHz and 6.4 % below at 5 GHz,
-where its R even falls below R_dc; the PEEC meets Grover's loop formula within 0.9 % at
-DC.  Its mutual inductance runs 1-3 % above the PEEC's (at 5 GHz, where no capacitance
-enters).  Mesh (3.5 -> 2.6 um on the metal: 0.1-0.2 %) and box (0.2 %) do not explain
-it.  So spec [xfmr] holds L and k to 6 % (the issue's 3 % x 2, printed beside) and R to
-50 %, a factor of 2 still failing.
+The model misses the 3 % issue 6 asked for on L1, L2 and k, and so the transformer stands
+in the unmet list (`spec/deliverables.toml`, item `xfmr_model`) with these differences;
+`make xfmr` exits 1, and `make` goes on (a miss is a measured figure, not a broken flow).
+From issue 6 to 14 the tolerance stood at 6 % on the claim that the field solve's surface
+impedance is itself off by more than 3 % on 3-um TopMetal2; an independent check (issue
+15) found the field solve good to ~1.5 % at 21 GHz and the error in the model's lead
+region (junctions at conductor centre lines over-count the current path), so the limit
+is back at 3 % and the model is what must change (issue 15).  R and Q carry the field
+solve's stated 35 % (a model R at 0.5x or 2x fails); k is compared with its sign, so a
+secondary wound the other way round fails.
 
 **The guard ring** (field solve, 21 GHz, each pair on the same mesh; PEEC in brackets):
 

@@ -54,13 +54,22 @@ Hand figures are `as built` in `size.json` (`python -m deltatank.size --fc 22.2e
 | amplitude V0 [mV pk, diff.] | 497 / 858 | 434 / 733 | 424 / 733 | **+15 / +17 %** |
 | core current [mA] | 3.84 / 4.08 | 3.64 / 3.83 | 3.62 / 3.79 | +5 / +7 % |
 | n | 0.397 (DC bias) | 0.420 / 0.426 | 0.376 / 0.381 | -6 % |
-| Vbc peak [V] (eq. 3.2) | 0.15 / 0.40 | 0.11 / 0.34 | 0.10 / 0.33 | sized for 0.40 |
-| start-up to 90 % [ns] | ~1.4 from the 0.1 fC kick (1/sigma = 0.20 ns) | 2.90 | 3.59 | see below |
+| Vbc peak [V] (eq. 3.2) | 0.15 / 0.40 | 0.11 / 0.34 | 0.10 / 0.33 | swing term +12 / +12 % (sized for 0.40) |
+| start-up to 90 % [ns] | 3.08 / 2.09 from EN (bias 0.41, then growth from the 0.08 fC kick) | 2.90 / 1.89 | 3.59 (worst) | +0.19 / +0.20 ns |
 | PN at 1 MHz [dBc/Hz] | -107.2 / -110.8 | ISF method, issue 9 | issue 9 | - |
 | PN at 10 MHz [dBc/Hz] | -127.2 / -130.8 | issue 9 | issue 9 | - |
 
 Sim R_T and Q come from the passive tank's sweep (`tb_modes`, -3 dB width). Hand PN is eq. (3.1)
 with F = 1 + 1/(2n) at the V0 shown. Eq. (3.5) at V0,max gives -110.8.
+
+Each hand figure is also held against the pre-layout bench in the tests (`tests/cases/test_hand_*.py`,
+tolerances and their reasons in spec [hand]):
+- **Vbc** by its swing term Vbc - (VB - VCC): hand +12 % at both ends (the amplitude's +15-17 %, with
+  (1 + n) 2 % low by hand); eq. (3.2) on the bench's own V0 and n gives the bench's peak within
+  -0.7 / -2.4 %.
+- **PN** against Leeson evaluated numerically on the simulated tank: the loss noise 4kT F/R_T into
+  1/(B' df), B' from the curvature of the passive sweep's |Y|^2, at the bench's amplitude and n:
+  -106.1 / -109.6 dBc/Hz at 1 MHz.  The hand runs 1.1 dB below it at both ends, by its amplitude.
 
 Where the two differ by more than 10 %:
 - **Amplitude, 15-17 % high by hand.** The frequencies, R_T, Q, n and the current all agree within
@@ -72,9 +81,18 @@ Where the two differ by more than 10 %:
     short of 2 I1(x)/I0(x).
   - The tail, sized by hand for V0,max, therefore lands the swing ~0.06 V of Vbc below the 0.4 V
     it was sized for (sim 0.34 V). This is on the safe side of the bench's 0.5 V forward-bias gate.
-- **Start-up.** The hand figure is the tank's envelope growth alone, sigma = (gain - 1) w0 / 2Q at
-  the low end's gain of 2.0. The bench also includes EN's ramp, the mirror's gate and the 35 x 35 um
-  Ctail charging to VE, about 1.5 ns before the envelope grows.
+- **Start-up, 0.2 ns late by hand.** `startup()` in `deltatank.size` follows the bench's waveforms
+  (EN, the mirror's gate, E, the envelope):
+  - Bias, 0.41 ns: the tail's current comes up with its gate (EN's 20 ps ramp, the reference
+    resistor charging the mirror's gates: 0.21 ns, a kit run of the mirror), then pulls the
+    35 x 35 um Ctail (1.84 pF) from the 0.52 V where EN low left E to VE 0.19 V (0.20 ns). Until
+    then the pair carries no current. The bench's E reaches 0.19 V 0.40 ns after EN.
+  - The bench's 0.08 fC kick leaves 0.08 / 0.12 mV in the low mode (q/2 on C_eff = Q/(w0 R_T)),
+    which decays at w0/2Q over the bias time to 0.011 / 0.018 mV.
+  - Growth at sigma = (gain - 1) w0 / 2Q (1/sigma = 0.20 / 0.11 ns; the bench grows at 5.2 / 9.6 per
+    ns against the hand's 4.9 / 9.1), saturating by the describing function that sets V0.
+  - The describing function saturates more softly than the pair (the cause of the amplitude's
+    +15-17 %), so the hand reaches its 90 % about 0.2 ns after the bench.
 
 ## Post-layout tt, and what the corners need
 
@@ -107,7 +125,7 @@ to this table: a limit changed there, or a revision added, fails CI.
 | 1 | tuning | binding | 20-22 GHz at every corner | kept | 20-22 GHz | 20.43-22.99 GHz at tt (ratio 1.125) | the tank alone cannot reach the 1.173 the corners need without starting the high mode; the brief's trim (issue 8) adds the 5-6 % it lacks, so the row stands as written |
 | 2 | phase_noise_1M | binding | -100 dBc/Hz at 1 MHz, typical | kept | -100 dBc/Hz | -107.2 dBc/Hz (VTUNE 0, eq. 3.1 with F = 1 + 1/2n); -110.8 by eq. 3.5 | 7 dB inside, for the sources eq. (3.5) leaves out (base resistance, varactor, tail: the thesis puts the tail below 5 % in class C) |
 | 3 | core_current | binding | 10 mA | kept | 10 mA | 4.08 mA | the swing is Vbc-limited at 4.1 mA; the limit leaves room for the XDB loop's OTA (thesis: 0.22 mA) and the trim's switches |
-| 4 | startup_xdb | binding | 20 ns, all corners, -40 to 125 C | kept | 20 ns | envelope 1/sigma = 0.20 ns at gain 2.0; ~1.6 ns from thermal noise (kT/C: 0.14 mV on C1) | the tank starts in a few ns, so the row budgets the XDB bias loop's settling, which the XDB issue designs |
+| 4 | startup_xdb | binding | 20 ns, all corners, -40 to 125 C | kept | 20 ns | 3.08 ns from EN at VTUNE 0 (bias 0.41 ns, then 1/sigma = 0.20 ns at gain 2.0 from the bench's 0.08 fC kick; thermal noise, kT/C 0.14 mV on C1, starts it from higher) | the tank starts in a few ns, so the row budgets the XDB bias loop's settling, which the XDB issue designs |
 | 5 | divider_counts | binding | counts over the full tuning range | kept | true | npn13G2 peak fT ~420 GHz; a CML latch toggles to ~fT/4-fT/5, far above 23 GHz | no hand figure argues for a change |
 | 6 | core_area | binding | 0.2 mm2 | kept | 0.2 mm2 | 0.037 mm2 today, + trim bank + XDB OTA (thesis 0.029 mm2) | below 0.1 mm2 by hand |
 | 7 | phase_noise_10M | stretch | -120 dBc/Hz at 10 MHz | kept | -120 dBc/Hz | -127.2 dBc/Hz (1/f^2 from 1 MHz) | as row 2 |
@@ -115,6 +133,6 @@ to this table: a limit changed there, or a revision added, fails CI.
 | 9 | ring_spread | stretch | reported | kept | reported | none (no ring monitor yet) | reported, gates nothing |
 | 10 | fom | stretch | reported | kept | reported | -186.8 dBc/Hz (eq. 3.16 at VTUNE 0 V: -107.2 dBc/Hz, 20.43 GHz, 4.6 mW) | reported, gates nothing |
 
-No row is revised. The one tolerance revised at this milestone's time, the transformer
-model against the field solve (spec [xfmr]: L and k to 6 % where issue 6 asked 3 %), is a check
-of the project's own model, not a row of the brief's table; its reason stands in spec.toml.
+No row is revised. A tolerance of the project's own transformer model against the field solve
+(spec [xfmr]) was eased at this milestone's time from the 3 % issue 6 asked to 6 %; issue 14
+restored it to 3 % (a limit never changes), and the model's miss stands in the unmet list.
