@@ -26,8 +26,9 @@ XI := 1
 # the extreme corners the post-layout bench runs at besides tt (spec [corners]); CI's short
 # form: typical and these two at the nominal temperature
 CORNERS_X := ss ff
+CORNER_RUNS := $(addprefix corner_,$(CORNERS_X))
 
-.PHONY: all setup layout netlist drc lvs centroid ringcheck xfmr pex size sim postsim corners report test clean em
+.PHONY: all setup layout netlist drc lvs centroid ringcheck xfmr pex size sim postsim corners $(CORNER_RUNS) report test clean em
 all: report
 
 setup: .venv/.bootstrapped
@@ -79,10 +80,10 @@ postsim: pex
 
 # the post-layout bench at the extreme corners: a gate that fails there is a finding for the
 # unmet list (spec/deliverables.toml vco_x_corner_gates, rows 1 and 3), not a broken flow
-corners: pex
-	for c in $(CORNERS_X); do \
-	  $(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post_$$c --dut $(RUN)/pex/$(BLOCK)_post.spice \
-	    --corner $$c || [ $$? -eq 1 ] || exit 1; done
+corners: $(CORNER_RUNS)
+$(CORNER_RUNS): corner_%: pex
+	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post_$* --dut $(RUN)/pex/$(BLOCK)_post.spice \
+	  --corner $* || [ $$? -eq 1 ]
 
 report: drc lvs centroid ringcheck xfmr size sim postsim corners
 	$(PY) -m signoff.report $(RUN)

@@ -38,7 +38,10 @@ def run(gds: Path, topcell: str, run_dir: Path, block: bool = True) -> dict:
         cmd.append("--no_density")
     t0 = time.perf_counter()
     with open(run_dir / "drc.log", "w") as log:
-        proc = subprocess.run(cmd, cwd=run_dir, env=kit.env(), stdout=log, stderr=subprocess.STDOUT)
+        # TMPDIR of its own: the kit's PCell library, which KLayout loads at start, writes and
+        # deletes a fixed-name file there, so runs side by side must not share one
+        proc = subprocess.run(cmd, cwd=run_dir, env=dict(kit.env(), TMPDIR=str(run_dir)), stdout=log,
+                              stderr=subprocess.STDOUT)
     seconds = time.perf_counter() - t0
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:

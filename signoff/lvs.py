@@ -217,7 +217,9 @@ def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> dict:
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"]
     t0 = time.perf_counter()
     with open(run_dir / "lvs.log", "w") as log:
-        subprocess.run(cmd, cwd=run_dir, env=kit.env(), stdout=log, stderr=subprocess.STDOUT)
+        # TMPDIR of its own (the kit's PCell library: see signoff/drc.py)
+        subprocess.run(cmd, cwd=run_dir, env=dict(kit.env(), TMPDIR=str(run_dir)), stdout=log,
+                       stderr=subprocess.STDOUT)
     seconds = time.perf_counter() - t0
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:

@@ -33,7 +33,9 @@ def spine(kit_root):
     """`make` on vco_x into runs/ci/vco_x, once per session (-k: every step runs, each test
     then judges its own step's result)."""
     t0 = time.perf_counter()
-    proc = subprocess.run(["make", "-k", f"RUN={SPINE}", "report"], cwd=REPO,
+    # -j4: the independent steps (DRC, LVS, hand analysis, the benches at each corner) side
+    # by side; each bench caps its own ngspice runs
+    proc = subprocess.run(["make", "-k", "-j4", f"RUN={SPINE}", "report"], cwd=REPO,
                           capture_output=True, text=True)
     STAGES["spine: make report (layout, DRC, LVS, ring check, PEX, benches, report)"] = time.perf_counter() - t0
     (CI_RUN).mkdir(parents=True, exist_ok=True)
@@ -55,7 +57,8 @@ def hand_and_bench(spine):
 
 
 def pool(jobs: dict, stage: str) -> dict:
-    """Run {name: callable} (DRC / LVS / layout runs) at most two at a time; each result,
+    """Run {name: callable} (DRC / LVS / layout runs) at most four at a time (each is one
+    single-threaded KLayout run in its own folder and TMPDIR, ~0.5 GB); each result,
     or the exception it raised, which ``result`` re-raises in the test that owns the job.
     The pool's time is the stage time of ``stage``."""
     def one(item):
@@ -65,7 +68,7 @@ def pool(jobs: dict, stage: str) -> dict:
         except Exception as exc:    # noqa: BLE001 - handed to the test that owns the job
             return name, exc
     t0 = time.perf_counter()
-    out = dict(runs.parallel(one, list(jobs.items()), min(2, runs.jobs())))
+    out = dict(runs.parallel(one, list(jobs.items()), min(4, runs.jobs())))
     STAGES[stage] = time.perf_counter() - t0
     return out
 

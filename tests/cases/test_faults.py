@@ -5,7 +5,7 @@ import re
 import time
 
 import pytest
-from conftest import CI_RUN, STAGES
+from conftest import CI_RUN, STAGES, load
 
 from blocks.vco_x import bench
 from deltatank import runs, sizes, spec
@@ -17,13 +17,17 @@ PLANTS = {"nominal": {}, **{k: faults.circuit(k, S) for k in faults.CIRCUIT_FAUL
 
 
 @pytest.fixture(scope="module")
-def benches(kit_root):
-    """The pre-layout bench on every plant at tt, all at once (each in its own folder)."""
+def benches(spine):
+    """The pre-layout bench on every plant at tt, all at once (each in its own folder).  The
+    nominal design is the spine's own pre-layout bench: the same bench on the same sizes."""
     t0 = time.perf_counter()
-    out = runs.parallel(lambda k: (k, bench.bench(FAULTS / k, overrides=PLANTS[k])), list(PLANTS),
-                        n=len(PLANTS))
-    STAGES["planted circuit faults: pre-layout bench on 4 plants"] = time.perf_counter() - t0
-    return dict(out)
+    plants = [k for k in PLANTS if PLANTS[k]]
+    out = dict(runs.parallel(lambda k: (k, bench.bench(FAULTS / k, overrides=PLANTS[k])), plants,
+                             n=len(plants)))
+    STAGES[f"planted circuit faults: pre-layout bench on {len(plants)} plants"] = time.perf_counter() - t0
+    out["nominal"] = load(spine / "pre" / "results.json")
+    assert out["nominal"]["corner"] == "tt" and out["nominal"]["dut"].endswith("pre/vco_x.spice")
+    return out
 
 
 def test_each_circuit_fault_plants_what_the_brief_says(kit_root):
