@@ -36,14 +36,22 @@ on the top edge all four went and the primary came out d = 0 (LVS blind to its s
 With LC below the top edge, the top edge counts: d = od - 2w for every ring.
 
 The electrical model (``electrical``/``spice_model``) is a PEEC of the metal that ``draw``
-draws (``segments``), meshed for current by ``peec_geometry``: rings as mitered strands,
-leads, TopVia2 stacks and the TopMetal1 join as bars between centre lines, each split
-into filaments across width and thickness, kit sheet resistance and thicknesses from
-the ITF.  Skin and proximity effect follow from the
-filaments (the "stated formula" is the filament PEEC itself: R and L from
-Zb = R + jwLp, Ruehli 1972); the one-sided skin formula t/delta / (1 - exp(-t/delta))
-doubled R of an 8 x 3 um strip against it.  The optional guard ring (a shorted turn
-when its metal is closed) is a further conductor of the same PEEC.
+draws (``segments``), meshed for current by ``peec_half`` (issue 15): the ring arms as
+straight strands graded across the width; every corner, ring end with its lead, the
+centre-tap arm, the TopMetal1 stubs, join and bridges as in-plane cell meshes of the drawn
+rectangles, so current turns and spreads where the metal does and junctions lie where
+the metal meets (until issue 15 they were bars joined at centre lines, which put the
+primary's DC resistance 10 % above a square count and L1 several % high); each TopVia2 cut
+a vertical branch of the ITF RPV; filaments across the thickness, kit sheet resistance and
+thicknesses from the ITF.  The drawing is symmetric about x = 0, and the PEEC solves the
+half x <= 0 in its odd and even modes (deltatank.peec.MirrorSolver).  Skin and
+proximity effect follow from the filaments (the "stated formula" is the filament PEEC
+itself: R and L from Zb = R + jwLp, Ruehli 1972); the one-sided skin formula
+t/delta / (1 - exp(-t/delta)) doubled R of an 8 x 3 um strip against it.  The mesh
+(``Mesh``) is converged: one refinement step of any of its parameters moves L1, L2 and k
+by < 0.2 % (``mesh_study``).  The optional guard ring (a shorted turn when its metal is
+closed) is a further conductor of the same PEEC, and its capacitance to the coil is in
+the model's capacitances (``coil_caps``).
 
 Only ``klayout.db`` and the standard library at import (KLayout's own Python reads this
 module); numpy (deltatank.peec) is imported where the model is computed.
@@ -378,94 +386,353 @@ def _bar(axis, box, lo, hi, layer, nw, nt):
                     rsheet=m["rpsq"], nw=nw, nt=nt, tag=layer)
 
 
-STRANDS, STRAND_NT = 8, 4     # ring strands across the width, filaments across the thickness
-LEAD_NW, LEAD_NT = 4, 3       # filaments of the leads, stubs, joins and bridges
+@dataclass(frozen=True)
+class Mesh:
+    """How the PEEC meshes the drawn metal (um).  The defaults are the converged mesh:
+    one refinement step of each parameter (REFINE) moves L1, L2 and k by < 0.2 %
+    (``mesh_study``, ``python -m deltatank.coil --block vco_x --mesh-study``; README
+    "Transformer model and field solve" has the table)."""
+    strands: int = 12         # ring arms: strands across the width (graded to the edges)
+    strand_nt: int = 4        # ring arms: filaments across the thickness
+    rows: int = 4             # in-plane cells across a ring (corners, ring ends, tap arm)
+    cext: float = 0.5         # a corner plane reaches cext x the ring width into both arms
+    plane_w: float = 1.0      # in-plane cells across a lead / join / bridge (longest)
+    plane_h: float = 4.0      # in-plane cells along a lead, arm end or join (longest)
+    plane_nt: int = 3         # in-plane cells: filaments across the thickness
+    ext: float = 1.0          # a junction plane reaches ext x the ring width beyond its lead
+
+    def refined(self, **k) -> "Mesh":
+        import dataclasses
+        return dataclasses.replace(self, **k)
 
 
-def _strands(tag, A, w, e, layer, tap=False):
-    """A ring as STRANDS mitered strands (graded across its width, finer at the edges):
-    strand k runs at its own offset around the ring and turns each corner on the
-    diagonal, so an inner strand is shorter than an outer one, as the current's path
-    is.  All strands join at the ring's ends x = -e / +e (the centre of the lead that
-    leaves there: node <tag>EL / <tag>ER) and, with ``tap``, at x = 0 of the top arm
-    (node <tag>TC).  Returns ``_bar`` arguments (axis, box um, n_lo, n_hi, layer, nw, nt)."""
+MESH = Mesh()
+
+
+def _graded_um(a: float, b: float, n: int) -> list:
+    """n cells on [a, b], cosine-graded (finer at both ends), as n + 1 cut positions."""
     from . import peec
-    cuts = peec.graded(STRANDS, 0.0, w)
+    return [float(v) for v in peec.graded(max(1, int(n)), a, b)]
+
+
+def _n(length: float, h: float) -> int:
+    return max(1, int(math.ceil(length / h - 1e-9)))
+
+
+class _Plane:
+    """In-plane mesh of one conductor piece on one layer (um): the rectangles ``rects``
+    cut by the grid lines xs, ys into cells; a node at each cell centre; between two
+    neighbouring cells a bar from centre to centre, as wide as the cells' common edge and
+    as thick as the metal (``nt`` filaments across the thickness, graded), the usual
+    2-D PEEC cell mesh (each cell's metal carries x current in the two x bars that meet
+    at its centre and y current in the two y bars).  Current turns where the metal does,
+    and junctions lie where the rectangles meet.  With ``x0`` the plane ends on the
+    symmetry plane x = 0, where each row's last cell joins a node of the plane (its
+    mirror image's too).  A port is a node on an edge, joined to each cell along it by
+    half a cell (``port``)."""
+
+    def __init__(self, name, layer, rects, xs, ys, nt, x0=False):
+        import numpy as np
+        self.name, self.layer, self.nt, self.x0 = name, layer, nt, x0
+        self.xs = np.unique(np.round(np.asarray(xs, float), 6))
+        self.ys = np.unique(np.round(np.asarray(ys, float), 6))
+        self.xc = (self.xs[1:] + self.xs[:-1]) / 2
+        self.yc = (self.ys[1:] + self.ys[:-1]) / 2
+        self.inside = np.zeros((len(self.xc), len(self.yc)), bool)
+        for x0_, y0_, x1_, y1_ in rects:
+            self.inside |= ((self.xc[:, None] > x0_) & (self.xc[:, None] < x1_)
+                            & (self.yc[None, :] > y0_) & (self.yc[None, :] < y1_))
+        self.edges = []             # port edges: (cells, side, node)
+
+    def node(self, i, j) -> str:
+        return f"{self.name}.{i}.{j}"
+
+    def at(self, x, y):
+        """(i, j) of the cell holding the point (x, y)."""
+        import numpy as np
+        i = int(np.searchsorted(self.xs, x)) - 1
+        j = int(np.searchsorted(self.ys, y)) - 1
+        if not (0 <= i < len(self.xc) and 0 <= j < len(self.yc) and self.inside[i, j]):
+            raise ValueError(f"plane {self.name}: no cell at ({x:g}, {y:g})")
+        return i, j
+
+    def cells(self, x0, y0, x1, y1):
+        """Cells (i, j) overlapping the box (x0, y0, x1, y1)."""
+        return [(i, j) for i in range(len(self.xc)) for j in range(len(self.yc))
+                if self.inside[i, j] and self.xs[i] < x1 and self.xs[i + 1] > x0
+                and self.ys[j] < y1 and self.ys[j + 1] > y0]
+
+    def port(self, cells, side: str, name: str) -> None:
+        """A port edge: the node ``name`` lies on the cells' edge ``side`` (xlo, xhi, ylo,
+        yhi); each cell joins it by a bar from its centre to the edge (half a cell)."""
+        if not cells:
+            raise ValueError(f"plane {self.name}: no cells for port {name}")
+        self.edges.append((cells, side, name))
+
+    def bars(self) -> list:
+        out, xs, ys, xc, yc, ins = [], self.xs, self.ys, self.xc, self.yc, self.inside
+        for i in range(len(xc)):
+            for j in range(len(yc)):
+                if not ins[i, j]:
+                    continue
+                a = self.node(i, j)
+                if i + 1 < len(xc) and ins[i + 1, j]:
+                    out.append(("x", (xc[i], ys[j], xc[i + 1], ys[j + 1]), a, self.node(i + 1, j)))
+                if j + 1 < len(yc) and ins[i, j + 1]:
+                    out.append(("y", (xs[i], yc[j], xs[i + 1], yc[j + 1]), a, self.node(i, j + 1)))
+                if self.x0 and i == len(xc) - 1 and abs(xs[-1]) < 1e-9:
+                    out.append(("x", (xc[i], ys[j], 0.0, ys[j + 1]), a, f"0.{self.name}.x0.{j}"))
+        for cells, side, name in self.edges:
+            for i, j in cells:
+                a = self.node(i, j)
+                out.append({"xlo": ("x", (xs[i], ys[j], xc[i], ys[j + 1]), name, a),
+                            "xhi": ("x", (xc[i], ys[j], xs[i + 1], ys[j + 1]), a, name),
+                            "ylo": ("y", (xs[i], ys[j], xs[i + 1], yc[j]), name, a),
+                            "yhi": ("y", (xs[i], yc[j], xs[i + 1], ys[j + 1]), a, name)}[side])
+        return [(ax, tuple(float(v) for v in box), n1, n2, self.layer, 1, self.nt)
+                for ax, box, n1, n2 in out]
+
+
+def _mirror_name(n: str) -> str:
+    """Node names of the PEEC's half x <= 0 start with "L.", their mirror images' with
+    "R."; a node on the symmetry plane ("0.") is its own image."""
+    return {"L": "R", "R": "L"}.get(n[:1], n[:1]) + n[1:] if n[:2] in ("L.", "R.") else n
+
+
+def _ring_half(xf: Transformer) -> list:
+    """The guard ring's half x <= 0 as PEEC bar arguments (see ``ring_bars``)."""
+    if xf.ring_gap is None:
+        return []
+    rin = xf.od1 / 2 + xf.ring_gap
+    w, h = xf.ring_w, xf.ring_slit / 2
+    c = rin + w / 2
     out = []
-    for k in range(STRANDS):
-        u0, u1 = cuts[k], cuts[k + 1]
-        a = A - (u0 + u1) / 2
-        n = lambda c: f"{tag}{c}{k}"
-        top = [("x", (-a, A - u1, a, A - u0), n("TL"), n("TR"))] if not tap else \
-            [("x", (-a, A - u1, 0.0, A - u0), n("TL"), tag + "TC"),
-             ("x", (0.0, A - u1, a, A - u0), tag + "TC", n("TR"))]
-        out += top + [("y", (A - u1, -a, A - u0, a), n("BR"), n("TR")),
-                      ("y", (-A + u0, -a, -A + u1, a), n("BL"), n("TL")),
-                      ("x", (-a, -A + u0, -e, -A + u1), n("BL"), tag + "EL"),
-                      ("x", (e, -A + u0, a, -A + u1), tag + "ER", n("BR"))]
-    return [(ax, box, lo, hi, layer, 1, STRAND_NT) for ax, box, lo, hi in out]
+    for layer in ("Metal1", "Activ"):
+        items = [("x", (-c, -rin - w, 0.0, -rin), "L.gBL", "0.gB"),
+                 ("y", (-rin - w, -c, -rin, c), "L.gBL", "L.gTL")]
+        if h > 0 and not (layer == "Metal1" and xf.ring_closed == "Metal1"):
+            items.append(("x", (-c, rin, -h, rin + w), "L.gTL", "L.gSL"))
+        else:
+            items.append(("x", (-c, rin, 0.0, rin + w), "L.gTL", "0.gT"))
+        out += [(ax, tuple(_s(v) for v in box), lo, hi, layer, 2, 1) for ax, box, lo, hi in items]
+    return out
 
 
-def peec_geometry(xf: Transformer, bridges: bool = False) -> list:
-    """The PEEC bars of the drawn transformer (deltatank.peec.Bar, metres).
+def peec_half(xf: Transformer, bridges: bool = False, mesh: Mesh = MESH):
+    """The PEEC of the drawn transformer, its half x <= 0 (the drawing is symmetric about
+    x = 0; peec.MirrorSolver adds the other half): (bars, ports), ports {p1, p2, pc, s1,
+    s2: node} at the lead ends (with ``bridges``: at the field solve's bridge gaps).
 
-    The same drawing as ``segments``, meshed for current: rings as mitered strands
-    (``_strands``); every other conductor a bar of LEAD_NW x LEAD_NT filaments running
-    between the centre lines of what it joins (a lead starts on its ring's centre line,
-    the ring's strands end on the lead's centre line; the same at the TopMetal1 stubs,
-    the join and the bridges), the usual PEEC node convention at junctions; a TopVia2
-    array is one vertical bar of RPV / cuts.  Terminal nodes P1, P2 (primary lead ends),
-    PC (centre tap), S1, S2; with ``bridges`` the ports PGL-PGR and SGL-SGR at the field
-    solve's bridge gaps.  Left out: the 0.5-um centre-tap bump on the outer ring's inner
-    edge, and the corner pieces outside every strand (tests/cases/test_xfmr_model.py
-    bounds what is left out)."""
+    Meshed from the drawn rectangles (``segments``):
+      * each ring arm between its corners and its lead junction as ``mesh.strands``
+        straight strands, graded across the width (the current crowds to the edges at
+        21 GHz), ``mesh.strand_nt`` filaments across the thickness;
+      * each ring corner with mesh.cext ring widths of both arms, and every region where
+        current turns or spreads - the ring ends with their leads (a junction plane
+        reaching mesh.ext ring widths along the arm beyond the lead), the outer ring's
+        centre-tap arm with its notch bump and tap, the TopMetal1 stubs, join and
+        bridges - as in-plane cell meshes (``_Plane``) of the drawn rectangles, mesh.rows
+        cells across a ring; each strand ends at the centre of the cell it meets;
+      * each TopVia2 cut of the drawn arrays (``_via_array``) as a vertical branch of the
+        ITF RPV between the TopMetal1 and TopMetal2 cells above and below it (cuts in one
+        cell pair in parallel);
+      * a port is a node on the edge where the lead ends (``_Plane.port``).
+    Junctions are where the metal meets, not at centre lines; the DC resistance of each
+    winding then meets a square count of the drawn metal (tests/cases/test_xfmr_model.py).
+    Node names: "L.*" in this half, "0.*" on the symmetry plane (``_mirror_name``)."""
     from . import peec
     xf.check()
-    st = kit_stack()
     T1, T2 = "TopMetal1", xf.metal
     (_, A1, w1, g1), (_, A2, w2, g2), (_, A3, w3, g3) = xf.rings()
     wl, yl = xf.wl, -A1 - xf.lead
-    yj = (-A1 - MARGIN - JOIN_H, -A1 - MARGIN)
-    ym = (yj[0] + yj[1]) / 2
-    xo, xs_, xi = g1 / 2 + w1 / 2, g2 / 2 + wl / 2, g3 / 2 + wl / 2   # lead centres (|x|)
-    items = _strands("o", A1, w1, xo, T2, tap=True) + _strands("s", A2, w2, xs_, T2) + \
-        _strands("i", A3, w3, xi, T2)
-    L = lambda ax, box, lo, hi, layer: items.append((ax, box, lo, hi, layer, LEAD_NW, LEAD_NT))
-    L("y", (-w1 / 2, A1 - w1 / 2, w1 / 2, A1 + xf.lead), "oTC", "PC", T2)
-    yp = yl - BRIDGE_H / 2 if bridges else yl          # primary stub's lower end
-    ys = yl - 2.5 * BRIDGE_H if bridges else yl        # secondary lead's lower end
-    vias = []
-    for sgn, side, P, S in ((-1, "L", "P1", "S1"), (1, "R", "P2", "S2")):
-        xs = lambda a, b: tuple(sorted((sgn * a, sgn * b)))
-        lohi = (lambda a, b: (a, b)) if sgn < 0 else (lambda a, b: (b, a))
-        # outer ring end -> TopVia2 array -> TopMetal1 stub (J: the join's centre line)
-        x0, x1 = xs(g1 / 2, g1 / 2 + w1)
-        nv = len(_via_array(x0, -A1, x1, -A1 + w1, TV2_SIZE, TV2_SPACE, TV2_ENC))
-        vias.append(((x0, -A1, x1, -A1 + w1), "oV" + side, "oE" + side, nv))
-        L("y", (x0, ym, x1, -A1 + w1 / 2), "J" + side, "oV" + side, T1)
-        L("y", (x0, yp, x1, ym), P, "J" + side, T1)
-        # secondary lead from its ring's centre line down
-        x0, x1 = xs(g2 / 2, g2 / 2 + wl)
-        L("y", (x0, ys, x1, -A2 + w2 / 2), S, "sE" + side, T2)
-        # inner lead down to the join's centre line, TopVia2 array, join to the outer stub
-        x0, x1 = xs(g3 / 2, g3 / 2 + wl)
-        L("y", (x0, ym, x1, -A3 + w3 / 2), "iD" + side, "iE" + side, T2)
-        nv = len(_via_array(x0, yj[0], x1, yj[1], TV2_SIZE, TV2_SPACE, TV2_ENC))
-        vias.append(((x0, yj[0], x1, yj[1]), "iV" + side, "iD" + side, nv))
-        L("x", xs(xi, xo)[:1] + (yj[0],) + xs(xi, xo)[1:] + (yj[1],), *lohi("J" + side, "iV" + side), T1)
-        if bridges:
-            (pa, pb), (sa, sb) = bridge_gaps(xf)
-            xa, xb = xs(0.5, xo)
-            L("x", (xa, pa, xb, pb), *lohi(P, "PG" + side), T1)
-            xa, xb = xs(0.5, xs_)
-            L("x", (xa, sa, xb, sb), *lohi(S, "SG" + side), T2)
+    yj0, yj1 = -A1 - MARGIN - JOIN_H, -A1 - MARGIN
+    m = mesh
+    nt = m.plane_nt
+    items = []                      # _bar argument tuples
+    (pa, pb), (sa, sb) = bridge_gaps(xf)
+
+    def across(a, b):               # cells across a width
+        return _graded_um(a, b, _n(b - a, m.plane_w))
+
+    def along(a, b):                # cells along a length
+        return _graded_um(a, b, _n(b - a, m.plane_h))
+
+    planes = {}
+    lead_w = {"o": w1, "s": wl, "i": wl}
+    nch = xf.tap_notch_half
+    # how far the junction planes (ext) and the corner planes (cext) reach along an arm;
+    # on a small ring both shrink in proportion so that >= 1 um of strands stays between
+    reach = {}
+    for tag, A, w, g in xf.rings():
+        starts = [g / 2 + lead_w[tag]] + ([nch] if tag == "o" else [])
+        f = min(1.0, min((A - w) - x - 1.0 for x in starts) / ((m.ext + m.cext) * w))
+        if f <= 0:
+            raise ValueError(f"ring {tag}: no room for the PEEC's strands between its corners and its lead")
+        reach[tag] = (m.ext * w * f, m.cext * w * f)
+    xe = {tag: g / 2 + lead_w[tag] + reach[tag][0] for tag, A, w, g in xf.rings()}
+    xt = nch + reach["o"][0]
+    def rows(w):                    # in-plane cells across a ring (graded as the strands)
+        return _graded_um(0.0, w, m.rows)
+
+    # --- junction planes (ring end + its lead), the tap plane, the TopMetal1 plane.  Cells
+    # across a lead, stub or bridge (where the current crowds to the edges) are
+    # m.plane_w long at most, along them m.plane_h; a ring end has its ring's rows.
+    # secondary: ring end, lead down (with bridges: to the bridge), bridge to the gap
+    u_s = rows(w2)
+    ys_end = sb if bridges else yl
+    rects = [(-xe["s"], -A2, -g2 / 2, -A2 + w2), (-(g2 / 2 + wl), ys_end, -g2 / 2, -A2)]
+    xs = along(-xe["s"], -(g2 / 2 + wl)) + across(-(g2 / 2 + wl), -g2 / 2)
+    ys = [-A2 + v for v in u_s] + along(ys_end, -A2)
+    if bridges:
+        rects.append((-(g2 / 2 + wl), sa, -0.5, sb))
+        xs += along(-g2 / 2, -0.5)
+        ys += across(sa, sb)
+    ps = planes["s"] = _Plane("L.sJ", T2, rects, xs, ys, nt)
+    if bridges:
+        ps.port(ps.cells(-0.5 - 1e-6, sa, -0.5, sb), "xhi", "L.SG")
+    else:
+        ps.port(ps.cells(-(g2 / 2 + wl), ys_end, -g2 / 2, ys_end + 1e-6), "ylo", "L.S")
+    # inner primary: ring end, lead down through the gaps to the join's via array
+    u_i = rows(w3)
+    rects = [(-xe["i"], -A3, -g3 / 2, -A3 + w3), (-(g3 / 2 + wl), yj0, -g3 / 2, -A3)]
+    xs = along(-xe["i"], -(g3 / 2 + wl)) + across(-(g3 / 2 + wl), -g3 / 2)
+    ys = [-A3 + v for v in u_i] + along(yj0, yj1) + along(yj1, -A3)
+    pi = planes["i"] = _Plane("L.iJ", T2, rects, xs, ys, nt)
+    # outer primary: ring end over its via array
+    u_o = rows(w1)
+    rects = [(-xe["o"], -A1, -g1 / 2, -A1 + w1)]
+    xs = along(-xe["o"], -(g1 / 2 + w1)) + across(-(g1 / 2 + w1), -g1 / 2)
+    ys = [-A1 + v for v in u_o]
+    po = planes["o"] = _Plane("L.oJ", T2, rects, xs, ys, nt)
+    # TopMetal1: the stub under the outer ring end, the join to the inner lead's vias,
+    # the primary bridge below the stub
+    yp_end = pb if bridges else yl
+    rects = [(-(g1 / 2 + w1), yp_end, -g1 / 2, -A1 + w1), (-g1 / 2, yj0, -g3 / 2, yj1)]
+    xs = across(-(g1 / 2 + w1), -g1 / 2) + along(-g1 / 2, -(g3 / 2 + wl)) + across(-(g3 / 2 + wl), -g3 / 2)
+    ys = along(yp_end, yj0) + across(yj0, yj1) + along(yj1, -A1) + along(-A1, -A1 + w1)
+    if bridges:
+        rects.append((-(g1 / 2 + w1), pa, -0.5, pb))
+        xs += along(-g3 / 2, -0.5)
+        ys += across(pa, pb)
+    p1 = planes["t1"] = _Plane("L.T1", T1, rects, xs, ys, nt)
+    if bridges:
+        p1.port(p1.cells(-0.5 - 1e-6, pa, -0.5, pb), "xhi", "L.PG")
+    else:
+        p1.port(p1.cells(-(g1 / 2 + w1), yp_end, -g1 / 2, yp_end + 1e-6), "ylo", "L.P")
+    # centre tap: the outer ring's top arm around x = 0, the notch bump under it, the tap
+    rects = [(-xt, A1 - w1, 0.0, A1), (-nch, A1 - w1 - TAP_NOTCH, 0.0, A1 - w1),
+             (-w1 / 2, A1, 0.0, A1 + xf.lead)]
+    xs = along(-xt, -nch) + along(-nch, -w1 / 2) + across(-w1 / 2, 0.0)
+    ys = [A1 - v for v in u_o] + [A1 - w1 - TAP_NOTCH, A1 - w1] + along(A1, A1 + xf.lead)
+    pt = planes["tap"] = _Plane("L.tap", T2, rects, xs, ys, nt, x0=True)
+    pt.port(pt.cells(-w1 / 2, A1 + xf.lead - 1e-6, 0.0, A1 + xf.lead), "yhi", "0.PC")
+
+    # --- rings: corner planes and strands
+    def strand(axis, lo_end, hi_end, c0, c1):
+        """A strand along ``axis`` across [c0, c1], from the cell/node at lo_end to the one
+        at hi_end; an end is (plane, x, y) - the strand runs to that cell's centre - or
+        (node name, coordinate)."""
+        ends = []
+        for e in (lo_end, hi_end):
+            if isinstance(e[0], _Plane):
+                pl, x, y = e
+                i, j = pl.at(x, y)
+                ends.append((pl.node(i, j), pl.xc[i] if axis == "x" else pl.yc[j]))
+            else:
+                ends.append(e)
+        (na, a), (nb, b) = ends
+        box = (a, c0, b, c1) if axis == "x" else (c0, a, c1, b)
+        items.append((axis, box, na, nb, T2, 1, m.strand_nt))
+
+    eps = 1e-4
+    for tag, A, w, g in xf.rings():
+        u = _graded_um(0.0, w, m.strands)
+        uc = rows(w)
+        e = reach[tag][1]               # the corner plane reaches e into both arms
+        cx = [-A + v for v in uc] + (along(-A + w, -A + w + e) if e else [])
+        bl = _Plane(f"L.{tag}BL", T2, [(-A, -A, -A + w, -A + w), (-A + w, -A, -A + w + e, -A + w),
+                                       (-A, -A + w, -A + w, -A + w + e)],
+                    cx, [-A + v for v in uc] + (along(-A + w, -A + w + e) if e else []), nt)
+        tl = _Plane(f"L.{tag}TL", T2, [(-A, A - w, -A + w, A), (-A + w, A - w, -A + w + e, A),
+                                       (-A, A - w - e, -A + w, A - w)],
+                    cx, [A - v for v in uc] + (along(A - w - e, A - w) if e else []), nt)
+        planes[tag + "BL"], planes[tag + "TL"] = bl, tl
+        jp = planes[tag]
+        for k in range(m.strands):
+            c0, c1 = u[k], u[k + 1]
+            mid = (c0 + c1) / 2
+            # left arm: bottom-left corner plane up to the top-left one
+            strand("y", (bl, -A + mid, -A + w + e - eps), (tl, -A + mid, A - w - e + eps), -A + c0, -A + c1)
+            # bottom arm: bottom-left corner plane to the junction plane
+            strand("x", (bl, -A + w + e - eps, -A + mid), (jp, -xe[tag] + eps, -A + mid), -A + c0, -A + c1)
+            # top arm: top-left corner plane to the tap plane (outer ring) or to x = 0
+            hi = (planes["tap"], -xt + eps, A - mid) if tag == "o" else (f"0.{tag}T{k}", 0.0)
+            strand("x", (tl, -A + w + e - eps, A - mid), hi, A - c1, A - c0)
+    for pl in planes.values():
+        items += pl.bars()
     out = [_bar(*it) for it in items]
-    za = (st[T1]["z"] + st[T1]["t"]) * 1e-6
-    zb = st[T2]["z"] * 1e-6
-    for (x0, y0, x1, y1), lo, hi, nv in vias:
-        out.append(peec.Bar("z", (x0 * 1e-6, y0 * 1e-6, za), (x1 * 1e-6, y1 * 1e-6, zb), lo, hi,
-                            r=st["vias"]["TopVia2"] / nv, tag="TopVia2"))
-    return out
+    # --- TopVia2: each cut of the drawn arrays between the cells above and below it
+    st = kit_stack()
+    za, zb = (st[T1]["z"] + st[T1]["t"]) * 1e-6, st[T2]["z"] * 1e-6
+    groups: dict = {}
+    for box, top in (((-(g1 / 2 + w1), -A1, -g1 / 2, -A1 + w1), po), ((-(g3 / 2 + wl), yj0, -g3 / 2, yj1), pi)):
+        for v in _via_array(*box, TV2_SIZE, TV2_SPACE, TV2_ENC):
+            cx, cy = v.center().x, v.center().y
+            key = (p1.node(*p1.at(cx, cy)), top.node(*top.at(cx, cy)))
+            g = groups.setdefault(key, [kdb.DBox(), 0])
+            g[0] = g[0] + v
+            g[1] += 1
+    for (n1, n2), (b, nv) in groups.items():
+        out.append(peec.Bar("z", (b.left * 1e-6, b.bottom * 1e-6, za), (b.right * 1e-6, b.top * 1e-6, zb),
+                            n1, n2, r=st["vias"]["TopVia2"] / nv, tag="TopVia2"))
+    out += [_bar(*it) for it in _ring_half(xf)]
+    ports = ({"p1": "L.PG", "p2": "R.PG", "s1": "L.SG", "s2": "R.SG"} if bridges else
+             {"p1": "L.P", "p2": "R.P", "s1": "L.S", "s2": "R.S"})
+    ports["pc"] = "0.PC"
+    return out, ports
+
+
+def mirror_bar(b):
+    """A PEEC bar's mirror image in the plane x = 0 (its nodes ``_mirror_name``'d; the
+    first node stays at the bar's low end)."""
+    from . import peec
+    lo, hi = (-b.hi[0], b.lo[1], b.lo[2]), (-b.lo[0], b.hi[1], b.hi[2])
+    n1, n2 = _mirror_name(b.n1), _mirror_name(b.n2)
+    if b.axis == "x":
+        n1, n2 = n2, n1
+    return peec.Bar(b.axis, lo, hi, n1, n2, b.rsheet, b.r, b.nw, b.nt, b.tag)
+
+
+def peec_geometry(xf: Transformer, bridges: bool = False, mesh: Mesh = MESH) -> list:
+    """All the PEEC bars of the drawn transformer (``peec_half`` and its mirror image),
+    guard ring included; for peec.Solver and for the tests that hold the bars to the
+    drawing."""
+    half, _ = peec_half(xf, bridges, mesh)
+    return half + [mirror_bar(b) for b in half]
+
+
+# one refinement step of each mesh parameter (mesh_study; README has the table)
+REFINE = {"plane_w": 0.5, "plane_h": 2.0, "plane_nt": 4, "rows": 6, "strands": 16, "strand_nt": 6,
+          "ext": 1.5, "cext": 1.0}
+
+
+def mesh_study(xf: Transformer, bridges: bool = True, mesh: Mesh = MESH, steps: dict = REFINE) -> list:
+    """The PEEC's L1, L2 and k at xf.freq (differential two-port; with ``bridges`` at the
+    field solve's ports) on ``mesh`` and with each parameter refined one step (``steps``),
+    the filament count and the seconds each took.  Rows: {"mesh": {param: value} or {},
+    "filaments", "L1", "L2", "k", "seconds"}."""
+    import time
+    from . import peec
+    rows = []
+    for change in [{}] + [{k: v} for k, v in steps.items()]:
+        t0 = time.time()
+        half, ports = peec_half(xf, bridges, mesh.refined(**change))
+        sol = peec.MirrorSolver(half, _mirror_name)
+        Z = sol.zports(xf.freq, [(ports["p1"], ports["p2"]), (ports["s1"], ports["s2"])], modes=("odd",))
+        f = _figures(Z, 2 * math.pi * xf.freq)
+        rows.append({"mesh": change, "filaments": 2 * len(sol.f.r), "L1": f["L1"], "L2": f["L2"],
+                     "k": f["k"], "seconds": time.time() - t0})
+    return rows
 
 
 def _figures(Z, w):
@@ -477,24 +744,25 @@ def _figures(Z, w):
 
 
 @functools.lru_cache(maxsize=16)
-def electrical(xf: Transformer, bridges: bool = False) -> dict:
+def electrical(xf: Transformer, bridges: bool = False, mesh: Mesh = MESH) -> dict:
     """PEEC of the drawn transformer (and of its guard ring, when xf has one) at xf.freq
-    and at DC (1 kHz).  Returns the two-port figures at the lead ends (P = p1-p2, S =
-    s1-s2; with ``bridges``, at the field solve's bridge gaps), the three-port
-    (p1-pc, pc-p2, s1-s2) L matrix and resistances for the SPICE model, and R at DC."""
+    and at DC.  Returns the two-port figures at the lead ends (P = p1-p2, S = s1-s2; with
+    ``bridges``, at the field solve's bridge gaps), the three-port (p1-pc, pc-p2, s1-s2)
+    L matrix and resistances for the SPICE model, and R (and L) at DC."""
     from . import peec
     import numpy as np
-    solver = peec.Solver(peec_geometry(xf, bridges) + ring_bars(xf))
-    p1, p2, s1, s2 = ("PGL", "PGR", "SGL", "SGR") if bridges else ("P1", "P2", "S1", "S2")
+    half, ports = peec_half(xf, bridges, mesh)
+    solver = peec.MirrorSolver(half, _mirror_name)
+    p1, p2, s1, s2, pc = (ports[k] for k in ("p1", "p2", "s1", "s2", "pc"))
     P, S = (p1, p2), (s1, s2)
     w = 2 * math.pi * xf.freq
-    out = {"freq": xf.freq, "filaments": int(len(solver.f.r))}
-    # one solve: the two-port (P, S) and the half windings through the centre tap
-    Z = solver.zports(xf.freq, [P, S, (p1, "PC"), ("PC", p2)])
+    out = {"freq": xf.freq, "filaments": 2 * int(len(solver.f.r))}
+    # one solve per mode: the two-port (P, S) and the half windings through the centre tap
+    Z = solver.zports(xf.freq, [P, S, (p1, pc), (pc, p2)])
     out.update(_figures(Z[:2, :2], w))
-    zdc = solver.zports(1e3, [P, S])
-    out["R1dc"], out["R2dc"] = float(zdc[0, 0].real), float(zdc[1, 1].real)
-    out["L1dc"], out["L2dc"] = float(zdc[0, 0].imag / (2 * math.pi * 1e3)), float(zdc[1, 1].imag / (2 * math.pi * 1e3))
+    rdc, ldc = solver.dc([P, S])
+    out["R1dc"], out["R2dc"] = float(rdc[0, 0]), float(rdc[1, 1])
+    out["L1dc"], out["L2dc"] = float(ldc[0, 0]), float(ldc[1, 1])
     # three-port for the model: p1-pc, pc-p2, s1-s2
     Z3 = Z[np.ix_([2, 3, 1], [2, 3, 1])]
     out["L3"] = (Z3.imag / w).tolist()
@@ -504,12 +772,17 @@ def electrical(xf: Transformer, bridges: bool = False) -> dict:
 
 
 def _caps_layout(xf: Transformer, bridges: bool):
-    """The drawn transformer (markers included) and, with ``bridges``, the field solve's
-    port bridges; labels naming each winding's halves by their lead ends."""
+    """The drawn transformer (markers included), its guard ring when xf has one (as
+    blocks/vco_x/layout.py draws it: inner edge ring_gap outside the coil outline) and,
+    with ``bridges``, the field solve's port bridges; labels naming each winding's halves
+    by their lead ends."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     c = ly.create_cell("C")
     term = draw(ly, c, xf)
+    if xf.ring_gap is not None:
+        rin = xf.od1 / 2 + xf.ring_gap
+        draw_guard_ring(ly, c, kdb.DBox(-rin, -rin, rin, rin), xf.ring_w, slit=xf.ring_slit)
     if bridges:
         segs, fills = segments(xf, bridges=True)
         for layer, reg in metal_regions(ly, segs, fills).items():
@@ -523,13 +796,15 @@ def coil_caps(xf: Transformer, bridges: bool = False) -> dict:
     """The coil's capacitances (deltatank.coilcap: 2-D field sum on the kit's ITF stack),
     fF: {"ring": table of the metal inside the IND markers (what kpex cannot see),
     "all": table of all the drawn metal (leads, and bridges with ``bridges``)}; a table is
-    {"ground": {half: fF}, "coupling": {(half, half): fF}}, halves p1 p2 s1 s2."""
+    {"ground": {half: fF}, "coupling": {(half, half): fF}, "guard": {half: fF}}, halves
+    p1 p2 s1 s2; "guard" is the capacitance to the guard ring (when xf has one; the ring
+    is a substrate tap, so it adds to "ground" in the model)."""
     from . import coilcap
     ly, c, labels = _caps_layout(xf, bridges)
     out = {}
     for key, inside in (("ring", True), ("all", False)):
-        cc = coilcap.coil_capacitance(ly, c, labels, inside_markers=inside)
-        out[key] = {"ground": dict(cc.ground), "coupling": dict(cc.coupling)}
+        cc = coilcap.coil_capacitance(ly, c, labels, inside_markers=inside, guard=xf.ring_gap is not None)
+        out[key] = {"ground": dict(cc.ground), "coupling": dict(cc.coupling), "guard": dict(cc.guard)}
     return out
 
 
@@ -542,10 +817,11 @@ def model_caps(xf: Transformer, bridges: bool = False) -> dict:
     C/3 (integral of u^2 over the half).  The primary's other 2C/3 to the substrate go to
     the centre tap pc, so that its common mode (all of it at one voltage) sees the whole
     C; the secondary has no midpoint node (its common mode is the varactor bank's ~1.5 pF
-    business), nor do the couplings.  Metal outside the markers (leads; the field solve's
+    business), nor do the couplings.  The capacitance to the guard ring (a substrate tap)
+    is capacitance to the substrate.  Metal outside the markers (leads; the field solve's
     bridges) sits at the ends: it is lumped there whole.  In the post-layout netlist kpex
-    extracts the leads itself, so the block's model holds the ring metal only
-    (``bridges`` False)."""
+    extracts the leads itself (and their capacitance to the guard ring), so the block's
+    model holds the ring metal only (``bridges`` False)."""
     t = coil_caps(xf, bridges)
     out: dict = {}
 
@@ -553,16 +829,23 @@ def model_caps(xf: Transformer, bridges: bool = False) -> dict:
         if c_fF > 0:
             key = tuple(sorted((a, b)))
             out[key] = out.get(key, 0.0) + c_fF * 1e-15
+
+    def to_sub(table):
+        tot = dict(table["ground"])
+        for n, c in table.get("guard", {}).items():
+            tot[n] = tot.get(n, 0.0) + c
+        return tot
     ring, every = t["ring"], t["all"]
-    for n, c in ring["ground"].items():
+    for n, c in to_sub(ring).items():
         add(n, "sub", c / 3)
         if n in ("p1", "p2"):
             add("pc", "sub", 2 * c / 3)
     for (a, b), c in ring["coupling"].items():
         add(a, b, c / 3)
     if bridges:
-        for n, c in every["ground"].items():
-            add(n, "sub", c - ring["ground"].get(n, 0.0))
+        rs = to_sub(ring)
+        for n, c in to_sub(every).items():
+            add(n, "sub", c - rs.get(n, 0.0))
         for p, c in every["coupling"].items():
             add(*p, c - ring["coupling"].get(p, 0.0))
     return out
@@ -991,6 +1274,9 @@ def main(argv=None) -> int:
                     help="take every size (and the guard ring) from blocks/<block>/sizes.toml")
     ap.add_argument("--em-geometry", default=None, metavar="JSON",
                     help="also write the field-solve geometry (JSON + GDS) for signoff/em.py")
+    ap.add_argument("--mesh-study", action="store_true",
+                    help="print L1, L2, k with each mesh parameter refined one step (field-solve "
+                         "geometry; a few minutes) and stop")
     def one_line_error(msg):            # argparse's usage + error, as one line
         print(f"coil: {msg}", file=sys.stderr)
         sys.exit(2)
@@ -1007,6 +1293,17 @@ def main(argv=None) -> int:
         if not 1e6 <= xf.freq <= 1e12:
             raise ValueError(f"frequency {xf.freq:g} Hz is not a frequency of this coil (1 MHz-1 THz)")
         xf.check()
+        if a.mesh_study:
+            rows = mesh_study(xf)
+            b = rows[0]
+            print(f"{'mesh':<22s} {'filaments':>9s} {'L1 [pH]':>9s} {'L2 [pH]':>9s} {'k':>8s}   "
+                  f"{'dL1':>7s} {'dL2':>7s} {'dk':>7s} {'s':>6s}")
+            for r in rows:
+                name = ", ".join(f"{k} {v:g}" for k, v in r["mesh"].items()) or "default"
+                d = lambda f: (r[f] / b[f] - 1) * 100
+                print(f"{name:<22s} {r['filaments']:9d} {r['L1'] * 1e12:9.3f} {r['L2'] * 1e12:9.3f} "
+                      f"{r['k']:8.5f}   {d('L1'):+6.2f}% {d('L2'):+6.2f}% {d('k'):+6.2f}% {r['seconds']:6.1f}")
+            return 0
         e = electrical(xf)
         os.makedirs(a.out, exist_ok=True)
         ly = kdb.Layout()

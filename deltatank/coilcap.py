@@ -60,8 +60,10 @@ Limits: the substrate plate is the silicon surface under the STI (bottom of the 
 as for the ITF and kpex; so "to the substrate" is the oxide capacitance C_ox.  At 21 GHz the
 PWell-blocked substrate (~50 ohm cm) is no good conductor: its own R and C in series with
 C_ox (Yue & Wong, IEEE JSSC 33(5), 1998) are not in these numbers.  Only TopMetal1/TopMetal2
-take part (a guard ring's Metal1 or other routing does not), and the capacitance between the
-two halves of one winding (the same net in the drawn coil) is not computed.  PWell.block
+take part as the coil, and a guard ring (Metal1 over p+ Activ, ``guard``) as one more conductor
+at the substrate's potential, by the same sum (``CoilCaps.guard``); other routing does not.  The
+capacitance between the two halves of one winding (the same net in the drawn coil) is not
+computed.  PWell.block
 does not matter to either method (the markers' copy is dropped for kpex, see
 ``kpex_capacitance``).
 
@@ -89,6 +91,9 @@ ITF_REL = kit.ITF_REL
 METAL_LD = {"TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 VIA_LD = (133, 0)               # TopVia2: joins TopMetal1 and TopMetal2
 IND_LD = (27, 0)
+# a guard ring (a substrate tap: Metal1 over p+ Activ, at the substrate's potential), as
+# deltatank.coil.draw_guard_ring draws it
+GUARD_LD = {"Metal1": (8, 0), "Activ": (1, 0)}
 PWELL_BLOCK_LD = (46, 21)
 TEXT_DT = 25                    # <metal>/25 text names a net for kpex
 SUB = "sub"                     # name of the substrate in the tables
@@ -341,15 +346,21 @@ class CoilCaps:
     coupling: dict
     method: str
     parts: dict = field(default_factory=dict)
+    guard: dict = field(default_factory=dict)   # {half: fF} to a guard ring (at the substrate)
 
     def table(self) -> str:
         rows = [f"  {n:<8s} - {SUB:<8s} {c:8.2f} fF" for n, c in sorted(self.ground.items())]
+        rows += [f"  {n:<8s} - {'guard':<8s} {c:8.2f} fF" for n, c in sorted(self.guard.items())]
         rows += [f"  {a:<8s} - {b:<8s} {c:8.2f} fF" for (a, b), c in sorted(self.coupling.items())]
         return f"{self.method}\n" + "\n".join(rows)
 
     def model_caps(self, min_fF: float = 0.0) -> dict:
-        """{(half, "sub"): F, (half, half): F} for deltatank.coil.spice_model(caps=...)."""
-        out = {(n, SUB): c * 1e-15 for n, c in self.ground.items() if c > min_fF}
+        """{(half, "sub"): F, (half, half): F} for deltatank.coil.spice_model(caps=...); a
+        guard ring is tied to the substrate, so its capacitance adds to the substrate's."""
+        tot = dict(self.ground)
+        for n, c in self.guard.items():
+            _add(tot, n, c)
+        out = {(n, SUB): c * 1e-15 for n, c in tot.items() if c > min_fF}
         out.update({p: c * 1e-15 for p, c in self.coupling.items() if c > min_fF})
         return out
 
@@ -410,38 +421,52 @@ class _Solver:
 
 def _area_parts(conds, stack: Stack):
     """Parallel-plate parts of a cross-section per unit length: ag[k] to the substrate,
-    ac[k][j] between conductors (fF/um)."""
+    ac[k][j] between conductors (fF/um).  Under each piece of metal the plate goes to the
+    nearest metal below it (a guard ring's Metal1 over its Activ: to the Metal1 only)."""
     n = len(conds)
     order = sorted(stack.metals, key=lambda m: stack.metals[m][0])
     ag, ac = np.zeros(n), np.zeros((n, n))
     for k, c in enumerate(conds):
         for m, a, b in c:
-            lower = [(j, ml, aa, bb) for j, cc in enumerate(conds) for ml, aa, bb in cc
-                     if order.index(ml) < order.index(m)]
-            cover = _union([[max(a, aa), min(b, bb)] for _, _, aa, bb in lower if min(b, bb) > max(a, aa)])
-            ag[k] += ((b - a) - sum(v2 - v1 for v1, v2 in cover)) * stack.c_area(m)
-            for j, ml, aa, bb in lower:
-                ov = min(b, bb) - max(a, aa)
+            lower = sorted([(j, ml, aa, bb) for j, cc in enumerate(conds) for ml, aa, bb in cc
+                            if order.index(ml) < order.index(m)], key=lambda t: -order.index(t[1]))
+            free = [[a, b]]
+            for j, ml, aa, bb in lower:           # top down: each takes what is still free
+                ov = sum(max(0.0, min(v2, bb) - max(v1, aa)) for v1, v2 in free)
                 if ov > 0 and j != k:
                     c_ov = ov * stack.c_overlap(m, ml)
                     ac[k, j] += c_ov
                     ac[j, k] += c_ov
+                free = [[v1, v2] for f1, f2 in free
+                        for v1, v2 in ((f1, min(f2, aa)), (max(f1, bb), f2)) if v2 > v1]
+            ag[k] += sum(v2 - v1 for v1, v2 in free) * stack.c_area(m)
     return ag, ac
 
 
 def coil_capacitance(layout: kdb.Layout, cell: kdb.Cell, labels: dict, inside_markers: bool = True,
                      stack: Optional[Stack] = None, halo: float = 30.0, split_x: float = 0.0,
-                     hfine: float = 0.2) -> CoilCaps:
+                     hfine: float = 0.2, guard: bool = False) -> CoilCaps:
     """The formula of the module docstring on the coil in ``cell``.  labels {(x, y): name}
     name the halves (see ``analyse``).  halo [um]: how far a cross-section reaches beyond its
     conductor (fringe and coupling beyond it are left out; ~2.5 x the TopMetal2 height).
     Returns per half its capacitance to the substrate and per pair of halves their coupling,
-    in fF; metal of one half in several pieces adds up."""
+    in fF; metal of one half in several pieces adds up.
+
+    ``guard``: the cell's Metal1 and Activ (GUARD_LD: a guard ring, a substrate tap around
+    the coil) are one more conductor, held at the substrate's potential, in every
+    cross-section that reaches it and under the coil's metal; each half's capacitance to
+    it goes to ``CoilCaps.guard`` by the same sum as the substrate's (area part once from
+    the drawn overlap, each of the half's two edges in a cross-section credits half of
+    the rest), and what the ring shields is no longer counted to the substrate.  The ring
+    is never clipped to the markers."""
     stack = stack or itf_stack()
     coil = analyse(layout, cell, labels, inside_markers, split_x)
     dbu, split = coil.dbu, coil.split
     metals = sorted(METAL_LD, key=lambda m: stack.metals[m][0])
-    gnd, cpl = {}, {}
+    gmetals = sorted(GUARD_LD, key=lambda m: -stack.metals[m][0]) if guard else []   # top first
+    ring = {m: _region(layout, cell, GUARD_LD[m]) for m in gmetals}
+    G = len(coil.clipped)               # the guard ring's conductor index
+    gnd, cpl, grd = {}, {}, {}
     parts = {"area": {}, "edge": {}, "solves": 0, "edges": 0}
     far = 10 ** 9
     half_box = {"L": kdb.Region(kdb.Box(-far, -far, split, far)),
@@ -457,7 +482,13 @@ def coil_capacitance(layout: kdb.Layout, cell: kdb.Cell, labels: dict, inside_ma
             for s, hb in half_box.items():
                 if (i, s) not in coil.names:
                     continue
-                a = ((c[m] - below) & hb).area() * dbu * dbu
+                free = (c[m] - below) & hb
+                for gm in gmetals:              # over the guard ring: to the ring
+                    ov = free & ring[gm]
+                    if not ov.is_empty():
+                        _add(grd, (i, s), ov.area() * dbu * dbu * stack.c_overlap(m, gm))
+                        free -= ring[gm]
+                a = free.area() * dbu * dbu
                 if a:
                     _add(gnd, (i, s), a * stack.c_area(m))
                     _add(parts["area"], (i, s), a * stack.c_area(m))
@@ -499,6 +530,7 @@ def coil_capacitance(layout: kdb.Layout, cell: kdb.Cell, labels: dict, inside_ma
                 Ti = T.inverted()
                 regs = [(j, m, r.transformed(T)) for j, cc in enumerate(coil.clipped)
                         for m, r in cc.items() if not r.is_empty()]
+                regs += [(G, m, r.transformed(T)) for m, r in ring.items() if not r.is_empty()]
                 own_full = full_foot[i].transformed(T) if coil.clip is not None else None
                 # breakpoints: vertices of every shape within reach, and the split line
                 band = kdb.Region(kdb.Box(0, -BIG, length, H))
@@ -551,6 +583,9 @@ def coil_capacitance(layout: kdb.Layout, cell: kdb.Cell, labels: dict, inside_ma
                     for k, c in enumerate(sel[1:], start=1):
                         if c[0] == i:
                             continue
+                        if c[0] == G:           # the guard ring: seen from the half's two edges
+                            _add(grd, (i, s_own), (-C[0, k] - ac[0, k]) / 2 * seg)
+                            continue
                         v = c[1] + 2 if c[1] >= 0 else c[2] - 2
                         s_k = _side((Ti * kdb.Point(u, v)).x, split)
                         if (c[0], s_k) not in coil.names:
@@ -566,10 +601,16 @@ def coil_capacitance(layout: kdb.Layout, cell: kdb.Cell, labels: dict, inside_ma
         na, nb = coil.names[a], coil.names[b]
         if na != nb:
             _add(coupling, tuple(sorted((na, nb))), v)
+    guard_by_name = {}
+    for k, v in grd.items():
+        _add(guard_by_name, coil.names[k], v)
     parts["area"] = {coil.names[k]: v for k, v in parts["area"].items()}
     parts["edge"] = {coil.names[k]: v for k, v in parts["edge"].items()}
     where = "markers' metal only" if inside_markers else "all coil metal (leads included)"
-    return CoilCaps(ground, coupling, f"2-D field sum on {Path(stack.source).name}, {where}", parts)
+    if guard:
+        where += ", guard ring (Metal1 + Activ) at the substrate"
+    return CoilCaps(ground, coupling, f"2-D field sum on {Path(stack.source).name}, {where}", parts,
+                    guard_by_name)
 
 
 # ---------------------------------------------------------------------------------------

@@ -17,9 +17,13 @@ sits on the dielectric below it and is embedded in the ones above):
   series eps_r from the silicon up to TopMetal1 is 4.23, up to TopMetal2 4.18); air above;
 - metals of ITF THICKNESS >= 1 um (TopMetal1/2) are 3-D bodies, not meshed inside, with a
   surface impedance from sigma = 1/(RPSQ*THICKNESS) times the finite-thickness factor
-  coth(gamma*d) on every face, d = A/P of the layer's typical cross-section w x t (w = 2*area
-  /perimeter of its shapes), so that a strip has RPSQ/w at DC and the plain
-  (1+j)/(sigma*delta) when t >> delta;
+  coth(gamma*t/2) on every face: each face carries the current of the half thickness next to
+  it (the two faces of a plate of thickness t in parallel give gamma/(2 sigma) coth(gamma t/2),
+  the sheet impedance of the plate, as for the sheets below), which is the plain
+  (1+j)/(sigma*delta) when t >> delta.  (Up to issue 15 d was A/P of a typical w x t
+  cross-section, which made a strip's DC resistance RPSQ/w but moved L ~0.5 % at 21 GHz and
+  1-1.5 % at 10 GHz; at 21 GHz, t/2 = 2.4 delta in TopMetal2, the faces' coth is within
+  2 % of 1 and the DC limit does not matter);
 - thinner layers (Metal1..5, GatPoly, Activ) are resistive sheets (no thickness) with
   Z = gamma/(2 sigma) coth(gamma t/2) (-> the sheet resistance when t << skin depth):
   Metal1.. at their ITF mid-height, Activ (a diffusion) on the silicon surface z = 0, where
@@ -418,12 +422,12 @@ def build_and_solve(g: dict, itf: dict, geo: dict, a) -> dict:
         raise TooBig(neff)
 
     # -- boundary conditions: surface impedance with the finite-thickness factor coth(gamma d)
-    #    on every face of a thick metal, d = A/P of the layer's typical cross-section (so the
-    #    DC limit is RPSQ/w); faces on the outer PEC walls (x = 0 plane) stay PEC
+    #    on every face of a thick metal, d = t/2 (each face carries its half of the
+    #    thickness); faces on the outer PEC walls (x = 0 plane) stay PEC
     exterior = set(ms.domain_boundary_face_tags)
     for name, v, mat, t in metal_info:
         w = used[name]["w_typ"]
-        d = t * w / (2 * (w + t))
+        d = t / 2
         faces = [tag for tag in v.boundary().tags if tag not in exterior]
         if faces:
             model.mw.bc.SurfaceImpedance(FaceSelection(faces), material=mat, thickness=d * UM)

@@ -81,7 +81,7 @@ def twoport(model_text: str, name: str, freq: float, run_dir: Path) -> dict:
             # DC paths for the operating point only (1 Tohm loads nothing at 21 GHz)
             *[f"Rdc{n} {n} 0 1e12" for n in ("p1", "p2", "pc", "s1", "s2")],
             f".ac lin 1 {freq:g} {freq:g}",
-            ".control", "set num_threads=1", "run",
+            ".control", "set num_threads=1", "set numdgt=12", "run",
             "let vp = v(p1) - v(p2)", "let vs = v(s1) - v(s2)",
             "print real(vp) imag(vp) real(vs) imag(vs)", ".endc", ".end", ""]))
         proc = runs.ngspice(deck)

@@ -75,3 +75,107 @@ def read_base(run_dir: Path):
     """t, vd and the differential base swing vbd of the bench's wave file."""
     d = np.loadtxt(Path(run_dir) / "wave.txt", skiprows=1, ndmin=2)
     return d[:, 0], d[:, 1], d[:, 6]
+
+
+def square_count(layout, cell, sheets: dict, ports: list, via=None, h: float = 0.25) -> float:
+    """DC resistance [ohm] between two port edges of the drawn metal of ``cell``, counted in
+    squares on a raster: every h x h cell (um) whose centre lies in a layer's metal is one
+    square of that layer's sheet resistance, joined to its four neighbours (a resistor net
+    of squares: straight runs, corners, junctions and width changes count as the current
+    flows, no corner factors); every via cut has RPV, split over the cells it covers (in
+    proportion to the area); each port is an edge of the metal, joined to the cells along it
+    by half a square.  No PEEC bar, strand or cell of deltatank.coil takes part: only the
+    layout's own regions.
+
+    sheets {layer name: ((layer, datatype), ohm/sq)}; via ((layer, datatype), lower layer
+    name, upper layer name, RPV per cut) or None; ports [(layer name, (x1, y1, x2, y2) um)]:
+    two boxes, each holding the edge's first row of cells.  Only the metal connected to the
+    first port counts (the other windings of the drawing float apart)."""
+    import klayout.db as kdb
+    import scipy.sparse as sp
+    import scipy.sparse.linalg as spl
+    from scipy.sparse.csgraph import connected_components
+
+    dbu = layout.dbu
+    regs = {}
+    for name, (ld, rs) in sheets.items():
+        li = layout.find_layer(*ld)
+        regs[name] = (kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))).merged()
+    bb = kdb.Box()
+    for r in regs.values():
+        bb += r.bbox()
+    x0, y0 = np.floor(bb.left * dbu / h) * h - h, np.floor(bb.bottom * dbu / h) * h - h
+    nx = int(np.ceil((bb.right * dbu - x0) / h)) + 2
+    ny = int(np.ceil((bb.top * dbu - y0) / h)) + 2
+    ids, off = {}, 0
+    for name, r in regs.items():
+        m = np.zeros((nx, ny), bool)
+        for p in r.each():
+            for t in p.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+                b = t.bbox()
+                if not t.is_box():
+                    raise ValueError("square_count: Manhattan metal only")
+                i0 = int(np.ceil((b.left * dbu - x0) / h - 0.5))
+                i1 = int(np.ceil((b.right * dbu - x0) / h - 0.5))
+                j0 = int(np.ceil((b.bottom * dbu - y0) / h - 0.5))
+                j1 = int(np.ceil((b.top * dbu - y0) / h - 0.5))
+                m[i0:i1, j0:j1] = True
+        a = -np.ones((nx, ny), int)
+        a[m] = np.arange(off, off + int(m.sum()))
+        off += int(m.sum())
+        ids[name] = a
+    rows, cols, vals = [], [], []
+
+    def links(a, b, g):
+        rows.extend([a, b, a, b])
+        cols.extend([a, b, b, a])
+        vals.extend([g, g, -g, -g])
+    for name, a in ids.items():
+        g = 1.0 / sheets[name][1]
+        for u, v in ((a[:-1, :], a[1:, :]), (a[:, :-1], a[:, 1:])):
+            k = (u >= 0) & (v >= 0)
+            links(u[k], v[k], np.full(int(k.sum()), g))
+    if via is not None:
+        ld, lo, hi, rpv = via
+        li = layout.find_layer(*ld)
+        cuts = kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
+        for p in cuts.each():
+            b = p.bbox().to_dtype(dbu)
+            area = b.width() * b.height()
+            for i in range(int(np.floor((b.left - x0) / h)), int(np.ceil((b.right - x0) / h))):
+                for j in range(int(np.floor((b.bottom - y0) / h)), int(np.ceil((b.top - y0) / h))):
+                    ov = (max(0.0, min(b.right, x0 + (i + 1) * h) - max(b.left, x0 + i * h))
+                          * max(0.0, min(b.top, y0 + (j + 1) * h) - max(b.bottom, y0 + j * h)))
+                    if ov > 0 and ids[lo][i, j] >= 0 and ids[hi][i, j] >= 0:
+                        links(np.array([ids[lo][i, j]]), np.array([ids[hi][i, j]]),
+                              np.array([ov / area / rpv]))
+    rows = np.concatenate([np.atleast_1d(v) for v in rows])
+    cols = np.concatenate([np.atleast_1d(v) for v in cols])
+    vals = np.concatenate([np.atleast_1d(v) for v in vals])
+    G = sp.csr_matrix((vals, (rows, cols)), shape=(off, off))
+    pn = []
+    for name, (bx1, by1, bx2, by2) in ports:
+        a = ids[name]
+        i0, i1 = int(np.ceil((bx1 - x0) / h - 0.5)), int(np.ceil((bx2 - x0) / h - 0.5))
+        j0, j1 = int(np.ceil((by1 - y0) / h - 0.5)), int(np.ceil((by2 - y0) / h - 0.5))
+        c = a[i0:i1, j0:j1].ravel()
+        c = c[c >= 0]
+        if not len(c):
+            raise ValueError(f"square_count: no metal at port {name} {(bx1, by1, bx2, by2)}")
+        pn.append((c, 2.0 / sheets[name][1]))
+    _, lab = connected_components(G, directed=False)
+    keep = np.nonzero(lab == lab[pn[0][0][0]])[0]
+    if lab[pn[1][0][0]] != lab[pn[0][0][0]]:
+        raise ValueError("square_count: the two ports are not connected")
+    pos = -np.ones(off, int)
+    pos[keep] = np.arange(len(keep))
+    Gk = G[keep][:, keep].tolil()
+    rhs = np.zeros(len(keep))
+    for k, (c, g) in enumerate(pn):
+        for n in pos[c]:
+            Gk[n, n] += g
+            if k == 0:
+                rhs[n] += g                 # port 0 at 1 V, port 1 at 0 V
+    v = spl.spsolve(Gk.tocsc(), rhs)
+    current = sum(g * (1.0 - v[n]) for n in pos[pn[0][0]] for g in [pn[0][1]])
+    return float(1.0 / current)

@@ -26,6 +26,7 @@ import math
 from pathlib import Path
 
 import klayout.db as kdb
+import pytest
 from scipy.special import ellipk
 
 from deltatank import coil, coilcap, pex, sizes
@@ -242,3 +243,56 @@ def test_three_rings_formula_vs_markerless_kpex(kit_root):
     # the two primary rings are one winding (joined outside the markers): one pair of halves
     assert set(ch.model.ground) == {"p1", "p2", "s1", "s2"}
     assert ch.model.coupling[("p1", "s1")] > ch.model.ground["p1"] > ch.model.ground["s1"]
+
+
+def _coil_with_ring(gap: float):
+    """The block's coil as coil.draw draws it, and its guard ring ``gap`` um outside the
+    coil outline (draw_guard_ring, the block's width and slit)."""
+    xf = sizes.transformer(sizes.load("vco_x"))
+    ly, c = _layout()
+    ends = coil.draw(ly, c, xf)
+    rin = xf.od1 / 2 + gap
+    coil.draw_guard_ring(ly, c, kdb.DBox(-rin, -rin, rin, rin), xf.ring_w, slit=xf.ring_slit)
+    labels = {(v["x"], v["y"]): k for k, v in ends.items() if k != "bbox"}
+    return ly, c, labels
+
+
+def test_guard_ring_capacitance(kit_root):
+    """The guard ring as one more conductor at the substrate's potential (issue 15), on the
+    markers' metal (what the model holds): every half has capacitance to it, the ring adds
+    to the capacitance to ground (substrate + ring above the substrate alone without the
+    ring) by less than its own (it takes part of what went to the substrate), the
+    couplings between windings move by < 1 %; a ring out of the cross-sections' reach
+    (200 um out) gives none and leaves the substrate's as it was; without guard=True the
+    drawn ring is not seen."""
+    xf = sizes.transformer(sizes.load("vco_x"))
+    ly, c, labels = _coil_with_ring(xf.ring_gap)
+    base = coilcap.coil_capacitance(ly, c, labels, inside_markers=True)
+    ring = coilcap.coil_capacitance(ly, c, labels, inside_markers=True, guard=True)
+    print("\n" + base.table() + "\n" + ring.table())
+    assert set(ring.guard) == {"p1", "p2", "s1", "s2"}
+    for n, g in ring.guard.items():
+        assert g > 0, (n, g)
+        assert base.ground[n] < ring.ground[n] + g < base.ground[n] + g, n
+    for p, v in base.coupling.items():
+        assert abs(ring.coupling[p] / v - 1) < 0.01, p
+    # the primary's outer ring faces the guard ring, the secondary sits behind it
+    assert ring.guard["p1"] > 5 * ring.guard["s1"]
+    # model_caps puts the ring's capacitance with the substrate's
+    mc = ring.model_caps()
+    assert mc[("p1", coilcap.SUB)] == pytest.approx((ring.ground["p1"] + ring.guard["p1"]) * 1e-15)
+    ly, c, labels = _coil_with_ring(200.0)
+    far = coilcap.coil_capacitance(ly, c, labels, inside_markers=True, guard=True)
+    for n in base.ground:
+        assert far.guard.get(n, 0.0) < 1e-9 and far.ground[n] == pytest.approx(base.ground[n], rel=1e-9)
+
+
+def test_the_models_capacitance_holds_the_guard_ring(kit_root):
+    """coil.model_caps of the block's transformer (which has a guard ring) holds the
+    ring's capacitance with the substrate's: larger than the same transformer's without
+    the ring, at the primary's ends and its tap."""
+    import dataclasses
+    xf = sizes.transformer(sizes.load("vco_x"))
+    with_ring, without = coil.model_caps(xf), coil.model_caps(dataclasses.replace(xf, ring_gap=None))
+    for key in (("p1", "sub"), ("p2", "sub"), ("pc", "sub")):
+        assert with_ring[key] > without[key] * 1.005, (key, with_ring[key], without[key])

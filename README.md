@@ -210,21 +210,58 @@ milestone-1 hand analysis.  The high mode stays 2.2x above the low one at both V
 (passive tank, `tb_modes`; a bench gate).
 
 **The model** (`python -m deltatank.coil --od 90u --w 8u --metal TopMetal2`, or `--block
-vco_x`): a quasi-static PEEC of exactly the drawn metal (`deltatank/peec.py`): rings as 8
-mitered strands graded across the width x 4 filaments across the thickness, leads, stubs,
-TopVia2 arrays (ITF RPV per cut) and the TopMetal1 join as bars between centre lines;
-partial inductances by Hoer-Love's exact bar formula (extended precision) near, Grover's
-filament formula far; R from the kit ITF sheet resistance and thickness.  Skin and
+vco_x`): a quasi-static PEEC of exactly the drawn metal (`deltatank/peec.py`), meshed from
+the drawn rectangles (issue 15): the ring arms as 12 straight strands graded across the
+width x 4 filaments across the thickness; every corner (with half a ring width of both
+arms), each ring end with its lead (a ring width along the arm beyond the lead), the
+centre-tap arm with its notch bump and tap, the TopMetal1 stubs, join and bridges as
+in-plane cell meshes (cells <= 1 um across a lead, <= 4 um along it, 4 rows across a
+ring, 3 filaments across the thickness), so current turns and spreads where the metal
+does and junctions lie where the metal meets; each TopVia2 cut a branch of the ITF RPV
+between the cells above and below it; a port a node on the edge where its lead ends.
+Partial inductances by Hoer-Love's exact bar formula near, Grover's filament formula far;
+R from the kit ITF sheet resistance and thickness.  The drawing is symmetric about x = 0:
+the PEEC solves its half in the odd and even mode (`peec.MirrorSolver`, equal to the whole
+structure's solve to 1e-9), 6900 filaments, ~20 s.  Until issue 15 the lead region was
+bars joined at conductor centre lines and the corners mitered strands: the primary's DC
+resistance came out 10 % above a square count of the drawn metal in the field solve's
+geometry (5.8 % at the lead ends), and L1 3.4 % above the field solve.  Skin and
 proximity effect follow from the filaments (the "stated formula"): R_ac/R_dc of the
-primary is 2.25 at 21 GHz.  Tests hold the PEEC to Grover's loop formula at DC (0.9 %),
-Ruehli's bar formula, Grover's filament sums for coupled loops (1 %), and its bars to the
-drawn metal.  One SPICE subckt (`p1 p2 pc s1 s2 sub`) serves pre- and post-layout: the
+primary is 2.5 at 21 GHz.  Tests hold the PEEC to Grover's loop formula at DC (0.9 %),
+Ruehli's bar formula, Grover's filament sums for coupled loops (1 %), its bars to the
+drawn metal, and each winding's DC resistance to a square count of the drawn metal
+(`tests/cases/independent.py`: the layout's regions on a 0.25-um raster, vias at RPV per
+cut; 2 %): primary 0.4657 / 0.4619 ohm (+0.8 %), secondary 0.6004 / 0.5958 ohm (+0.8 %),
+in the field solve's geometry 0.7479 / 0.7405 (+1.0 %) and 0.7188 / 0.7121 (+0.9 %).
+
+Mesh convergence (`python -m deltatank.coil --block vco_x --mesh-study`, field-solve
+geometry, 21 GHz; each parameter refined one step from the model's mesh):
+
+| mesh | filaments | L1 [pH] | L2 [pH] | k |
+|---|---|---|---|---|
+| the model's | 7330 | 173.28 | 235.28 | 0.6555 |
+| cells across leads 1 -> 0.5 um | 15550 | -0.12 % | -0.09 % | +0.09 % |
+| cells along leads 4 -> 2 um | 9766 | -0.07 % | -0.02 % | +0.01 % |
+| filaments across cells 3 -> 4 | 9460 | 0.00 % | -0.01 % | +0.01 % |
+| rows across a ring 4 -> 6 | 9742 | +0.04 % | -0.07 % | +0.16 % |
+| strands 12 -> 16 | 7618 | 0.00 % | -0.02 % | +0.04 % |
+| filaments across strands 4 -> 6 | 7762 | -0.07 % | -0.08 % | +0.03 % |
+| junction reach 1 -> 1.5 ring widths | 7498 | -0.01 % | -0.01 % | -0.03 % |
+| corner reach 0.5 -> 1 ring width | 7834 | -0.07 % | -0.02 % | -0.08 % |
+| all eight at once | 34140 | -0.37 % | -0.45 % | +0.24 % |
+
+One step of any parameter moves L1, L2 and k by < 0.2 %; all eight at once (13 min,
+15 GB) by up to 0.45 %: the model's L are ~0.4 % high against the finer mesh, its k
+0.24 % low.  One SPICE subckt (`p1 p2 pc s1 s2 sub`) serves pre- and post-layout: the
 3x3 L matrix of the half windings and the secondary, R1/2 per half and R2, and the coil's
 capacitance (`deltatank/coilcap.py`: 2-D field sum on the ITF stack, checked against a
-marker-less kpex run) lumped by energy: C/3 at the winding ends, the primary's other 2C/3
-at the tap.  At the lead ends, 21 GHz: L1 159.7 pH, L2 227.5 pH, k 0.663, R1 1.13 ohm,
-R2 2.27 ohm, Q1 18.6, Q2 13.2.  The post-layout netlist takes the coil capacitance from
-the model only (kpex cannot see the metal under the IND marker; the leads outside it are
+marker-less kpex run; the guard ring, a substrate tap, as one more conductor at the
+substrate's potential, by the same sum: 2.5 fF per primary half inside the markers)
+lumped by energy: C/3 at the winding ends, the primary's other 2C/3 at the tap.  At the
+lead ends, 21 GHz: L1 155.9 pH, L2 221.7 pH, k 0.670, R1 1.21 ohm, R2 2.35 ohm, Q1 17.0,
+Q2 12.4 (before issue 15: 159.7, 227.5, 0.663, 1.13, 2.27, 18.6, 13.2).  The post-layout
+netlist takes the coil capacitance from the model only (kpex cannot see the metal under
+the IND marker; the leads outside it, and their capacitance to the guard ring, are
 kpex's), and de-embeds only what the kit's varactor model holds (`make pex` prints the
 table per net pair, with the kit line).
 
@@ -234,15 +271,31 @@ of the drawing it was solved for; CI fails when the drawing no longer has that h
 
 | | model | field solve | difference | limit (spec [xfmr]) |
 |---|---|---|---|---|
-| L1 [pH] | 184.7 | 178.6 | +3.4 % | 3 % (misses) |
-| L2 [pH] | 247.1 | 238.0 | +3.8 % | 3 % (misses) |
-| k | 0.646 | 0.673 | -3.9 % | 3 %, with its sign (misses) |
-| R1 [ohm] / Q1 | 1.61 / 15.2 | 1.20 / 19.7 | +34 % / -23 % | 35 % |
-| R2 [ohm] / Q2 | 2.52 / 13.0 | 2.00 / 15.7 | +26 % / -17 % | 35 % |
+| L1 [pH] | 178.0 | 179.4 | -0.8 % | 3 % |
+| L2 [pH] | 241.1 | 239.0 | +0.9 % | 3 % |
+| k | 0.656 | 0.670 | -2.1 % | 3 %, with its sign |
+| R1 [ohm] / Q1 | 1.67 / 14.1 | 1.21 / 19.6 | +38 % / -28 % | 35 % (R1 misses) |
+| R2 [ohm] / Q2 | 2.61 / 12.2 | 2.10 / 15.0 | +24 % / -19 % | 35 % |
 
-The model misses the 3 % issue 6 asked for on L1, L2 and k, and so the transformer stands
-in the unmet list (`spec/deliverables.toml`, item `xfmr_model`) with these differences;
-`make xfmr` exits 1, and `make` goes on (a miss is a measured figure, not a broken flow).
+Before issue 15 (the old model against the old field solve): L1 184.7 / 178.6 (+3.4 %), L2
+247.1 / 238.0 (+3.8 %), k 0.646 / 0.673 (-3.9 %), R1 1.61 / 1.20 (+34 %), R2 2.52 / 2.00
+(+26 %).  The field solve was regenerated in issue 15 with each face's coth term at the
+half thickness t/2 (`make em`, 26 min here with the numba compile): L1 +0.5 %, L2 +0.4 %,
+k -0.4 %, R1 +0.8 %, R2 +4.9 % against the old fixture.
+
+L1, L2 and k now hold 3 %.  R1 does not hold 35 %, and the reason lies in the metal loss,
+not in the mesh of either side: the PEEC's R converges (8 filaments across the thickness
+where it has 4, or 24 strands where it has 12, move R1 by +1.0 % and +0.7 %, both upward;
+its DC resistance meets a square count of the drawn metal within 1 %), and the field
+solve's does too (metal faces at 2.6 um where they were 3.5 um: R1 -0.7 %, L1 +0.1 %,
+k -0.2 %).  The field solve's R_ac/R_dc of the primary is 1.63, about what a strip's
+perimeter alone gives at this skin depth (0.63 um) with no crowding to its edges or to
+the facing winding; the PEEC's is 2.1 (2.2 with the coil's capacitance), as a coupled
+winding's proximity effect would make it.  So the transformer stands in the unmet list
+(`spec/deliverables.toml`, item `xfmr_model`) with R1 at +38 % after three recorded
+attempts (the lead region meshed as drawn; the field solve's thickness term corrected;
+both sides' meshes refined); `make xfmr` exits 1, and `make` goes on (a miss is a
+measured figure, not a broken flow).
 From issue 6 to 14 the tolerance stood at 6 % on the claim that the field solve's surface
 impedance is itself off by more than 3 % on 3-um TopMetal2; an independent check (issue
 15) found the field solve good to ~1.5 % at 21 GHz and the error in the model's lead
@@ -255,17 +308,23 @@ secondary wound the other way round fails.
 
 | ring | L1 [pH] | Q1 | L2 [pH] | Q2 |
 |---|---|---|---|---|
-| slit through all layers (drawn), mesh 1.75 | 178.6 | 19.7 | 238.0 | 15.7 |
-| slit closed in Metal1 (a shorted turn), mesh 1.75 | 162.5 (-9.0 %) [-8.5 %] | 10.6 (-46 %) [-41 %] | 222.7 (-6.4 %) | 10.5 (-33 %) |
-| slit through all layers (drawn), mesh 1.15 | 178.9 | 19.8 | 238.6 | 16.0 |
-| no ring, mesh 1.15 | 176.6 (drawn: +1.3 %) | 20.5 (drawn: -3.4 %) | 236.3 | 16.1 |
+| slit through all layers (drawn), mesh 1.75 | 179.4 | 19.6 | 239.0 | 15.0 |
+| slit closed in Metal1 (a shorted turn), mesh 1.75 | 163.3 (-9.0 %) [-8.2 %] | 10.6 (-46 %) [-38 %] | 223.7 (-6.4 %) [-5.7 %] | 10.2 (-32 %) [-27 %] |
+| no ring, mesh 1.52 | 177.4 (drawn: +1.1 %) | 20.4 (drawn: -4.0 %) | 237.3 | 15.4 |
+
+(The field solves of `make em`, issue 15; the no-ring geometry was meshed finer by the
+memory guard's count.  Before issue 15, on one 1.15 mesh: drawn 178.9 / 19.8, no ring
+176.6 / 20.5.)
 
 The closed ring moves L1 and Q1 far past 3 %, so the ring changed: cutting only its Metal1
 left the p+ under the cut as a ~1 ohm bridge (PEEC: no change), and a metal-free closed p+
 ring still took 27 % off Q1 (20 % in the field solve), so the slit goes through all its
-layers.  With the slit, what is left (L1 +1.3 %, Q1 -3.4 % against no ring) is the ring's
-capacitance and its lossy sheets, no loop current (the PEEC, which holds no capacitance,
-sees nothing); the Q difference lies within the field solve's ~25 % on Q.  The ring check holds it to one slit of at most 2 um, contacts every 10 um, and no
+layers.  With the slit, what is left (L1 +1.1 %, Q1 -4 % against no ring) is the ring's
+capacitance and its lossy sheets, no loop current (the PEEC sees no change; the ring's
+capacitance in the model, 2.5 fF per primary half inside the markers, moves its L1 by only
++0.05 %: its substrate is a grounded plane at the silicon surface, which already takes
+what the ring takes in the field solve, whose silicon is a lossy dielectric); the Q
+difference lies within the field solve's ~25 % on Q.  The ring check holds it to one slit of at most 2 um, contacts every 10 um, and no
 metal loop around the coil; deleting the ring still fails it.
 
 ## Field solve (`make em`)
@@ -285,9 +344,10 @@ block's geometries and solves each of them (see the Makefile).
 - Stack from the kit ITF (`sg13g2_typ.itf`, bottom-up): the oxides merged into one slab of
   series eps_r 4.20, air above; silicon 50 ohm*cm, eps_r 11.9, 300 um, PEC below; outer
   walls PEC at max(150 um, 1.5 x layout size) from the layout, air as high.  TopMetal1/2
-  are bodies with a surface impedance from sigma = 1/(RPSQ*THICKNESS) (finite-thickness
-  corrected so a strip keeps RPSQ at DC); Metal1 and Activ (p+, `sheet` ohm/sq) are
-  resistive sheets; each TopVia2 array is one block of the arrays' conductance.
+  are bodies with a surface impedance from sigma = 1/(RPSQ*THICKNESS), each face's
+  finite-thickness factor coth(gamma t/2) (the half thickness it carries; issue 15);
+  Metal1 and Activ (p+, `sheet` ohm/sq) are resistive sheets; each TopVia2 array is one
+  block of the arrays' conductance.
 - Accuracy (sample transformer, od 82/60 um, 21 GHz): L and k move 0.3 % from a 3 to a 2 um
   mesh and 0.05 % on to 1.8 um; 1.5x the box moves L 0.2 %.  Q only to ~25 % (metal loss
   from surface impedance).

@@ -43,21 +43,24 @@ command designs).  The brief's own command, `--fc 20e9 --xi 2 --k 0.63`, runs as
 ## Hand against simulation (tt, 27 C; VTUNE 0 V / 1.2 V)
 
 Hand figures are `as built` in `size.json` (`python -m deltatank.size --fc 22.2e9 --xi 1 --k 0.63`). Simulated figures are the bench (`make`): pre-layout and post-layout (kpex 2.5D CC, de-embedded).
+The table is of the sizes as built today: issue 15 corrected the transformer model (lead
+region meshed as drawn: L1 -2.4 %, Q1 18.6 -> 17.0 at the lead ends) and re-centred vco_x
+from this command (C_F 7.1 -> 7.3 um, Cbias 7.3 -> 7.2 um, tail 66.24 -> 69.84 um).
 
 | figure | hand | pre-layout sim | post-layout sim | hand vs pre |
 |---|---|---|---|---|
-| f range [GHz] | 20.43-22.99 | 20.41-22.91 | 19.86-22.15 | +0.1 / +0.3 % |
-| tuning ratio | 1.125 | 1.123 | 1.115 | +0.2 % |
-| high / low mode | 2.25 / 2.24 | 2.21 / 2.19 | 2.19 / 2.19 | +2 % |
-| R_T [ohm] (passive tank) | 212 / 321 | 205 / 322 | 211 / 320 | +3 / 0 % |
-| Q (loaded, passive tank) | 13.2 / 16.0 | 12.8 / 16.1 | 13.5 / 16.3 | +3 / -1 % |
-| amplitude V0 [mV pk, diff.] | 497 / 858 | 434 / 733 | 424 / 733 | **+15 / +17 %** |
-| core current [mA] | 3.84 / 4.08 | 3.64 / 3.83 | 3.62 / 3.79 | +5 / +7 % |
-| n | 0.397 (DC bias) | 0.420 / 0.426 | 0.376 / 0.381 | -6 % |
-| Vbc peak [V] (eq. 3.2) | 0.15 / 0.40 | 0.11 / 0.34 | 0.10 / 0.33 | swing term +12 / +12 % (sized for 0.40) |
-| start-up to 90 % [ns] | 3.08 / 2.09 from EN (bias 0.41, then growth from the 0.08 fC kick) | 2.90 / 1.89 | 3.59 (worst) | +0.19 / +0.20 ns |
-| PN at 1 MHz [dBc/Hz] | -107.2 / -110.8 | ISF method, issue 9 | issue 9 | - |
-| PN at 10 MHz [dBc/Hz] | -127.2 / -130.8 | issue 9 | issue 9 | - |
+| f range [GHz] | 20.47-22.95 | 20.44-22.85 | 19.89-22.12 | +0.2 / +0.5 % |
+| tuning ratio | 1.121 | 1.118 | 1.112 | +0.3 % |
+| high / low mode | 2.23 / 2.24 | 2.23 / 2.23 | 2.21 / 2.23 | 0 % |
+| R_T [ohm] (passive tank) | 208 / 308 | 201 / 308 | 206 / 307 | +3 / 0 % |
+| Q (loaded, passive tank) | 13.0 / 15.6 | 12.7 / 15.5 | 13.2 / 15.9 | +2 / +1 % |
+| amplitude V0 [mV pk, diff.] | 514 / 865 | 453 / 745 | 437 / 735 | **+13 / +16 %** |
+| core current [mA] | 4.03 / 4.27 | 3.85 / 4.05 | 3.82 / 4.01 | +5 / +5 % |
+| n | 0.388 (DC bias) | 0.410 / 0.416 | 0.367 / 0.372 | -5 % |
+| Vbc peak [V] (eq. 3.2) | 0.16 / 0.40 | 0.12 / 0.34 | 0.10 / 0.32 | swing term +12 / +12 % (sized for 0.40) |
+| start-up to 90 % [ns] | 3.02 / 2.08 from EN (bias 0.41, then growth from the 0.08 fC kick) | 2.84 / 1.89 | 3.58 (worst) | +0.18 / +0.19 ns |
+| PN at 1 MHz [dBc/Hz] | -107.3 / -110.7 | ISF method, issue 9 | issue 9 | - |
+| PN at 10 MHz [dBc/Hz] | -127.3 / -130.7 | issue 9 | issue 9 | - |
 
 Sim R_T and Q come from the passive tank's sweep (`tb_modes`, -3 dB width). Hand PN is eq. (3.1)
 with F = 1 + 1/(2n) at the V0 shown. Eq. (3.5) at V0,max gives -110.8.
