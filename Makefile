@@ -23,12 +23,14 @@ SRC := blocks/$(BLOCK)/sizes.toml blocks/$(BLOCK)/$(BLOCK).spice.j2 deltatank/co
 FC := 22.2e9
 XI := 1
 
-# the extreme corners the post-layout bench runs at besides tt (spec [corners]); CI's short
-# form: typical and these two at the nominal temperature
+# the extreme corners the post-layout bench runs at besides tt (spec [corners]), at the
+# nominal temperature, and the temperature ends it runs tt at (spec [temps])
 CORNERS_X := ss ff
 CORNER_RUNS := $(addprefix corner_,$(CORNERS_X))
+TEMPS_X := -40 125
+TEMP_RUNS := $(addprefix temp_,$(TEMPS_X))
 
-.PHONY: all setup layout netlist drc lvs centroid ringcheck xfmr pex size sim postsim corners $(CORNER_RUNS) report test clean em
+.PHONY: all setup layout netlist drc lvs centroid ringcheck xfmr pex size sim postsim corners $(CORNER_RUNS) temps $(TEMP_RUNS) report test clean em
 all: report
 
 setup: .venv/.bootstrapped
@@ -85,7 +87,14 @@ $(CORNER_RUNS): corner_%: pex
 	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post_$* --dut $(RUN)/pex/$(BLOCK)_post.spice \
 	  --corner $* || [ $$? -eq 1 ]
 
-report: drc lvs centroid ringcheck xfmr size sim postsim corners
+# tt at the temperature ends (above 27 C the bench uses the run-time fix of the kit's
+# varactor card: deltatank.kit.shadow_hot_varactor); a finding, not a broken flow
+temps: $(TEMP_RUNS)
+$(TEMP_RUNS): temp_%: pex
+	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post_tt_$* --dut $(RUN)/pex/$(BLOCK)_post.spice \
+	  --corner tt --temp $* || [ $$? -eq 1 ]
+
+report: drc lvs centroid ringcheck xfmr size sim postsim corners temps
 	$(PY) -m signoff.report $(RUN)
 
 # 3-D FEM field solve of the transformer (emerge, own venv .venv-em; README "Field solve"):
@@ -98,6 +107,19 @@ em: | setup
 	for v in $(EM_VARIANTS); do \
 	  .venv-em/bin/python -m signoff.em $(RUN)/em/$$v/geom.json $(RUN)/em/$$v/result.json || exit 1; done
 	$(PY) -m signoff.xfmrcheck --store $(BLOCK) $(RUN)/em
+
+# impulse-sensitivity phase noise (deltatank.pn, README "Phase noise"): vco_x pre-layout at tt,
+# the full form (every node injected at q and q/2, 32 phases, 20 periods apart); rows 2 and 7
+# at both VTUNE ends
+.PHONY: pn pnval
+pn: | setup
+	$(PY) -m deltatank.pn --variant x --corners tt --form full --out $(RUN)/pn
+
+# the method's two validations in their full form: the 2 GHz ideal-tank oscillator against
+# eight fixed-seed noise transients of 40 us (trnoise's process, numpy's samples: within 3 dB
+# at 0.3-10 MHz), and the static case
+pnval: | setup
+	$(PY) -m deltatank.pn --validate full --out $(RUN)/pnval
 
 test: setup
 	$(PY) -m pytest -p no:cacheprovider --durations=15 tests/cases

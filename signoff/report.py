@@ -42,6 +42,8 @@ def measured(run: Path) -> list[dict]:
             base["note"] = "bench gates failed: " + ", ".join(sorted({e["gate"] for e in r["errors"]}))
         out.append({**base, "row": 1, "value": [r["f_min"], r["f_max"]] if r["f_min"] and r["f_max"] else None})
         out.append({**base, "row": 3, "value": r["i_core"]})
+        if r.get("vce_peak") is not None:          # stretch row 8 (judged at ff)
+            out.append({**base, "row": 8, "value": r["vce_peak"]})
         if r["startup"]:
             out.append({**base, "row": 4, "value": r["startup"]})
     lay = _load(run / f"{BLOCK}.json")
@@ -140,14 +142,14 @@ def render(run: Path) -> tuple[str, list[dict]]:
     text, _ = spec.report(meas)
     corner_runs = {k: v for k, v in bench_runs(run).items() if k.startswith("post_")}
     if corner_runs:
-        L += ["", "## Post-layout at the extreme corners (27 C)", "",
-              "| corner | f VTUNE 0 / 1.2 V [GHz] | amplitude min [mV] | current [mA] | Vbc peak [V] | bench |",
-              "|---|---|---|---|---|---|"]
+        L += ["", "## Post-layout at the extreme corners and temperatures", "",
+              "| corner | temp [C] | f VTUNE 0 / 1.2 V [GHz] | amplitude min [mV] | current [mA] | Vbc peak [V] "
+              "| Vce peak [V] | bench |", "|---|---|---|---|---|---|---|---|"]
         for k, r in corner_runs.items():
             pb = {p["vtune"]: p for p in r["points"] if p["tmax"] == max(q["tmax"] for q in r["points"])}
-            L.append(f"| {r['corner']} | {' / '.join(_f(pb[v].get('freq'), 1e9) for v in sorted(pb))} | "
+            L.append(f"| {r['corner']} | {r['temp']:g} | {' / '.join(_f(pb[v].get('freq'), 1e9) for v in sorted(pb))} | "
                      f"{_f(r['amp_min'], 1e-3, '{:.0f}')} | {_f(r['i_core'], 1e-3, '{:.2f}')} | "
-                     f"{_f(r.get('vbc_peak'), 1, '{:.3f}')} | "
+                     f"{_f(r.get('vbc_peak'), 1, '{:.3f}')} | {_f(r.get('vce_peak'), 1, '{:.3f}')} | "
                      + ("pass" if r["ok"] else "FAIL: " + "; ".join(f"[{e['gate']}] {e['msg']}" for e in r["errors"]))
                      + " |")
     L += ["", "## Specification", "", "```", text, "",

@@ -39,9 +39,9 @@ PORTS = ["VCC", "GND", "OUTP", "OUTN", "VTUNE", "VB", "EN"]     # vco_x's pin or
 
 def base_nodes(dut: Path) -> dict:
     """The bench's names of the pair's base nodes, {"OUTP": base of the device whose
-    collector is OUTP, "OUTN": ...}, found by walking the DUT netlist from its vco_x
-    subckt down to the npn13G2 instances (pre-layout x1.b1; post-layout the extracted
-    net inside the parasitic subckt, e.g. x1.xpex.kpex_11)."""
+    collector is OUTP, "OUTN": ..., "E": the pair's common emitter}, found by walking the
+    DUT netlist from its vco_x subckt down to the npn13G2 instances (pre-layout x1.b1,
+    x1.e; post-layout the extracted nets inside the parasitic subckt, e.g. x1.xpex.kpex_11)."""
     subs, cur = {}, None
     for raw in Path(dut).read_text().splitlines():
         tok = raw.split()
@@ -66,13 +66,14 @@ def base_nodes(dut: Path) -> dict:
             nodes = [netmap.get(x.lower(), f"{path}.{x.lower()}") for x in nodes[:-1]]
             if model == "npn13g2" and nodes[0] in ("outp", "outn"):
                 found.setdefault(nodes[0].upper(), nodes[1])
+                found.setdefault("E", nodes[2])
             elif model in subs:
                 walk(model, f"{path}.{tok[0].lower()}", dict(zip(subs[model]["ports"], nodes)))
 
     if "vco_x" not in subs:
         raise ValueError(f"{dut}: no .subckt vco_x")
     walk("vco_x", "x1", {p.lower(): p.lower() for p in PORTS} | {"gnd": "0"})
-    if set(found) != {"OUTP", "OUTN"}:
+    if set(found) != {"OUTP", "OUTN", "E"}:
         raise ValueError(f"{dut}: no npn13G2 with its collector on OUTP and OUTN")
     return found
 
@@ -101,6 +102,8 @@ def modes(run_dir: Path, dut: Path, corner: str, vtune: float, temp: float = TEM
     impedance peak, the high mode the next one; ratio None when no second peak lies in
     the sweep (then the high mode is above its end)."""
     run_dir = runs.fresh(run_dir)
+    if temp > kit.HOT_VARACTOR_ABOVE:           # the kit's varactor card fails hot: fixed copy
+        kit.shadow_hot_varactor(run_dir)
     deck = run_dir / "tb_modes.spice"
     deck.write_text(modes_deck_text(dut, corner, vtune, temp))
     proc = runs.ngspice(deck)
@@ -140,12 +143,14 @@ def judge_modes(ms: list[dict]) -> list[dict]:
     return errors
 
 
-def measure_point(t, vd, icc, ien, tstop: float, vbc=None, vbd=None) -> dict:
+def measure_point(t, vd, icc, ien, tstop: float, vbc=None, vbd=None, vce=None) -> dict:
     """The figures of one waveform: f, amplitude, start-up, current, settling, and whether
     the transient reached tstop.  icc and ien are the currents drawn from VCC and EN;
     vbc the pair's base-collector voltages (one row per side), vbd the differential base
     swing: the peak Vbc over the last window and the swing ratio n of eq. (3.3), the base
-    swing's fundamental over the collectors'."""
+    swing's fundamental over the collectors'; vce the pair's collector-emitter voltages
+    (one row per side): their peak over the last window (stretch row 8, held under the
+    npn13G2's breakdown region)."""
     w = LIM["window"]
     pt = {"t_end": float(t[-1]), "reached": bool(t[-1] >= tstop * (1 - 1e-9)),
           "freq": None, "amp": None, "startup": None, "settle": None}
@@ -166,6 +171,8 @@ def measure_point(t, vd, icc, ien, tstop: float, vbc=None, vbd=None) -> dict:
         peaks = [float(np.max(v[m])) for v in vbc]
         side = int(np.argmax(peaks))
         pt["vbc_peak"], pt["vbc_side"] = peaks[side], PORTS[2 + side]
+    if vce is not None:
+        pt["vce_peak"] = float(max(np.max(v[m]) for v in vce))
     if vbd is not None:
         pt["n"] = measure.fundamental(t[m], vbd[m], st["freq"]) / measure.fundamental(t[m], vd[m], st["freq"])
     try:
@@ -187,6 +194,8 @@ def settled(pt: dict) -> bool:
 def simulate(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float, temp: float,
              tstop: float) -> dict:
     run_dir = runs.fresh(run_dir)
+    if temp > kit.HOT_VARACTOR_ABOVE:           # the kit's varactor card fails hot: fixed copy
+        kit.shadow_hot_varactor(run_dir)
     deck = run_dir / "tb_startup.spice"
     deck.write_text(deck_text(dut, corner, vtune, tmax, temp, tstop))
     proc = runs.ngspice(deck)
@@ -199,7 +208,7 @@ def simulate(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float, t
     d = np.loadtxt(wave, skiprows=1, ndmin=2)
     # source currents flow into the + node: negate for the current drawn
     return {**base, **measure_point(d[:, 0], d[:, 1], -d[:, 2], -d[:, 3], tstop,
-                                    vbc=(d[:, 4], d[:, 5]), vbd=d[:, 6])}
+                                    vbc=(d[:, 4], d[:, 5]), vbd=d[:, 6], vce=(d[:, 7], d[:, 8]))}
 
 
 def run_point(run_dir: Path, dut: Path, corner: str, vtune: float, tmax: float,
@@ -283,8 +292,9 @@ def aggregate(points: list[dict]) -> dict:
     cur = [p["i_core"] for p in pts if "i_core" in p]
     st = [p["startup"] for p in pts]
     vbc = [p["vbc_peak"] for p in pts if p.get("vbc_peak") is not None]
+    vce = [p["vce_peak"] for p in pts if p.get("vce_peak") is not None]
     return {"f_min": min(fs, default=None), "f_max": max(fs, default=None),
-            "vbc_peak": max(vbc, default=None),
+            "vbc_peak": max(vbc, default=None), "vce_peak": max(vce, default=None),
             "amp_min": min(amps, default=None), "i_core": max(cur, default=None),
             "startup": max(st) if st and all(s is not None for s in st) else None}
 
@@ -324,11 +334,14 @@ def main(argv=None) -> int:
     ap.add_argument("--out", required=True, help="run folder of this bench")
     ap.add_argument("--dut", default=None, help="DUT netlist (default: pre-layout from sizes.toml)")
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", type=int, default=TEMP, help=f"C (default {TEMP:g}; spec [temps])")
     a = ap.parse_args(argv)
     try:
         if a.dut and not Path(a.dut).is_file():
             raise ValueError(f"no DUT netlist {a.dut}")
-        s = bench(Path(a.out), Path(a.dut) if a.dut else None, a.corner)
+        if a.temp not in _SPEC["temps"]["all"]:
+            raise ValueError(f"temperature {a.temp:g} C is not one of spec [temps] all {_SPEC['temps']['all']}")
+        s = bench(Path(a.out), Path(a.dut) if a.dut else None, a.corner, temp=a.temp)
     except (ValueError, RuntimeError, OSError) as exc:
         print(f"bench: {exc}", file=sys.stderr)
         return 2
@@ -338,7 +351,8 @@ def main(argv=None) -> int:
         amp = f"{p['amp']*1e3:.0f} mV" if p["amp"] is not None else "-"
         print(f"VTUNE={p['vtune']:.1f} tmax={p['tmax']*1e15:.0f}fs tstop={p['tstop']*1e9:g}ns  f={f}  "
               f"A={amp}  I={p.get('i_core', float('nan'))*1e3:.2f} mA  startup={su}  "
-              f"Vbc={p.get('vbc_peak', float('nan')):.3f} V  n={p.get('n', float('nan')):.3f}")
+              f"Vbc={p.get('vbc_peak', float('nan')):.3f} V  Vce={p.get('vce_peak', float('nan')):.3f} V  "
+              f"n={p.get('n', float('nan')):.3f}")
     for e in s["errors"]:
         print(f"FAIL [{e['gate']}]: {e['msg']}")
     return 0 if s["ok"] else 1

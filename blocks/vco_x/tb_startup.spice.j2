@@ -27,7 +27,10 @@ let vd = v(OUTP) - v(OUTN)
 let vbc_p = v({{ base.OUTP }}) - v(OUTP)
 let vbc_n = v({{ base.OUTN }}) - v(OUTN)
 let vbd = v({{ base.OUTP }}) - v({{ base.OUTN }})
-wrdata wave.txt vd i(Vcc) i(Ven) vbc_p vbc_n vbd
+* collector-emitter voltage of each side (stretch row 8: held under BVceo ~1.6 V)
+let vce_p = v(OUTP) - v({{ base.E }})
+let vce_n = v(OUTN) - v({{ base.E }})
+wrdata wave.txt vd i(Vcc) i(Ven) vbc_p vbc_n vbd vce_p vce_n
 * ngspice's own figures over the last window, for the cross-check of the Python ones
 meas tran vd_max max vd from={{ tstop - window }} to={{ tstop }}
 meas tran vd_min min vd from={{ tstop - window }} to={{ tstop }}
@@ -35,7 +38,9 @@ meas tran icc_avg avg i(Vcc) from={{ tstop - window }} to={{ tstop }}
 meas tran ien_avg avg i(Ven) from={{ tstop - window }} to={{ tstop }}
 meas tran vbcp_max max vbc_p from={{ tstop - window }} to={{ tstop }}
 meas tran vbcn_max max vbc_n from={{ tstop - window }} to={{ tstop }}
-print vd_max vd_min icc_avg ien_avg vbcp_max vbcn_max > meas.txt
+meas tran vcep_max max vce_p from={{ tstop - window }} to={{ tstop }}
+meas tran vcen_max max vce_n from={{ tstop - window }} to={{ tstop }}
+print vd_max vd_min icc_avg ien_avg vbcp_max vbcn_max vcep_max vcen_max > meas.txt
 quit
 .endc
 .end

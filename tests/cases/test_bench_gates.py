@@ -71,6 +71,10 @@ def test_vbc_peak_is_the_larger_side_over_the_last_window():
     q = bench.measure_point(t, v, i, 0 * i, tstop, vbc=(0.05 + 0.3 * np.sin(2 * np.pi * 21e9 * t),
                                                       0.1 + 0.2 * np.sin(2 * np.pi * 21e9 * t)), vbd=-0.4 * v)
     assert q["vbc_peak"] == pytest.approx(0.35, abs=1e-3) and q["vbc_side"] == "OUTP"
+    # Vce: the larger side's peak over the last window, not before it
+    r = bench.measure_point(t, v, i, 0 * i, tstop, vce=(1.2 + 0.3 * np.sin(2 * np.pi * 21e9 * t) + early,
+                                                      1.2 + 0.4 * np.sin(2 * np.pi * 21e9 * t)))
+    assert r["vce_peak"] == pytest.approx(1.6, abs=1e-3)
 
 
 def test_startup_limit_is_the_briefs_row_4():
@@ -167,14 +171,15 @@ def test_an_unsettled_point_is_run_longer_by_a_count_then_fails(monkeypatch, tmp
 
 
 def test_worst_case_aggregation_on_a_crafted_set():
-    pts = [point(vtune=0.0, freq=20.5e9, amp=0.9, i_core=4.0e-3, startup=3e-9, vbc_peak=0.1),
-           point(vtune=0.6, freq=21.5e9, amp=0.5, i_core=6.0e-3, startup=2e-9, vbc_peak=0.3),
-           point(vtune=1.2, freq=22.5e9, amp=1.2, i_core=5.0e-3, startup=5e-9, vbc_peak=0.2),
+    pts = [point(vtune=0.0, freq=20.5e9, amp=0.9, i_core=4.0e-3, startup=3e-9, vbc_peak=0.1, vce_peak=1.5),
+           point(vtune=0.6, freq=21.5e9, amp=0.5, i_core=6.0e-3, startup=2e-9, vbc_peak=0.3, vce_peak=1.3),
+           point(vtune=1.2, freq=22.5e9, amp=1.2, i_core=5.0e-3, startup=5e-9, vbc_peak=0.2, vce_peak=1.4),
            # the tmax/2 twins are checks, never figures: extremes here must not leak out
-           point(vtune=0.0, tmax=TMAX / 2, freq=10e9, amp=0.1, i_core=9e-3, startup=9e-9, vbc_peak=0.9)]
+           point(vtune=0.0, tmax=TMAX / 2, freq=10e9, amp=0.1, i_core=9e-3, startup=9e-9, vbc_peak=0.9,
+                 vce_peak=1.9)]
     a = bench.aggregate(pts)
     assert a == {"f_min": 20.5e9, "f_max": 22.5e9, "amp_min": 0.5, "i_core": 6.0e-3, "startup": 5e-9,
-                 "vbc_peak": 0.3}
+                 "vbc_peak": 0.3, "vce_peak": 1.5}
     pts[1]["startup"] = None
     assert bench.aggregate(pts)["startup"] is None
 

@@ -130,6 +130,18 @@ def test_vbc_peak_agrees_with_ngspice_meas(spine):
         assert vbc_agrees(p, m), (view, p["vtune"], p["vbc_peak"], p["vbc_side"], m)
 
 
+def test_vce_peak_agrees_with_ngspice_meas(spine):
+    """Stretch row 8's figure: the bench's Vce peak (numpy, both sides) against ngspice's
+    meas max of each side, the larger of the two; and the run's worst is its largest."""
+    for view, p in points(spine):
+        m = ind.read_meas(f"{p['dir']}/meas.txt")
+        assert meas_agrees(p["vce_peak"], max(m["vcep_max"], m["vcen_max"])), (view, p["vtune"], p["vce_peak"], m)
+        assert p["vce_peak"] > 1.0          # VCC plus half the swing less VE: a sign or a node slip is far off
+    for view in ("pre", "post"):
+        r = load(spine / view / "results.json")
+        assert r["vce_peak"] == max(p["vce_peak"] for p in r["points"] if p["tmax"] == LIM["tmax"])
+
+
 def test_swing_ratio_agrees_with_the_fft(spine):
     for view, p in points(spine):
         t, vd, vbd = ind.read_base(p["dir"])
@@ -183,7 +195,7 @@ def test_area_agrees_with_an_independent_reader_of_the_gds(spine):
 def test_report_rows_carry_the_bench_figures(spine):
     meas = load(spine / "measured.json")
     post = load(spine / "post" / "results.json")
-    by = {m["row"]: m for m in meas if m.get("view") == "post" and m.get("corner") == "tt"}
+    by = {m["row"]: m for m in meas if m.get("view") == "post" and m.get("corner") == "tt" and m.get("temp") == 27}
     assert by[1]["value"] == [post["f_min"], post["f_max"]]
     assert by[3]["value"] == post["i_core"]
     assert by[4]["value"] == post["startup"]

@@ -46,7 +46,7 @@ def test_the_kick_and_the_enable_ramp_are_the_bench_decks():
     amplitude x (width + (rise + fall)/2), from EN) and EN's ramp, read from the rendered
     deck."""
     deck = bench.deck_text(REPO / "dut.spice", "tt", 0.0, B["tmax"], 27, B["tstop"],
-                           base={"OUTP": "x1.b1", "OUTN": "x1.b2"})
+                           base={"OUTP": "x1.b1", "OUTN": "x1.b2", "E": "x1.e"})
     m = re.search(r"^Ikick\s+0\s+OUTP\s+pulse\(([^)]*)\)", deck, re.M | re.I)
     v1, v2, td, tr, tf, pw = (spice_num(x) for x in m[1].split()[:6])
     assert v1 == 0 and td == pytest.approx(B["t_en"])

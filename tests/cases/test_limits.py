@@ -40,7 +40,7 @@ def test_the_spec_holds_the_values_written_here():
 def deck(corner="tt", vtune=0.0, tmax=None, temp=None, tstop=None):
     return bench.deck_text(REPO / "dut.spice", corner, vtune, tmax or B["tmax"],
                            RAW["temps"]["nominal"] if temp is None else temp, tstop or B["tstop"],
-                           base={"OUTP": "x1.b1", "OUTN": "x1.b2"})
+                           base={"OUTP": "x1.b1", "OUTN": "x1.b2", "E": "x1.e"})
 
 
 def test_brief_conditions():
@@ -72,7 +72,7 @@ def test_the_rendered_deck_carries_the_specs_conditions(corner):
     ven = re.search(r"^Ven EN 0 pwl\(0 0 (\S+) 0 (\S+) (\S+)\)", text, re.M)
     assert float(ven[1]) == 0.2e-9 and float(ven[3]) == 1.2
     frm = [float(x) for x in re.findall(r"from=(\S+)", text)]
-    assert len(frm) == 6 and frm == pytest.approx([10e-9] * 6)
+    assert len(frm) == 8 and frm == pytest.approx([10e-9] * 8)
 
 
 @pytest.mark.parametrize("vtune, text", [(0.0, "0.0"), (1.2, "1.2")])

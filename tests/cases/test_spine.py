@@ -42,7 +42,7 @@ def test_post_layout_bench_oscillates_near_the_pre_layout_figures(spine):
 def test_report_shows_pre_and_post_and_the_unmet_list(spine):
     md = (spine / "report.md").read_text()
     assert "| hand | pre-layout | post-layout |" in md and "not run" not in md
-    assert "UNMET LIST" in md and "## Post-layout at the extreme corners" in md
+    assert "UNMET LIST" in md and "## Post-layout at the extreme corners and temperatures" in md
     measured = load(spine / "measured.json")
     _, unmet = spec.report(measured)
     ids = {u["id"] for u in unmet}
@@ -54,18 +54,23 @@ def test_report_shows_pre_and_post_and_the_unmet_list(spine):
 
 def test_rows_are_measured_at_typical_and_two_extreme_corners(spine):
     """The post-layout bench runs at tt and at the extreme corners ss and ff (make's
-    corners step); rows 1 and 3 carry an entry from each, with the bench's own figures,
-    and a corner whose gates failed says so in its entry."""
+    corners step), and tt at -40 and 125 C (its temps step); rows 1 and 3 carry an entry
+    from each, with the bench's own figures, and a run whose gates failed says so in its
+    entry."""
     measured = load(spine / "measured.json")
-    for corner, folder in (("tt", "post"), ("ss", "post_ss"), ("ff", "post_ff")):
+    runs_ = (("tt", 27, "post"), ("ss", 27, "post_ss"), ("ff", 27, "post_ff"),
+             ("tt", -40, "post_tt_-40"), ("tt", 125, "post_tt_125"))
+    for corner, temp, folder in runs_:
         r = load(spine / folder / "results.json")
-        assert r["corner"] == corner and r["temp"] == 27
+        assert r["corner"] == corner and r["temp"] == temp
         for row, value in ((1, [r["f_min"], r["f_max"]] if r["f_min"] else None), (3, r["i_core"])):
-            hits = [m for m in measured if m["row"] == row and m["view"] == "post" and m["corner"] == corner]
-            assert len(hits) == 1 and hits[0]["value"] == value and hits[0]["temp"] == 27, (row, corner, hits)
+            hits = [m for m in measured if m["row"] == row and m["view"] == "post" and m["corner"] == corner
+                    and m["temp"] == temp]
+            assert len(hits) == 1 and hits[0]["value"] == value, (row, corner, temp, hits)
             assert ("note" in hits[0]) == (not r["ok"]), hits[0]
-    # each corner really ran its own kit sections (not tt's again)
-    for corner, folder in (("ss", "post_ss"), ("ff", "post_ff")):
+    # each run really ran its own kit sections and temperature (not tt/27's again)
+    for corner, temp, folder in runs_[1:]:
         r = load(spine / folder / "results.json")
         deck = (Path(r["points"][0]["dir"]) / "tb_startup.spice").read_text()
         assert f".lib cornerHBT.lib {spec.limits()['corners'][corner]['hbt']}" in deck
+        assert f".option temp={temp:g} tnom=27" in deck

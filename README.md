@@ -39,6 +39,7 @@ No HOME of its own is needed.
 | `size` | milestone-1 hand analysis: the thesis's equations on the transformer model and kit runs; the design and the hand figures of the sizes as built | `python -m deltatank.size` |
 | `sim`, `postsim` | bench at tt, 27 C, 1.2 V: start-up, f and amplitude at VTUNE 0 / 1.2 V, current; every point settled and again at tmax/2; the passive tank's two modes | `blocks/vco_x/bench.py` |
 | `corners` | the post-layout bench at the extreme corners ss and ff (27 C); a gate failing there is a finding for the unmet list, not a broken flow | `blocks/vco_x/bench.py --corner` |
+| `temps` | the post-layout bench at tt, -40 and 125 C (above 27 C with the run-time fix of the kit's varactor card, see Notes); a finding, not a broken flow | `blocks/vco_x/bench.py --temp` |
 | `report` | hand, pre- and post-layout figures side by side, the extreme corners, spec table, unmet list | `signoff/report.py` |
 
 `RUN=dir` puts a flow's outputs in another run folder (default `runs/vco_x`); runs are never
@@ -83,6 +84,7 @@ Every reported figure is also computed a second, independent way in the tests
 (`tests/cases/test_crosscheck.py`): f by FFT against zero crossings (0.1 %), amplitude and
 current by ngspice's own `meas` in the deck (1 %, sign included), the Vbc peak by `meas`
 of the side the bench names (and that side must be the larger: a min-for-max plant fails),
+the Vce peak (stretch row 8, at ff) by `meas` of both sides,
 the swing ratio n (the bases' fundamental over the collectors') by a ratio of FFT lines,
 start-up by the analytic-signal envelope, area by another library (gdstk) reading the
 written GDS.  The bench finds
@@ -137,6 +139,84 @@ off from the varactor wells) (`tests/cases/test_faults.py`,
 `tests/cases/test_layout_faults.py`).  The tail fault's phase-noise half waits for the
 phase-noise command and stands in the unmet list.
 
+## Phase noise
+
+```
+python -m deltatank.pn --variant x --corners tt [--dut NETLIST] --out DIR [--form full|short]
+python -m deltatank.pn --validate short|full --out DIR
+make pn        # vco_x pre-layout at tt, the full form
+make pnval     # both validations, the full form
+```
+
+`deltatank/pn.py`: impulse-sensitivity phase noise (Hajimiri-Lee 1998), since ngspice has no
+periodic noise analysis and its devices are silent in `.tran`.
+
+- ISF by charge injection: a PWL current source in the bench deck (`blocks/vco_x/tb_pn.spice.j2`)
+  pushes triangular charge packets (base 2 % of the period) into one node at 32 phases of the
+  period, spaced enough periods apart for the amplitude to recover; a reference run with the
+  same source at zero amplitude has the same breakpoints.  The phase step of each packet comes
+  from the rising zero crossings against the reference's; g(phi) = dphi/dq.  Each node also runs
+  at q/2 (full form): the steps must halve.
+- Noise densities at frozen bias points: at each of the 32 phases the reference's node voltages
+  are clamped by ideal sources and `.noise` runs at f0 with the output
+  v(sense) = sum_k g_k(phi) i(Vclamp_k), so ngspice's per-device contributions are each source's
+  g^2 S_i(phi), its currents into several nodes added with their signs.
+- L(df) = 10 log10(sum_s mean_phi[g^2 S_s] / (2 (2 pi df)^2)), one-sided, 1/f^2 region; each
+  source's share printed.  Left out (module text): 1/f^3 (flicker upconversion), AM-PM beyond
+  the packets' own recovery, densities away from f0, the bench's supply noise.
+- vco_x nodes injected: collectors, bases, emitter (tail), varactor gates (RG) and the mirror's
+  gate; the transformer's loss resistors reach the clamps through its windings (their Norton
+  form at f0).  The short form (CI) injects one side and takes the other as its mirror image
+  half a period later, at q only, 10 periods apart (a packet on the varactor gates sets the
+  gates' common mode, which decays with ~1 ns: 60 periods apart gave the gates' rms g within
+  2 %); the full form injects all eight nodes at q and q/2, 20 periods apart.
+- `--variant xdb` stops with one line (XDB does not exist yet); bad input: one line, exit 2,
+  nothing written.  The thesis's -137 dBc/Hz is printed for comparison only.
+
+Validation (`tests/cases/test_pn.py`):
+1. static case (`templates/pn_static.spice.j2`): a capacitor node with 1 Gohm to ground; a packet
+   steps it by q/C and the step stays, so g = 1/C, and the node integrates the resistor's
+   noise as a phase integrates g i.  The whole chain (packets, steps, clamp and `.noise`,
+   combination) reproduces ngspice's own `.noise` of the unclamped node and the closed form
+   within 0.1 dB at 0.1, 1 and 10 MHz (seen: 0.0002 dB).  Its two-node form (a resistor
+   between two such nodes, output their difference) checks that a source entering two nodes
+   with opposite signs is added with its signs (the resistor counts (2/C)^2 4kT/R; seen 0.0002 dB).
+2. an ideal-tank oscillator at 2 GHz (`templates/pn_osc2g.spice.j2`: L, C, loss R, tanh
+   transconductor) with a stationary noise current across the tank and a cyclostationary one
+   (on only near the positive peak, where g is small; leaving its modulation out would be
+   2.4 dB off): the ISF prediction against the phase of fixed-seed noise transients (phase
+   from zero crossings, Welch PSD of its first difference) within 3 dB, at 1, 3 and 10 MHz
+   (CI: 4 runs of 10 us; seen -1.12, +0.11, +0.37 dB, ISF minus brute force).  The noise is trnoise's process (Gaussian samples every NT,
+   linearly interpolated) with numpy's samples from fixed seeds, read by XSPICE
+   `filesource`: ngspice 45's trnoise could not be seeded here (`setseed`, also with `reset`
+   or `mc_source`; `set rndseed` in `.spiceinit`; `.option seed`; `ngspice -D rndseed`: two
+   runs of one deck and seed differed).  With ngspice's own trnoise (not reproducible) the
+   same comparison gave +0.01, -0.79 and +0.06 dB.
+
+vco_x at tt, short form (L at 1 MHz; 10 MHz is 20 dB below in this 1/f^2 form):
+
+| view | VTUNE 0 V | VTUNE 1.2 V |
+|---|---|---|
+| pre-layout | -97.0 dBc/Hz (20.44 GHz) | -103.4 dBc/Hz (22.85 GHz) |
+| post-layout (kpex of the current layout) | -97.3 dBc/Hz (19.90 GHz) | -104.4 dBc/Hz (22.12 GHz) |
+
+Row 2 (-100 dBc/Hz) is missed at VTUNE 0 by ~3 dB.  At VTUNE 0 the largest shares are the
+varactor gates' DC returns RG (~23-25 %), the varactors' own well and end resistances (~32 %)
+and the transformer's loss (~15 %); at 1.2 V the pair (base resistances, collector shot noise,
+~50 %).  RG and the varactors' well resistance reach the phase through the gates' common mode:
+it moves the varactors' capacitance, i.e. frequency noise (their ISF is mostly a DC part, and
+g ~ 2 pi K R_G/2 with K the gates' tuning slope, ~2 GHz/V: ~1.3e13 rad/C, seen 1.6e13), which
+eq. (3.1)/(3.5) leave out; the hand figure was -107.3.  A smaller RG lowers it (the share goes
+as RG).  The full form (`make pn`: all eight nodes at q and q/2, 20 periods apart) ran once at VTUNE 0
+only (pre-layout, ~8 min on 6 cores): -97.7 dBc/Hz, 0.7 dB below the short form.  Its q/2 runs
+show that on vco_x the single phase steps are not yet read to the validation oscillator's 3 %:
+g(q) and g(q/2) differ by 5-22 % rms on the gates, collectors and bases (41 % on the emitter),
+while their mean squares -- what L uses -- agree within 0.5 dB (1.3 dB on E and G, whose shares
+are small).  The packets (0.5 % of each node's charge) against the reading's floor at a 0.1 ps
+timestep need a closer look (larger packets, a longer read) before the per-phase ISF of vco_x
+is quoted.  Not yet done: the post-layout figures into the spine (rows 2, 7, 10) and
+the quarter-tail fault's phase-noise test.
+
 ## Specification, the ledger and the unmet list
 
 `spec/spec.toml` holds the brief's ten rows; `spec/deliverables.toml` (the ledger) every
@@ -153,13 +233,26 @@ its proof does not exist yet; the next release's cells are in it, marked.  It is
 only when all are.  No release is cut while it holds an entry.  Rows hold over their whole
 `need`: rows 1 and 3 at tt, ss and ff and at -40, 27 and 125 C; rows 1, 2, 3 and 6 for
 each VCO variant (vco_x and vco_xdb).  CI measures them post-layout at tt and at the two
-extreme corners ss and ff (27 C; `make corners`).
+extreme corners ss and ff (27 C; `make corners`) and at tt at -40 and 125 C (`make temps`).
 
 `python -m deltatank.spec runs/vco_x/measured.json` prints the specification table of a
 run; `python -m deltatank.ledger runs/vco_x` the unmet list as far as it can be judged
 without running the tests (`make`'s report prints it too).
 
 ## Notes
+
+- The kit's varactor card fails hot: `sg13_hv_svaricap`'s well-substrate diode
+  (`$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_svaricaphv_mod.lib:82`,
+  `.model dsubw d ... vj = 0.1 ... php = 0.457`) has a bottom built-in potential of 0.1 V,
+  which ngspice's temperature scaling drives to NaN above ~85 C; with the well
+  reverse-biased the transient stops at t = 0 ("Timestep too small ... dsubw").  Above
+  27 C the bench writes a fixed copy into each run folder (`deltatank.kit.shadow_hot_varactor`:
+  cornerMOShv.lib with its includes pointed back at the kit but for the varactor cards,
+  whose copies carry the junction's own sidewall potential 0.457 V as vj); ngspice takes
+  the library in the deck's folder before its sourcepath.  Nothing is committed or
+  written into the kit.  At 27 C the fixed varactor's C and Q equal the kit's to 1e-9;
+  at 125 C the kit's card stops and the copy runs (`tests/cases/test_hot_varactor.py`).
+  The mismatch sections' card (`sg13g2_svaricaphv_mod_mismatch.lib:86`) gets the same fix.
 
 - The kit's inductor has no SPICE model; the transformer model is the project's own
   (section "Transformer model and field solve").
