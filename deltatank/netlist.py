@@ -63,3 +63,40 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+def kit_instances(dut: Path, top: str, ports: list[str], prefix: str = "x1") -> list[tuple]:
+    """Every kit instance (an X line whose model no subckt of the file defines) under the
+    subckt ``top`` of a netlist, flattened as a bench that instantiates ``top`` as
+    ``prefix`` names them: [(instance path, model, nodes)], all lower case; the top's
+    ports keep their names (gnd is node 0).  Pre-layout that is x1.b1, post-layout the
+    extracted nets inside the parasitic subckt (x1.xpex.kpex_11)."""
+    subs, cur = {}, None
+    for raw in Path(dut).read_text().splitlines():
+        tok = raw.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            cur = tok[1].lower()
+            subs[cur] = {"ports": [x.lower() for x in tok[2:] if "=" not in x], "lines": []}
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur:
+            subs[cur]["lines"].append(tok)
+    if top not in subs:
+        raise ValueError(f"{dut}: no .subckt {top}")
+    found = []
+
+    def walk(sub, path, netmap):
+        for tok in subs[sub]["lines"]:
+            if not tok[0].lower().startswith("x"):
+                continue
+            nodes = [x for x in tok[1:] if "=" not in x]
+            model = nodes[-1].lower()
+            nodes = [netmap.get(x.lower(), f"{path}.{x.lower()}") for x in nodes[:-1]]
+            if model in subs:
+                walk(model, f"{path}.{tok[0].lower()}", dict(zip(subs[model]["ports"], nodes)))
+            else:
+                found.append((f"{path}.{tok[0].lower()}", model, nodes))
+    walk(top, prefix, {p.lower(): p.lower() for p in ports} | {"gnd": "0"})
+    return found

@@ -56,7 +56,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import measure, runs
+from . import measure, netlist, runs
 
 N_PHASES = 32
 K_B = 1.380649e-23
@@ -569,39 +569,11 @@ OFFSETS = (1e6, 10e6)         # Hz: rows 2 and 7
 
 
 def _netlist_instances(dut: Path, paths: bool = False) -> list[tuple]:
-    """(model, nodes as the bench names them) of every kit instance under vco_x, walking
-    the subckts as blocks/vco_x/bench.base_nodes does."""
-    subs, cur = {}, None
-    for raw in Path(dut).read_text().splitlines():
-        tok = raw.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if tok[0].lower() == ".subckt":
-            cur = tok[1].lower()
-            subs[cur] = {"ports": [x.lower() for x in tok[2:] if "=" not in x], "lines": []}
-        elif tok[0].lower() == ".ends":
-            cur = None
-        elif cur:
-            subs[cur]["lines"].append(tok)
-    if "vco_x" not in subs:
-        raise ValueError(f"{dut}: no .subckt vco_x")
-    found = []
-
-    def walk(sub, path, netmap):
-        for tok in subs[sub]["lines"]:
-            if not tok[0].lower().startswith("x"):
-                continue
-            nodes = [x for x in tok[1:] if "=" not in x]
-            model = nodes[-1].lower()
-            nodes = [netmap.get(x.lower(), f"{path}.{x.lower()}") for x in nodes[:-1]]
-            if model in subs:
-                walk(model, f"{path}.{tok[0].lower()}", dict(zip(subs[model]["ports"], nodes)))
-            else:
-                inst = f"{path}.{tok[0].lower()}"
-                found.append((inst, model, nodes) if paths else (model, nodes))
+    """(model, nodes as the bench names them) of every kit instance under vco_x (with its
+    instance path first when ``paths``), as blocks/vco_x/bench.base_nodes walks them."""
     ports = ["vcc", "gnd", "outp", "outn", "vtune", "vb", "en"]
-    walk("vco_x", "x1", {p: p for p in ports} | {"gnd": "0"})
-    return found
+    found = netlist.kit_instances(dut, "vco_x", ports)
+    return found if paths else [(model, nodes) for _, model, nodes in found]
 
 
 def vco_nodes(dut: Path) -> dict:

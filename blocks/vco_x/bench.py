@@ -42,37 +42,11 @@ def base_nodes(dut: Path) -> dict:
     collector is OUTP, "OUTN": ..., "E": the pair's common emitter}, found by walking the
     DUT netlist from its vco_x subckt down to the npn13G2 instances (pre-layout x1.b1,
     x1.e; post-layout the extracted nets inside the parasitic subckt, e.g. x1.xpex.kpex_11)."""
-    subs, cur = {}, None
-    for raw in Path(dut).read_text().splitlines():
-        tok = raw.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if tok[0].lower() == ".subckt":
-            cur = tok[1].lower()
-            subs[cur] = {"ports": [x.lower() for x in tok[2:] if "=" not in x], "lines": []}
-        elif tok[0].lower() == ".ends":
-            cur = None
-        elif cur:
-            subs[cur]["lines"].append(tok)
-
     found = {}
-
-    def walk(sub, path, netmap):
-        for tok in subs[sub]["lines"]:
-            if not tok[0].lower().startswith("x"):
-                continue
-            nodes = [x for x in tok[1:] if "=" not in x]
-            model = nodes[-1].lower()
-            nodes = [netmap.get(x.lower(), f"{path}.{x.lower()}") for x in nodes[:-1]]
-            if model == "npn13g2" and nodes[0] in ("outp", "outn"):
-                found.setdefault(nodes[0].upper(), nodes[1])
-                found.setdefault("E", nodes[2])
-            elif model in subs:
-                walk(model, f"{path}.{tok[0].lower()}", dict(zip(subs[model]["ports"], nodes)))
-
-    if "vco_x" not in subs:
-        raise ValueError(f"{dut}: no .subckt vco_x")
-    walk("vco_x", "x1", {p.lower(): p.lower() for p in PORTS} | {"gnd": "0"})
+    for _, model, nodes in netlist.kit_instances(dut, "vco_x", PORTS):
+        if model == "npn13g2" and nodes[0] in ("outp", "outn"):
+            found.setdefault(nodes[0].upper(), nodes[1])
+            found.setdefault("E", nodes[2])
     if set(found) != {"OUTP", "OUTN", "E"}:
         raise ValueError(f"{dut}: no npn13G2 with its collector on OUTP and OUTN")
     return found
