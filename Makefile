@@ -94,8 +94,22 @@ $(TEMP_RUNS): temp_%: pex
 	$(PY) -m blocks.$(BLOCK).bench --out $(RUN)/post_tt_$* --dut $(RUN)/pex/$(BLOCK)_post.spice \
 	  --corner tt --temp $* || [ $$? -eq 1 ]
 
-report: drc lvs centroid ringcheck xfmr size sim postsim corners temps
+# rows 2, 7 and 10: impulse-sensitivity phase noise of the extracted netlist, the brief's
+# command at tt, ss and ff (rows 2 and 7 are judged at tt, the others are reported), in its
+# short form (one side injected, q only; deltatank.pn.FORMS), as CI runs it
+PN_CORNERS ?= tt,ss,ff
+PN_FORM ?= short
+pnpost: pex
+	$(PY) -m deltatank.pn --variant x --corners $(PN_CORNERS) --form $(PN_FORM) \
+	  --dut $(RUN)/pex/$(BLOCK)_post.spice --out $(RUN)/pn_post
+
+report: drc lvs centroid ringcheck xfmr size sim postsim corners temps pnpost
 	$(PY) -m signoff.report $(RUN)
+
+# the block's datasheet (blocks/vco_x/README.md and its plots in doc/) from this run
+.PHONY: datasheet
+datasheet: report
+	$(PY) -m signoff.datasheet $(RUN) blocks/$(BLOCK)
 
 # 3-D FEM field solve of the transformer (emerge, own venv .venv-em; README "Field solve"):
 # the block's drawn transformer and the guard-ring study, stored as the committed fixture
@@ -108,18 +122,25 @@ em: | setup
 	  .venv-em/bin/python -m signoff.em $(RUN)/em/$$v/geom.json $(RUN)/em/$$v/result.json || exit 1; done
 	$(PY) -m signoff.xfmrcheck --store $(BLOCK) $(RUN)/em
 
-# impulse-sensitivity phase noise (deltatank.pn, README "Phase noise"): vco_x pre-layout at tt,
-# the full form (every node injected at q and q/2, 32 phases, 20 periods apart); rows 2 and 7
-# at both VTUNE ends
-.PHONY: pn pnval
-pn: | setup
-	$(PY) -m deltatank.pn --variant x --corners tt --form full --out $(RUN)/pn
+# impulse-sensitivity phase noise (deltatank.pn, README "Phase noise"): vco_x post-layout at
+# tt in the full form (every node injected at q and q/2, 32 phases, 20 periods apart): the
+# short form's figures checked, and the linearity in the charge shown, at both VTUNE ends
+.PHONY: pn pnval pnpost
+pn: pex
+	$(PY) -m deltatank.pn --variant x --corners tt --form full --dut $(RUN)/pex/$(BLOCK)_post.spice \
+	  --out $(RUN)/pn
 
 # the method's two validations in their full form: the 2 GHz ideal-tank oscillator against
 # eight fixed-seed noise transients of 40 us (trnoise's process, numpy's samples: within 3 dB
 # at 0.3-10 MHz), and the static case
 pnval: | setup
 	$(PY) -m deltatank.pn --validate full --out $(RUN)/pnval
+
+# a benchmark, not a test: the ISF's CPU against a brute-force noise transient's at equal
+# confidence (+-0.5 dB at 1 MHz), vco_x post-layout at tt, measured in one run
+.PHONY: pnbench
+pnbench: pex
+	$(PY) -m deltatank.pn --benchmark --corners tt --dut $(RUN)/pex/$(BLOCK)_post.spice --out $(RUN)/pnbench
 
 test: setup
 	$(PY) -m pytest -p no:cacheprovider --durations=15 tests/cases

@@ -63,6 +63,11 @@ K_B = 1.380649e-23
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 
+class NoOscillation(RuntimeError):
+    """The circuit does not oscillate after its settling time: it has no phase noise
+    figure (which fails a phase-noise row as 'not a valid figure')."""
+
+
 # ------------------------------------------------------------------ injection and steps
 def injection_line(node: str, centres, q: float, width: float, name: str = "Iinj",
                    ref: str = "0") -> str:
@@ -146,18 +151,28 @@ def run_deck(run_dir: Path, text: str, tstop: float | None = None,
 
 
 def schedule(t, v, t_settle: float, spacing: int, n_phases: int = N_PHASES) -> dict:
-    """Packet centres from a settled pre-run: the first rising crossing after t_settle,
-    then packet j at crossing + (j spacing + j / n_phases) periods, j = 0 .. n_phases-1."""
+    """Packet centres from a settled pre-run: packet j at a rising crossing + (j spacing +
+    j / n_phases) periods, j = 0 .. n_phases-1, and a lead-in packet one spacing before
+    packet 0, at the phase of packet n_phases-1 (``lead``), whose step is not read.
+
+    Why the lead-in: a node that recovers more slowly than ``spacing`` (vco_x's varactor
+    gates) hands part of each packet's step on to the next packet's reading.  With the
+    lead-in every read packet takes in what the one before it handed on and hands on its
+    own, as on a circle of phases: the steps keep their mean and their shape (smoothed by
+    the hand-on).  Without it packet 0 alone would lack that share, an artefact at one
+    phase that the ISF's AC part (its harmonics, which weight the noise near f0) would
+    count as real."""
     tc = measure.crossings(t, v)
     tc = tc[tc >= t_settle]
-    if len(tc) < 4:
-        raise ValueError("the pre-run does not oscillate after its settling time")
+    if len(tc) < spacing + 4:
+        raise NoOscillation("the pre-run does not oscillate after its settling time")
     period = float(np.mean(np.diff(tc[: min(len(tc), 50)])))
-    start = tc[1]
+    start = tc[spacing + 2]
     centres = start + period * (np.arange(n_phases) * spacing + np.arange(n_phases) / n_phases)
+    lead = start - period * (spacing + 1 / n_phases)
     # tstop on a 1 ps grid, so that the deck's figure and the one the run is held to agree
     tstop = math.ceil((centres[-1] + (spacing + 1) * period) / 1e-12) * 1e-12
-    return {"period": period, "centres": centres, "tstop": float(tstop)}
+    return {"period": period, "centres": centres, "lead": float(lead), "tstop": float(tstop)}
 
 
 def isf(out: Path, render, nodes: list[str], q: dict, width_frac: float, spacing: int,
@@ -179,7 +194,7 @@ def isf(out: Path, render, nodes: list[str], q: dict, width_frac: float, spacing
 
     def one(job):
         name, node, qq = job
-        line = injection_line(node or nodes[0], centres, qq, width)
+        line = injection_line(node or nodes[0], [sch["lead"], *centres], qq, width)
         return name, run_deck(out / re.sub(r"[^\w.]", "_", name), render(line, tstop), tstop)
     waves = dict(runs.parallel(one, jobs))
     ref = waves["ref"]
@@ -241,32 +256,86 @@ def clamp_lines(volts: dict) -> tuple[str, dict]:
     return "\n".join(lines), names
 
 
-def sense_line(weights: dict, names: dict) -> str:
-    """v(sense) = sum_k g_k i(Vclamp_k): the ISF-weighted current into the clamps [rad/s].
+def sense_line(weights: dict, names: dict, node: str = "sense") -> str:
+    """v(node) = sum_k g_k i(Vclamp_k): the ISF-weighted current into the clamps [rad/s].
     ngspice's i(V) is the current into the clamp's + terminal, i.e. what the circuit
     pushes into node k: the same sense as an injection into k."""
     terms = " + ".join(f"({w:.12e})*i({names[n]})" for n, w in weights.items())
-    return f"Bsense sense 0 V = {terms}"
+    return f"B{node} {node} 0 V = {terms}"
+
+
+# The three .noise analyses of each frozen phase (see split_dc): the whole ISF at the
+# carrier, and its DC part c0 (the mean over the phases) at the carrier and at F_LOW.
+ANALYSES = (("full", "sense", "f0"), ("dc_f0", "sense0", "f0"), ("dc_low", "sense0", "f_low"))
+F_LOW = 1e6       # Hz: the DC part's noise taken at row 2's offset, inside the 1/f^2 region
+
+
+def noise_control(f0: float, f_low: float = F_LOW) -> str:
+    """The control lines of a frozen deck: the three analyses, each's vectors printed after
+    a marker line that parse_sections splits on."""
+    fr = {"f0": f0, "f_low": f_low}
+    out = []
+    for label, node, f in ANALYSES:
+        out += [f"noise v({node}) Vnin lin 1 {fr[f]:.12e} {fr[f]:.12e} 1", f"echo @@ {label}", "print all"]
+    return "\n".join(out)
+
+
+def parse_sections(log_text: str) -> dict:
+    """{analysis label: parse_noise of its section} of a frozen deck's log."""
+    parts = re.split(r"^@@ (\w+)\s*$", log_text, flags=re.M)
+    got = {parts[k]: contributions(parse_noise(parts[k + 1])) for k in range(1, len(parts) - 1, 2)}
+    missing = [a[0] for a in ANALYSES if a[0] not in got]
+    if missing:
+        raise RuntimeError(f"the frozen deck's log lacks the analyses {', '.join(missing)}")
+    return got
+
+
+def split_dc(sections: list[dict]) -> dict:
+    """Each source's density in the phase's derivative, with the ISF's DC part taken where
+    it acts.  The ISF's harmonics c_n pick each source's Norton current near n f0 (Hajimiri-
+    Lee eq. 8-10): c0 its content near DC, the rest near f0, 2 f0, ...  A .noise at f0 with
+    the whole ISF weights every harmonic with the density at f0 -- wrong for a source that
+    reaches the clamps only through a capacitor (a varactor's channel and end resistances,
+    a junction's series resistance): at f0 its current is large, near DC it is nil, and a
+    node whose ISF is mostly DC (the varactor gates, the bases) would count it in full.  So
+    per source, averaged over the phases:
+        S = [mean full(g, f0) - mean dc_f0(c0, f0)]  +  mean dc_low(c0, F_LOW)
+    the first bracket the harmonics n >= 1 at f0 (exact for a stationary source, whose
+    cross terms with the DC part average to zero), the second the DC part at F_LOW.  For a
+    white source straight into a node (a resistor to ground, shot noise) the DC terms
+    cancel and S is the whole-ISF figure.  Returns {source: {"ac", "dc", "total", "full"}},
+    "full" the uncorrected whole-ISF figure; an AC part below zero (a cyclostationary
+    source's cross term) counts zero in the total and stays visible in "ac"."""
+    mean = {a[0]: combine([sec[a[0]] for sec in sections]) for a in ANALYSES}
+    out = {}
+    for k in sorted(set().union(*mean.values())):
+        full, d0, dl = (mean[a].get(k, 0.0) for a in ("full", "dc_f0", "dc_low"))
+        out[k] = {"ac": full - d0, "dc": dl, "total": max(full - d0, 0.0) + dl, "full": full}
+    return out
 
 
 def frozen_noise(out: Path, render_noise, volts_by_phase, g_by_phase, f0: float) -> list[dict]:
-    """One .noise run at f0 per phase: render_noise(clamps, sense) -> deck text that holds
-    the DUT, the two lines given, and a control block running
-    `noise v(sense) Vnin lin 1 f0 f0 1` and `print all` of the noise1 plot.
-    volts_by_phase: [{node: V}]; g_by_phase: [{node: g}].  Returns, per phase, each noise
-    source's g^2 S [rad^2/s^2/Hz]."""
+    """The .noise analyses of ANALYSES at each phase: render_noise(clamps, sense, control)
+    -> deck text that holds the DUT, the two lines given (the clamps; the sense sources
+    v(sense) with the phase's ISF and v(sense0) with its DC part, the mean of g_by_phase
+    over the phases) and the control lines given.  volts_by_phase: [{node: V}];
+    g_by_phase: [{node: g}].  Returns, per phase, {analysis: {source: g^2 S}}
+    [rad^2/s^2/Hz]; split_dc puts them together."""
     out = Path(out)
+    c0 = {n: float(np.mean([g[n] for g in g_by_phase])) for n in g_by_phase[0]}
+    control = noise_control(f0)
 
     def one(j):
         clamps, names = clamp_lines(volts_by_phase[j])
-        text = render_noise(clamps, sense_line(g_by_phase[j], names), f0)
+        sense = sense_line(g_by_phase[j], names) + "\n" + sense_line(c0, names, "sense0")
+        text = render_noise(clamps, sense, control)
         d = runs.fresh(out / f"ph{j:02d}")
         (d / "deck.spice").write_text(text)
         proc = runs.ngspice(d / "deck.spice")
         log = (d / "ngspice.log").read_text()
         if proc.returncode != 0:
             raise RuntimeError(f"ngspice failed in {d} (see its ngspice.log)")
-        return contributions(parse_noise(log))
+        return parse_sections(log)
     return runs.parallel(one, range(len(volts_by_phase)))
 
 
@@ -281,6 +350,12 @@ def combine(per_phase: list[dict]) -> dict:
 def l_dbc(total: float, df) -> np.ndarray | float:
     """L(df) = 10 log10(total / (2 (2 pi df)^2)), dBc/Hz; total = sum of mean g^2 S."""
     return 10 * np.log10(total / (2 * (2 * math.pi * np.asarray(df, float)) ** 2))
+
+
+def fom(l: float, f0: float, f_off: float, p_dc: float) -> float:
+    """Padovan eq. (3.16) (reference line 1529): FOM = L(f_off) - 10 log10[(1/P_DC)(f0/f_off)^2],
+    P_DC in mW."""
+    return float(l - 10 * math.log10((1e-3 / p_dc) * (f0 / f_off) ** 2))
 
 
 def render(template: str, **kw) -> str:
@@ -450,22 +525,30 @@ def band_l(f, s, df: float, ratio: float = 2.0) -> float:
 # ------------------------------------------------------------------ the static case
 STATIC = dict(r=1e9, c=1e-12, ib=0.3e-9,   # R C = 1 ms: the step stays; v(x) = 0.3 V
               q=1e-15,                     # C: a 1 mV step on 1 pF
-              tmax=1e-12, n_packets=4, spacing=1e-9, width=10e-12)
+              tmax=1e-12, n_packets=4, spacing=1e-9, width=10e-12,
+              f0=1e9,                      # Hz: the 'carrier' of the frozen .noise
+              rs=10.0, cs=10e-15)          # the series form's branch: Rs Cs = 0.1 ps; at 10 MHz
+                                           # its white part is 5e-3 of R1's 1/f^2 density
 
 
-def static_chain(out: Path, offsets, p: dict | None = None, two: bool = False) -> dict:
+def static_chain(out: Path, offsets, p: dict | None = None, two: bool = False,
+                 series: bool = False) -> dict:
     """The whole chain on the static case (templates/pn_static.spice.j2): injection of q
     at a few instants (the same PWL source and reference run as the oscillator's), the
     steps read (value_steps), g = step/q, the nodes clamped at their bias and .noise at f0
     with v(sense) = sum_k g_k i(Vclamp_k) (frozen_noise), combine, and L at each offset;
     beside it, ngspice's own .noise of the unclamped circuit at the offsets, as
     10 log10(S_v/2).  ``two``: the two-node form (a resistor between two such nodes, the
-    output their difference), where one source enters two nodes with opposite signs."""
+    output their difference), where one source enters two nodes with opposite signs.
+    ``series``: the one-node form with a series Rs + Cs branch to ground, a source that
+    reaches the clamp only through a capacitor (split_dc must drop it at f0)."""
     p = {**STATIC, **(p or {})}
     out = Path(out)
     centres = p["spacing"] * (1 + np.arange(p["n_packets"]))
     tstop = p["spacing"] * (p["n_packets"] + 1)
-    kw = {k: p[k] for k in ("r", "c", "ib")} | {"two": two}
+    if two and series:
+        raise ValueError("the series form is a one-node form")
+    kw = {k: p[k] for k in ("r", "c", "ib", "rs", "cs")} | {"two": two, "series": series}
     nodes = ["x", "y"] if two else ["x"]
 
     def rend(inj):
@@ -477,11 +560,11 @@ def static_chain(out: Path, offsets, p: dict | None = None, two: bool = False) -
                         p["spacing"] / 4, guard=2 * p["width"]) / p["q"] for n in nodes}
     # the bias of each node: the reference holds only the output, so the DC solution
     vb = {"x": p["ib"] * p["r"] * (2 / 3 if two else 1), "y": p["ib"] * p["r"] / 3}
-    f_noise = float(np.median(offsets))
-    per = frozen_noise(out / "frozen", lambda cl, se, f0: render(
-        "pn_static.spice.j2", mode="frozen", clamps=cl, sense=se, f0=f0, **kw),
-        [{n: vb[n] for n in nodes}], [{n: float(np.mean(g[n])) for n in nodes}], f_noise)
-    contrib = combine(per)
+    per = frozen_noise(out / "frozen", lambda cl, se, ctl: render(
+        "pn_static.spice.j2", mode="frozen", clamps=cl, sense=se, control=ctl, **kw),
+        [{n: vb[n] for n in nodes}], [{n: float(np.mean(g[n])) for n in nodes}], p["f0"])
+    parts = split_dc(per)
+    contrib = {k: v["total"] for k, v in parts.items()}
     total = sum(contrib.values())
     d = runs.fresh(out / "ac")
     (d / "deck.spice").write_text(render("pn_static.spice.j2", mode="ac", f_lo=min(offsets),
@@ -492,7 +575,8 @@ def static_chain(out: Path, offsets, p: dict | None = None, two: bool = False) -
     nz = np.array([[float(r[1]), float(r[2])] for r in rows if len(r) == 3 and r[0].isdigit()])
     ref = {float(f): float(10 * np.log10(v ** 2 / 2)) for f, v in nz}
     return {"g": {n: v.tolist() for n, v in g.items()}, "g_expected": 1 / p["c"],
-            "contrib": contrib, "total": total,
+            "contrib": contrib, "total": total, "parts": parts,
+            "total_full": sum(v["full"] for v in parts.values()),
             "chain": {float(f): float(l_dbc(total, f)) for f in offsets},
             "noise": {float(f): ref[min(ref, key=lambda x: abs(np.log(x / f)))] for f in offsets}}
 
@@ -639,9 +723,15 @@ def vco_point(out: Path, dut: Path, corner: str, vtune: float, form: str) -> dic
     def rend(inj, tstop):
         return _tb(dut, corner, vtune, "tran", inject=inj, tstop=tstop, tmax=tmax, nodes=names)
     t0 = VCO_ISF["t_settle"]
-    r = isf(out / "isf", rend, [nodes[k] for k in fm["nodes"]],
-            {nodes[k]: VCO_Q[k] for k in fm["nodes"]}, VCO_ISF["width_frac"], fm["spacing"],
-            VCO_ISF["n_read"], t0, t0 + 1e-9, halves=fm["halves"])
+    try:
+        r = isf(out / "isf", rend, [nodes[k] for k in fm["nodes"]],
+                {nodes[k]: VCO_Q[k] for k in fm["nodes"]}, VCO_ISF["width_frac"], fm["spacing"],
+                VCO_ISF["n_read"], t0, t0 + 2e-9, halves=fm["halves"])
+    except NoOscillation as exc:
+        # no figure: the phase-noise rows fail at this point as 'not a valid figure'
+        return {"vtune": vtune, "corner": corner, "temp": bench.TEMP, "freq": None,
+                "error": str(exc), "L": {str(f): None for f in OFFSETS},
+                "fom": {str(f): None for f in OFFSETS}}
     period = r["period"]
     g = {k: np.asarray(r["nodes"][nodes[k]]["g"]) for k in fm["nodes"]}
     for k, src in MIRROR.items():
@@ -654,21 +744,107 @@ def vco_point(out: Path, dut: Path, corner: str, vtune: float, form: str) -> dic
     vals = sample_at_phases(ref[:, 0], [ref[:, 2 + i] for i in range(len(names))], t_first, period, phi)
     volts = [{names[i]: float(vals[j, i]) for i in range(len(names))} for j in range(N_PHASES)]
     weights = [{nodes[k]: float(g[k][j]) for k in NODES} for j in range(N_PHASES)]
-    per = frozen_noise(out / "noise", lambda cl, se, f0: _tb(dut, corner, vtune, "frozen",
-                                                              clamps=cl, sense=se, f0=f0),
+    per = frozen_noise(out / "noise", lambda cl, se, ctl: _tb(dut, corner, vtune, "frozen",
+                                                               clamps=cl, sense=se, control=ctl),
                        volts, weights, 1 / period)
-    contrib = combine(per)
+    parts = split_dc(per)
+    contrib = {k: v["total"] for k, v in parts.items()}
     total = sum(contrib.values())
+    total_full = sum(v["full"] for v in parts.values())
     lin = {k: r["nodes"][nodes[k]]["linearity"] for k in fm["nodes"]}
-    return {"vtune": vtune, "corner": corner, "freq": 1 / period, "total": total,
-            "L": {str(f): float(l_dbc(total, f)) for f in OFFSETS}, "contrib": contrib,
+    l_half = None
+    if fm["halves"]:
+        # the linearity in what L is made of: the whole chain again with the q/2 steps
+        gh = {k: np.asarray(r["nodes"][nodes[k]]["g_half"]) for k in fm["nodes"]}
+        for k, src in MIRROR.items():
+            gh.setdefault(k, np.roll(gh[src], -N_PHASES // 2))
+        wh = [{nodes[k]: float(gh[k][j]) for k in NODES} for j in range(N_PHASES)]
+        ph = split_dc(frozen_noise(out / "noise_half", lambda cl, se, ctl: _tb(
+            dut, corner, vtune, "frozen", clamps=cl, sense=se, control=ctl), volts, wh, 1 / period))
+        l_half = {str(f): float(l_dbc(sum(v["total"] for v in ph.values()), f)) for f in OFFSETS}
+    # the core's current (I(VCC) + I(EN), row 3's) over the settled record of the reference
+    i_core = measure.average(ref[:, 0], ref[:, -2], t_first) + measure.average(ref[:, 0], ref[:, -1], t_first)
+    L = {str(f): float(l_dbc(total, f)) for f in OFFSETS}
+    return {"vtune": vtune, "corner": corner, "temp": bench.TEMP, "freq": 1 / period, "total": total,
+            "L": L, "i_core": i_core, "p_dc": bench.VCC * i_core,
+            "fom": {f: fom(v, 1 / period, float(f), bench.VCC * i_core) for f, v in L.items()},
+            "contrib": contrib, "parts": parts,
+            # the whole ISF at f0 for every source (without split_dc), for comparison
+            "L_full": {str(f): float(l_dbc(total_full, f)) for f in OFFSETS},
             "by_instance": group(contrib, instance_models(dut) if "xpex" in str(contrib) else None),
-            "linearity": lin,
+            "linearity": lin, "L_half": l_half,
             "g": {k: v.tolist() for k, v in g.items()}, "phi": np.asarray(phi).tolist(),
             "volts": volts}
 
 
-def run_vco(out: Path, variant: str, corner_list: list[str], dut: Path | None, form: str) -> dict:
+# ------------------------------------------------------------------ the benchmark (make pnbench)
+BENCH_DB = 0.5        # dB: the confidence both sides are held to (1 sigma of the brute force's
+                      # L at 1 MHz; the ISF's own spread, q against q/2, is of this order)
+BENCH_SAMPLE = 2e-9   # s of noise transient after the settling time, timed for its CPU rate
+
+
+def brute_force_record(db: float = BENCH_DB, df: float = 1e6, ratio: float = 2.0) -> float:
+    """The record (s) a brute-force noise transient needs for a 1-sigma error of ``db`` in
+    L at df: a periodogram's bins are independent chi-square(2) estimates (relative sigma 1
+    each), so K bins averaged in the band [df/sqrt(ratio), df sqrt(ratio)] (as band_l) give
+    1/sqrt(K): K = 1/(10^(db/10) - 1)^2, and a record T holds band x T of them."""
+    k = 1.0 / (10 ** (db / 10) - 1) ** 2
+    return k / (df * (math.sqrt(ratio) - 1 / math.sqrt(ratio)))
+
+
+def _child_cpu() -> float:
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def benchmark(out: Path, dut: Path | None, corner: str = "tt") -> dict:
+    """ISF phase noise of one corner (short form, both VTUNE ends) against the brute force at
+    equal confidence, in CPU seconds of ngspice measured in this run: the ISF's runs as they
+    run; the brute force as its CPU rate (a noise transient of vco_x at VTUNE 0 -- the bench's
+    tmax, white current noise at both collectors -- timed over t_settle + BENCH_SAMPLE) times
+    the record brute_force_record() asks for, per VTUNE end.  Runs one at a time (DELTATANK_JOBS
+    is not changed: the CPU is summed, not the wall time)."""
+    from blocks.vco_x import bench
+    out = Path(out).resolve()
+    c0 = _child_cpu()
+    res = run_vco(out / "isf", "x", [corner], dut, "short")
+    isf_cpu = _child_cpu() - c0
+    dut = Path(res["dut"])
+    nodes = vco_nodes(dut)
+    names = [nodes[k] for k in NODES]
+    tmax = VCO_ISF["tmax"] or bench.LIM["tmax"]
+    noise = "\n".join(f"Ibf{i} 0 {n} trnoise(1u {tmax:.6e} 0 0)" for i, n in enumerate(("OUTP", "OUTN")))
+    t_s = VCO_ISF["t_settle"]
+    tstop = t_s + BENCH_SAMPLE
+    c1 = _child_cpu()
+    run_deck(out / "brute_sample", _tb(dut, corner, 0.0, "tran", inject=noise, tstop=tstop, tmax=tmax,
+                                       nodes=names), tstop)
+    sample_cpu = _child_cpu() - c1
+    rate = sample_cpu / tstop                       # CPU s per simulated s (settling included)
+    record = brute_force_record()
+    brute_cpu = len(res["points"]) * rate * (t_s + record)
+    return {"corner": corner, "view": res["view"], "isf_cpu_s": isf_cpu, "sample_cpu_s": sample_cpu,
+            "sample_t_s": tstop, "record_s": record, "brute_cpu_s": brute_cpu, "ratio": brute_cpu / isf_cpu,
+            "db": BENCH_DB, "L": {p["vtune"]: p["L"][str(1e6)] for p in res["points"]}}
+
+
+def worst_of(points: list[dict], key: str = "L") -> dict:
+    """{offset: the worst (highest) figure over the points}; None where a point has none
+    (it did not oscillate): a row is judged at its worst point."""
+    out = {}
+    for f in OFFSETS:
+        v = [p[key][str(f)] for p in points]
+        out[str(f)] = None if any(x is None for x in v) else max(v)
+    return out
+
+
+def run_vco(out: Path, variant: str, corner_list: list[str], dut: Path | None, form: str,
+            overrides: dict | None = None, vtunes: list[float] | None = None) -> dict:
+    """The phase noise of the variant at both VTUNE ends of each corner.  dut: a netlist
+    (post-layout); None renders the pre-layout one from sizes.toml with ``overrides``
+    (the planted faults).  ``vtunes``: a subset of the ends (a planted fault that must fail
+    the row need only fail it at one)."""
     from blocks.vco_x import bench
     from . import kit, netlist, tools
     kit.require()
@@ -677,12 +853,14 @@ def run_vco(out: Path, variant: str, corner_list: list[str], dut: Path | None, f
     (out / "pn.json").unlink(missing_ok=True)
     view = "post" if dut else "pre"
     if dut is None:
-        dut = netlist.write(VARIANTS[variant], "sim", out / "vco_x.spice")
+        dut = netlist.write(VARIANTS[variant], "sim", out / "vco_x.spice", overrides)
+    elif overrides:
+        raise ValueError("overrides apply to the pre-layout netlist only")
     dut = Path(dut).resolve()
     vco_nodes(dut)                                      # refuse a netlist without the nodes
     pts = runs.parallel(lambda a: vco_point(out / f"{a[0]}_vt{a[1]:g}", dut, a[0], a[1], form),
-                        [(c, v) for c in corner_list for v in bench.LIM["vtune"]])
-    worst = {str(f): max(p["L"][str(f)] for p in pts) for f in OFFSETS}
+                        [(c, v) for c in corner_list for v in (vtunes or bench.LIM["vtune"])])
+    worst = {c: worst_of([p for p in pts if p["corner"] == c]) for c in corner_list}
     res = {"variant": variant, "view": view, "dut": str(dut), "form": form, "points": pts,
            "worst": worst, "thesis_1M": THESIS_PN}
     tools.write_json(out / "pn.json", res)
@@ -698,10 +876,16 @@ def main(argv=None) -> int:
     ap.add_argument("--dut", default=None, help="DUT netlist (default: pre-layout from sizes.toml)")
     ap.add_argument("--form", default="full", help="full (make pn) or short (CI)")
     ap.add_argument("--validate", default=None, help="short|full: the 2 GHz trnoise and static validations")
+    ap.add_argument("--benchmark", action="store_true",
+                    help="ISF against the brute force at equal confidence, CPU ratio (make pnbench)")
     ap.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     try:
         from . import corners
+        if a.benchmark:
+            if a.dut and not Path(a.dut).is_file():
+                raise ValueError(f"no DUT netlist {a.dut}")
+            return _print_benchmark(Path(a.out), Path(a.dut) if a.dut else None, a.corners)
         if a.validate is not None:
             if a.validate not in VAL2G:
                 raise ValueError(f"--validate must be one of {', '.join(VAL2G)}, not {a.validate!r}")
@@ -727,20 +911,54 @@ def main(argv=None) -> int:
     except (ValueError, RuntimeError, OSError) as exc:
         print(f"pn: {exc}", file=sys.stderr)
         return 2
-    print(f"vco_{a.variant} ({res['view']}-layout, {a.form} form): impulse-sensitivity phase noise, "
-          f"{N_PHASES} phases")
+    text = summary(res)
+    print(text)
+    tmp = Path(a.out) / "pn.txt.tmp"
+    tmp.write_text(text + "\n")
+    tmp.replace(Path(a.out) / "pn.txt")
+    return 0
+
+
+def summary(res: dict) -> str:
+    """The command's printed summary (also written to pn.txt beside pn.json)."""
+    from . import spec
+    out = [f"vco_{res['variant']} ({res['view']}-layout, {res['form']} form): impulse-sensitivity "
+           f"phase noise, {N_PHASES} phases"]
     for p in res["points"]:
-        print(f"  {p['corner']} VTUNE={p['vtune']:.1f} V  f={p['freq']/1e9:.3f} GHz  "
-              + "  ".join(f"L({float(f)/1e6:g} MHz)={v:.1f} dBc/Hz" for f, v in p["L"].items()))
+        if p.get("error"):
+            out.append(f"  {p['corner']} VTUNE={p['vtune']:.1f} V  no figure: {p['error']}")
+            continue
+        out.append(f"  {p['corner']} VTUNE={p['vtune']:.1f} V  f={p['freq']/1e9:.3f} GHz  "
+                   + "  ".join(f"L({float(f)/1e6:g} MHz)={v:.1f} dBc/Hz" for f, v in p["L"].items())
+                   + f"  P={p['p_dc']*1e3:.2f} mW  FOM={p['fom'][str(OFFSETS[0])]:.1f} dBc/Hz (eq. 3.16)")
         tot = p["total"]
         for k, v in list(p["by_instance"].items())[:6]:
-            print(f"      {k:12s} {100 * v / tot:5.1f} %")
+            out.append(f"      {k:44s} {100 * v / tot:5.1f} %")
         lin = {k: v for k, v in p["linearity"].items() if v is not None}
         if lin:
             k = max(lin, key=lin.get)
-            print(f"      linearity (q vs q/2): worst {lin[k]:.1%} at {k}")
-    print("  worst: " + "  ".join(f"L({float(f)/1e6:g} MHz)={v:.1f} dBc/Hz" for f, v in res["worst"].items())
-          + f"   (thesis {THESIS_PN:g} dBc/Hz at 1 MHz, for comparison only)")
+            d = p["L_half"][str(OFFSETS[0])] - p["L"][str(OFFSETS[0])]
+            out.append(f"      linearity (q against q/2): L moves {d:+.2f} dB; single phases up to "
+                       f"{lin[k]:.1%} of max|g| ({k})")
+    for c, w in res["worst"].items():
+        out.append(f"  worst at {c}: " + "  ".join(
+            f"L({float(f)/1e6:g} MHz)=" + ("no figure" if v is None else f"{v:.1f} dBc/Hz") for f, v in w.items()))
+    r2, r7 = spec.row(2), spec.row(7)
+    out.append(f"  the brief: row 2 at most {spec.limit(r2):g} dBc/Hz at 1 MHz, row 7 {spec.limit(r7):g} dBc/Hz "
+               f"at 10 MHz, at tt (thesis {THESIS_PN:g} dBc/Hz at 1 MHz, for comparison only)")
+    return "\n".join(out)
+
+
+def _print_benchmark(out: Path, dut: Path | None, corner: str) -> int:
+    from . import corners, tools
+    corners.get(corner)
+    b = benchmark(out, dut, corner)
+    tools.write_json(out / "benchmark.json", b)
+    print(f"vco_x {b['view']}-layout at {b['corner']}, both VTUNE ends, confidence +-{b['db']:g} dB at 1 MHz")
+    print(f"  ISF (short form): {b['isf_cpu_s']:.0f} CPU s of ngspice")
+    print(f"  brute force: {b['sample_cpu_s']:.0f} CPU s for {b['sample_t_s'] * 1e9:.0f} ns of noise transient; "
+          f"{b['record_s'] * 1e6:.0f} us of record per VTUNE end -> {b['brute_cpu_s'] / 3600:.0f} CPU h")
+    print(f"  ratio brute force / ISF: {b['ratio']:.0f}x (target 50x or better)")
     return 0
 
 
@@ -749,14 +967,16 @@ def _print_validation(out: Path, form: str) -> int:
     v = validate_2g(out / "trnoise_2g", form)
     s = static_chain(out / "static", [1e5, 1e6, 1e7])
     s2 = static_chain(out / "static_two", [1e5, 1e6, 1e7], two=True)
-    tools.write_json(out / "validation.json", {"trnoise_2g": v, "static": s, "static_two": s2})
+    s3 = static_chain(out / "static_series", [1e5, 1e6, 1e7], series=True)
+    tools.write_json(out / "validation.json", {"trnoise_2g": v, "static": s, "static_two": s2,
+                                               "static_series": s3})
     print(f"2 GHz ideal-tank oscillator, {v['runs']} fixed-seed noise runs (trnoise's process) of {v['t_record']*1e6:g} us "
           f"(linearity q vs q/2: {v['linearity']:.2%}, limit {LINEARITY_TOL:.0%})")
     for r in v["rows"]:
         print(f"  {r['df']/1e6:5g} MHz  ISF {r['isf']:7.2f}  brute force {r['trnoise']:7.2f}  "
               f"diff {r['diff']:+.2f} dB  {'ok' if r['ok'] else 'FAIL'} (limit {TRNOISE_TOL_DB:g} dB)")
     ok = v["ok"] and v["linearity_ok"]
-    for name, st in (("static", s), ("static, two nodes", s2)):
+    for name, st in (("static", s), ("static, two nodes", s2), ("static, series RC", s3)):
         for f in st["chain"]:
             d = st["chain"][f] - st["noise"][f]
             ok &= within(st["chain"][f], st["noise"][f], STATIC_TOL_DB)

@@ -111,7 +111,7 @@ def margin(row: dict, v) -> float | None:
 
 def _label(m: dict) -> str:
     parts = [m.get("block"), m.get("corner"), f"{m['temp']:g} C" if m.get("temp") is not None else None,
-             m.get("view")]
+             m.get("view"), f"VTUNE {m['vtune']:g} V" if m.get("vtune") is not None else None]
     return "/".join(str(x) for x in parts if x is not None)
 
 

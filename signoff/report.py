@@ -46,6 +46,16 @@ def measured(run: Path) -> list[dict]:
             out.append({**base, "row": 8, "value": r["vce_peak"]})
         if r["startup"]:
             out.append({**base, "row": 4, "value": r["startup"]})
+    # rows 2, 7 and 10 from the impulse-sensitivity phase noise of the extracted netlist
+    # (make pnpost), one entry per corner and VTUNE end: a row is judged at its worst point
+    pn = _load(run / "pn_post" / "pn.json")
+    if pn and pn.get("view") == "post":
+        for p in pn["points"]:
+            base = {"block": BLOCK, "corner": p["corner"], "temp": p["temp"], "view": "post",
+                    "vtune": p["vtune"]}
+            out.append({**base, "row": 2, "value": p["L"][str(1e6)]})
+            out.append({**base, "row": 7, "value": p["L"][str(10e6)]})
+            out.append({**base, "row": 10, "value": p["fom"][str(1e6)]})
     lay = _load(run / f"{BLOCK}.json")
     if lay:
         (x1, y1, x2, y2) = lay["bbox"]
@@ -152,6 +162,18 @@ def render(run: Path) -> tuple[str, list[dict]]:
                      f"{_f(r.get('vbc_peak'), 1, '{:.3f}')} | {_f(r.get('vce_peak'), 1, '{:.3f}')} | "
                      + ("pass" if r["ok"] else "FAIL: " + "; ".join(f"[{e['gate']}] {e['msg']}" for e in r["errors"]))
                      + " |")
+    pn = _load(run / "pn_post" / "pn.json")
+    if pn:
+        L += ["", f"## Phase noise by impulse sensitivity ({pn['view']}-layout, {pn['form']} form; "
+              "python -m deltatank.pn)", "",
+              "| corner | VTUNE [V] | f [GHz] | L(1 MHz) [dBc/Hz] | L(10 MHz) [dBc/Hz] | P_DC [mW] | "
+              "FOM at 1 MHz, eq. (3.16) [dBc/Hz] | largest shares |", "|---|---|---|---|---|---|---|---|"]
+        for p in pn["points"]:
+            top = ", ".join(f"{k} {100 * v / p['total']:.0f} %" for k, v in list(p["by_instance"].items())[:3])
+            L.append(f"| {p['corner']} | {p['vtune']:.1f} | {p['freq'] / 1e9:.3f} | {p['L'][str(1e6)]:.1f} | "
+                     f"{p['L'][str(10e6)]:.1f} | {p['p_dc'] * 1e3:.2f} | {p['fom'][str(1e6)]:.1f} | {top} |")
+        L += ["", f"The brief's figures: -100 dBc/Hz at 1 MHz (row 2), -120 dBc/Hz at 10 MHz (row 7); "
+              f"the thesis's {pn['thesis_1M']:g} dBc/Hz at 1 MHz for comparison only."]
     L += ["", "## Specification", "", "```", text, "",
           "The unmet list as `make` can judge it (make test runs the tests that prove the rest):",
           ledger.render(ledger.unmet(meas, ledger.NOT_RUN, run), ledger.unjudged(ledger.NOT_RUN)), "```", ""]

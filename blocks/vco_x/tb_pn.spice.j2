@@ -25,7 +25,10 @@ run
 set wr_singlescale
 set wr_vecnames
 let vd = v(OUTP) - v(OUTN)
-wrdata wave.txt vd {% for n in nodes %} v({{ n }}){% endfor %}
+* the supply currents last: the power of eq. (3.16)'s figure of merit, from the same run
+let icc = -i(Vcc)
+let ien = -i(Ven)
+wrdata wave.txt vd {% for n in nodes %} v({{ n }}){% endfor %} icc ien
 
 quit
 .endc
@@ -36,9 +39,7 @@ Ven EN 0 dc {{ vcc }}
 {{ clamps }}
 {{ sense }}
 .control
-noise v(sense) Vnin lin 1 {{ f0 }} {{ f0 }} 1
-setplot noise1
-print all
+{{ control }}
 quit
 .endc
 {% endif %}

@@ -6,6 +6,14 @@
 R1 x 0 {{ r }}
 C1 x 0 {{ c }}
 Ib 0 x dc {{ ib }}
+{% if series %}
+* the series form: a branch Rs + Cs from x to ground.  Rs's noise reaches the clamp only
+* through Cs: large at the carrier f0, nil near DC.  The node's ISF is all DC (the step
+* stays), so only its density near DC may count (pn.split_dc); at f0 it would count
+* (Rs w0 Cs)^2 / Rs x R1's share, ~40 x
+Rs x xs {{ rs }}
+Cs xs 0 {{ cs }}
+{% endif %}
 {% if two %}
 * the two-node form: a second such node y and a resistor between them, whose noise current
 * enters x and leaves y (one source, two nodes, opposite signs); the output is v(x) - v(y),
@@ -19,7 +27,8 @@ Rxy x y {{ r }}
 {% if two %}
 .ic v(x)={{ ib * r * 2 / 3 }} v(y)={{ ib * r / 3 }}
 {% else %}
-.ic v(x)={{ ib * r }}
+.ic v(x)={{ ib * r }}{% if series %} v(xs)={{ ib * r }}{% endif %}
+
 {% endif %}
 .tran {{ tmax }} {{ tstop }} 0 {{ tmax }} uic
 .control
@@ -34,9 +43,7 @@ quit
 {{ clamps }}
 {{ sense }}
 .control
-noise v(sense) Vnin lin 1 {{ f0 }} {{ f0 }} 1
-setplot noise1
-print all
+{{ control }}
 quit
 .endc
 {% else %}

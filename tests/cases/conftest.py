@@ -7,6 +7,7 @@ import os
 import shutil
 import subprocess
 import time
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -17,9 +18,12 @@ REPO = Path(__file__).resolve().parents[2]
 # one run folder per test run (a nested run, as in test_nokit, gets its own)
 CI_RUN = Path(os.environ.get("DELTATANK_CI_RUN", REPO / "runs" / "ci")).resolve()
 SPINE = CI_RUN / "vco_x"
+# the corners CI runs the phase-noise command at (make's default: tt,ss,ff)
+PN_CORNERS = ["tt"]
 # the time of each stage of this run, printed at its end (module set-ups that run flows add
 # theirs; pytest's --durations lists the slowest tests)
 STAGES: dict[str, float] = {}
+_T0 = time.perf_counter()
 
 
 @pytest.fixture(scope="session")
@@ -28,19 +32,97 @@ def kit_root():
     return kit.require()
 
 
+# ---------------------------------------------------------------- the heavy set-ups, side by side
+# A fixture whose set-up runs a flow for minutes registers its body with @background(name):
+# once collection ends, every registered body whose fixture a collected test needs starts in
+# a thread, all side by side (their ngspice and KLayout runs fill the cores that one flow at
+# a time leaves idle); the fixture then waits for its own (waited(name)).  Without the kit
+# nothing starts early, and the fixture's kit_root reports nokit as before.
+BACKGROUND: dict[str, object] = {}
+_STARTED: dict[str, Future] = {}
+_EXECUTOR = ThreadPoolExecutor(max_workers=16)
+
+
+def background(name: str):
+    """Register the body of the fixture ``name`` to start as soon as collection ends."""
+    def reg(fn):
+        BACKGROUND[name] = fn
+        return fn
+    return reg
+
+
+def _start(name: str) -> Future:
+    if name not in _STARTED:
+        _STARTED[name] = _EXECUTOR.submit(BACKGROUND[name])
+    return _STARTED[name]
+
+
+def waited(name: str):
+    """The result of the registered body ``name`` (started now if it was not yet); its
+    exception is raised in the fixture that waits for it."""
+    return _start(name).result()
+
+
+def _patches(item) -> bool:
+    """A test that patches process-wide state (environment, module attributes) through
+    monkeypatch: it must not run while the set-ups run in their threads of this process."""
+    return "monkeypatch" in item.fixturenames
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The tests that do not wait for the spine run first, in their order, while the spine
+    and the other heavy set-ups run in their threads; then the rest, in theirs; last the
+    tests that patch process-wide state, once every set-up thread has ended."""
+    items.sort(key=lambda it: (_patches(it), "spine" in it.fixturenames))
+
+
+@pytest.fixture(autouse=True)
+def _alone_when_patching(request):
+    """Before a patching test (an autouse fixture is set up before the test's own): wait for
+    every set-up thread, so that no thread reads a patched environment or function (their
+    failures belong to the fixtures that wait for them)."""
+    if "monkeypatch" in request.fixturenames:
+        for fut in list(_STARTED.values()):
+            fut.exception()
+    yield
+
+
+def pytest_collection_finish(session):
+    try:
+        kit.require()
+    except kit.NoKit:
+        return
+    needed = set().union(*(set(item.fixturenames) for item in session.items))
+    for name in BACKGROUND:
+        if name in needed:
+            _start(name)
+
+
+@background("spine")
+def _spine_job():
+    t0 = time.perf_counter()
+    # -j6: the independent steps (DRC, LVS, hand analysis, after PEX the five post-layout
+    # benches and the phase-noise command) side by side; each caps its own ngspice runs.
+    # The phase-noise command at PN_CORNERS only: rows 2, 7 and 10 are judged at tt, and ss
+    # and ff (make's default, reported) would cost CI ~35 CPU-minutes more
+    # The spine is the longest chain of the run (layout, DRC and LVS, PEX, then the benches
+    # and the phase noise): it runs at a higher priority than the set-ups beside it where the
+    # machine allows it (nice only warns where it does not)
+    proc = subprocess.run(["nice", "-n", "-5", "make", "-k", "-j6", f"RUN={SPINE}",
+                           f"PN_CORNERS={','.join(PN_CORNERS)}", "report"], cwd=REPO,
+                          capture_output=True, text=True)
+    STAGES["spine: make report (layout, DRC, LVS, ring check, PEX, benches, phase noise, report)"] = \
+        time.perf_counter() - t0
+    (CI_RUN).mkdir(parents=True, exist_ok=True)
+    (CI_RUN / "make_spine.out").write_text(proc.stdout + proc.stderr)
+    return SPINE
+
+
 @pytest.fixture(scope="session")
 def spine(kit_root):
     """`make` on vco_x into runs/ci/vco_x, once per session (-k: every step runs, each test
     then judges its own step's result)."""
-    t0 = time.perf_counter()
-    # -j4: the independent steps (DRC, LVS, hand analysis, the benches at each corner) side
-    # by side; each bench caps its own ngspice runs
-    proc = subprocess.run(["make", "-k", "-j4", f"RUN={SPINE}", "report"], cwd=REPO,
-                          capture_output=True, text=True)
-    STAGES["spine: make report (layout, DRC, LVS, ring check, PEX, benches, report)"] = time.perf_counter() - t0
-    (CI_RUN).mkdir(parents=True, exist_ok=True)
-    (CI_RUN / "make_spine.out").write_text(proc.stdout + proc.stderr)
-    return SPINE
+    return waited("spine")
 
 
 @pytest.fixture(scope="module")
@@ -145,5 +227,8 @@ def pytest_terminal_summary(terminalreporter):
     terminalreporter.write_line(ledger.render(entries))
     if STAGES:
         terminalreporter.section("stage times")
+        terminalreporter.write_line("(the heavy set-ups start together when collection ends and run side by "
+                                    "side: their times overlap)")
         for name, sec in STAGES.items():
             terminalreporter.write_line(f"{sec:8.1f} s  {name}")
+        terminalreporter.write_line(f"{time.perf_counter() - _T0:8.1f} s  the test stage in all (wall)")

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from conftest import CI_RUN
+from conftest import CI_RUN, background, waited
 
 from deltatank import coil, runs, sizes, tools
 from signoff import lvs
@@ -145,9 +145,14 @@ def case_id(case) -> str:
 
 @pytest.fixture(scope="module")
 def variants(spine):
+    return waited("variants")
+
+
+@background("variants")
+def _variants_job():
     """Every case: layout regenerated with the variant sizes, LVS against the spine's
     (nominal) CDL; each in its own folder under runs/<ci>/coil_lvs, DELTATANK_JOBS at a time."""
-    cdl = spine / f"{BLOCK}.cdl"
+    cdl = waited("spine") / f"{BLOCK}.cdl"
 
     def one(case):
         d = OUT / case_id(case)

@@ -5,7 +5,7 @@ import re
 import time
 
 import pytest
-from conftest import CI_RUN, STAGES, load
+from conftest import CI_RUN, STAGES, background, load, waited
 
 from blocks.vco_x import bench
 from deltatank import runs, sizes, spec
@@ -16,15 +16,22 @@ S = sizes.load("vco_x")
 PLANTS = {"nominal": {}, **{k: faults.circuit(k, S) for k in faults.CIRCUIT_FAULTS}}
 
 
-@pytest.fixture(scope="module")
-def benches(spine):
-    """The pre-layout bench on every plant at tt, all at once (each in its own folder).  The
-    nominal design is the spine's own pre-layout bench: the same bench on the same sizes."""
+@background("benches")
+def _plant_benches():
+    """The pre-layout bench on every plant at tt, all at once (each in its own folder)."""
     t0 = time.perf_counter()
     plants = [k for k in PLANTS if PLANTS[k]]
     out = dict(runs.parallel(lambda k: (k, bench.bench(FAULTS / k, overrides=PLANTS[k])), plants,
                              n=len(plants)))
     STAGES[f"planted circuit faults: pre-layout bench on {len(plants)} plants"] = time.perf_counter() - t0
+    return out
+
+
+@pytest.fixture(scope="module")
+def benches(spine):
+    """The plants' benches; the nominal design is the spine's own pre-layout bench: the
+    same bench on the same sizes."""
+    out = dict(waited("benches"))
     out["nominal"] = load(spine / "pre" / "results.json")
     assert out["nominal"]["corner"] == "tt" and out["nominal"]["dut"].endswith("pre/vco_x.spice")
     return out
@@ -78,3 +85,40 @@ def test_halved_varactor_width_fails_the_tuning_row(benches):
     span = lambda r: r["f_max"] / r["f_min"] - 1
     assert span(half) < 0.6 * span(nom), (span(half), span(nom))
     assert half["f_min"] > nom["f_min"]
+
+
+@background("tail_quarter_pn")
+def _tail_quarter_pn():
+    """The phase-noise command's short form at tt on the quarter-tail plant, pre-layout, at
+    VTUNE 0 (the end where the swing is smallest; a row judged at its worst point fails
+    when one end fails)."""
+    from deltatank import pn
+    t0 = time.perf_counter()
+    res = pn.run_vco(FAULTS / "tail_quarter_pn", "x", ["tt"], None, "short",
+                     overrides=PLANTS["tail_quarter"], vtunes=[0.0])
+    STAGES["planted circuit faults: phase noise of the quarter tail (short form, tt, VTUNE 0)"] = \
+        time.perf_counter() - t0
+    return res
+
+
+@pytest.fixture(scope="module")
+def tail_quarter_pn(kit_root):
+    return waited("tail_quarter_pn")
+
+
+def test_quarter_size_tail_fails_phase_noise(tail_quarter_pn, spine):
+    """Row 2 fails at its worst VTUNE end: the quarter tail gives no figure (it does not
+    oscillate there) or one above the limit.  Its own signature, since the nominal design
+    does not yet hold row 2 with margin either: every end that oscillates is at least 6 dB
+    worse than the nominal design's post-layout figure at the same end (the tail current
+    sets the swing, and L goes as 1/V0^2)."""
+    row = spec.row(2)
+    res = tail_quarter_pn
+    worst = res["worst"]["tt"][str(1e6)]
+    assert not spec.passes(row, worst), worst
+    nominal = {p["vtune"]: p for p in load(spine / "pn_post" / "pn.json")["points"] if p["corner"] == "tt"}
+    for p in res["points"]:
+        if p["L"][str(1e6)] is not None:
+            assert p["L"][str(1e6)] > nominal[p["vtune"]]["L"][str(1e6)] + 6, (p["vtune"], p["L"])
+        else:
+            assert "does not oscillate" in p["error"]

@@ -13,7 +13,7 @@ from __future__ import annotations
 
 import klayout.db as kdb
 import pytest
-from conftest import CI_RUN, pool, result
+from conftest import CI_RUN, background, pool, result, waited
 
 from deltatank import tools
 from signoff import drc, faults, lvs, ringcheck
@@ -26,9 +26,11 @@ def planted(spine, fault, **kw):
     return faults.plant_layout(fault, spine / "vco_x.gds", FAULTS / fault / "vco_x.gds", **kw)
 
 
-@pytest.fixture(scope="module")
-def caught(spine):
-    """Plant the three faults, then their DRC / LVS runs two at a time."""
+@background("caught")
+def _caught_job():
+    """Plant the faults on the spine's layout once it exists, then their DRC / LVS runs
+    (side by side with the other set-ups that follow the spine)."""
+    spine = waited("spine")
     tm2, vt, ring, op = (planted(spine, f) for f in ("tm2_spacing", "vtune_short", "ring_deleted", "net_open"))
     cdl = spine / "vco_x.cdl"
     jobs = {
@@ -39,6 +41,11 @@ def caught(spine):
         "open_lvs": lambda: lvs.run(op, cdl, TOP, FAULTS / "net_open" / "lvs"),
     }
     return pool(jobs, "planted layout faults: DRC and LVS of their copies")
+
+
+@pytest.fixture(scope="module")
+def caught(spine):
+    return waited("caught")
 
 
 def test_tm2_spacing_cut_is_caught_by_drc_as_TM2b_only(caught):

@@ -29,7 +29,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-from conftest import CI_RUN, pool, result
+from conftest import CI_RUN, background, pool, result, waited
 
 from deltatank import kit, netlist, runs, sizes, spec, tools
 from signoff import drc, faults, lvs, ringcheck
@@ -107,6 +107,10 @@ def off_size(nominal: dict, key: str):
 
 @pytest.fixture(scope="module")
 def nominal(spine) -> dict:
+    return _nominal(spine)
+
+
+def _nominal(spine) -> dict:
     """Every size of the spine as {"section.key": value}: sizes.toml now, held to the
     spine's CDL (the nominal of these gates is the spine's).  The variants pass all of
     them as overrides, so an edit of sizes.toml during the runs cannot leak in."""
@@ -119,6 +123,14 @@ def nominal(spine) -> dict:
 
 @pytest.fixture(scope="module")
 def gates(spine, nominal):
+    return waited("gates")
+
+
+@background("gates")
+def _gates_job():
+    """The DRC/LVS runs at the gates' edges on the spine's layout, once it exists."""
+    spine = waited("spine")
+    nominal = _nominal(spine)
     gds, cdl = spine / "vco_x.gds", spine / "vco_x.cdl"
     jobs = {}
     b = tm2_b()

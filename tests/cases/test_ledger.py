@@ -67,7 +67,7 @@ def test_every_named_test_of_an_existing_file_exists():
 
 
 # tests named in the ledger that their (existing) files do not hold yet: each is "not built"
-PLANNED = {"test_quarter_size_tail_fails_phase_noise"}
+PLANNED: set[str] = set()
 
 
 def test_the_planned_tests_are_still_unbuilt():

@@ -29,9 +29,9 @@ import time
 
 import numpy as np
 import pytest
-from conftest import CI_RUN, REPO, STAGES
+from conftest import CI_RUN, PN_CORNERS, REPO, STAGES, background, load, waited
 
-from deltatank import pn
+from deltatank import pn, runs
 
 K_B = 1.380649e-23
 
@@ -83,29 +83,46 @@ def test_the_phase_step_reader_on_a_synthetic_record():
 # ------------------------------------------------------------------ validation 1
 @pytest.fixture(scope="module")
 def static(kit_root):
+    return waited("static")
+
+
+@background("static")
+def _static_job():
     t0 = time.perf_counter()
-    r = {two: pn.static_chain(CI_RUN / "pn" / f"static_{int(two) + 1}", [1e5, 1e6, 1e7], two=two)
-         for two in (False, True)}
-    STAGES["pn: static chain, one and two nodes (injection, step, .noise at the clamps, "
-           "combination)"] = time.perf_counter() - t0
+    forms = {"one_node": {}, "two_nodes": {"two": True}, "series_rc": {"series": True}}
+    r = dict(runs.parallel(lambda k: (k, pn.static_chain(CI_RUN / "pn" / f"static_{k}", [1e5, 1e6, 1e7],
+                                                          **forms[k])), list(forms)))
+    STAGES["pn: static chain, one node, two nodes, series RC (injection, step, .noise at the "
+           "clamps, combination)"] = time.perf_counter() - t0
     return r
 
 
-@pytest.mark.parametrize("two", [False, True], ids=["one_node", "two_nodes"])
-def test_isf_against_noise_on_a_static_case(static, two):
+@pytest.mark.parametrize("form", ["one_node", "two_nodes", "series_rc"])
+def test_isf_against_noise_on_a_static_case(static, form):
     """One node: g = 1/C, the resistor's 4kT/R.  Two nodes (the resistor between them
     enters one and leaves the other, output v(x) - v(y)): g_x = 1/C, g_y = -1/C, and the
     sense source must add that resistor's two currents with their signs: (2/C)^2 4kT/R;
-    a sign lost in the clamps' weighting would give it 0."""
-    st, p = static[two], pn.STATIC
+    a sign lost in the clamps' weighting would give it 0.  Series RC (a branch Rs + Cs
+    beside C): g = 1/(C + Cs), and Rs, which reaches the clamp only through Cs, must count
+    its density near DC (nil), not the one at the carrier (pn.split_dc): the uncorrected
+    whole-ISF figure is > 10 dB off."""
+    st, p = static[form], pn.STATIC
     kt4r = 4 * K_B * 300.15 / p["r"]
-    assert np.allclose(st["g"]["x"], 1 / p["c"], rtol=1e-3), st["g"]
-    if two:
+    c = p["c"] + (p["cs"] if form == "series_rc" else 0.0)
+    assert np.allclose(st["g"]["x"], 1 / c, rtol=1e-3), st["g"]
+    if form == "two_nodes":
         assert np.allclose(st["g"]["y"], -1 / p["c"], rtol=1e-3), st["g"]
         assert st["contrib"]["rxy_thermal"] == pytest.approx(4 * kt4r / p["c"] ** 2, rel=1e-3)
         expected = (2 + 4) * kt4r / p["c"] ** 2
     else:
-        expected = kt4r / p["c"] ** 2
+        expected = kt4r / c ** 2
+    if form == "series_rc":
+        # the branch's Norton current at f0 (closed form) is what the whole ISF would add
+        w0 = 2 * math.pi * p["f0"]
+        at_f0 = 4 * K_B * 300.15 * p["rs"] / (p["rs"] ** 2 + 1 / (w0 * p["cs"]) ** 2) / c ** 2
+        assert st["parts"]["rs_thermal"]["full"] == pytest.approx(at_f0, rel=1e-3)
+        assert st["contrib"]["rs_thermal"] < 1e-3 * expected
+        assert 10 * math.log10(st["total_full"] / st["total"]) > 10
     # the clamps' .noise holds only the resistors' thermal currents, weighted by g^2
     assert st["total"] == pytest.approx(expected, rel=1e-3)
     for f, chain in st["chain"].items():
@@ -122,6 +139,11 @@ def test_isf_against_noise_on_a_static_case(static, two):
 # ------------------------------------------------------------------ validation 2
 @pytest.fixture(scope="module")
 def val2g(kit_root):
+    return waited("val2g")
+
+
+@background("val2g")
+def _val2g_job():
     t0 = time.perf_counter()
     r = pn.validate_2g(CI_RUN / "pn" / "trnoise_2g", "short")
     STAGES[f"pn: 2 GHz validation, short form ({r['runs']} trnoise runs of "
@@ -201,44 +223,54 @@ def _cmd(*args):
 
 
 @pytest.fixture(scope="module")
-def command(kit_root):
-    out = CI_RUN / "pn" / "cmd"
-    t0 = time.perf_counter()
-    p = _cmd("--variant", "x", "--corners", "tt", "--form", "short", "--out", str(out))
-    STAGES["pn: python -m deltatank.pn --variant x --corners tt, short form (pre-layout)"] = time.perf_counter() - t0
-    return p, out
+def command(spine):
+    """The brief's command as the spine's `make pnpost` ran it on the extracted netlist
+    (CI: PN_FORM=short): its pn.json, its printed summary (pn.txt) and make's output."""
+    out = spine / "pn_post"
+    res = load(out / "pn.json")
+    text = (out / "pn.txt").read_text().splitlines()
+    return res, text, out, (CI_RUN / "make_spine.out").read_text()
 
 
 def test_the_briefs_pn_command_runs_as_typed(command, tmp_path):
-    import json
-    p, out = command
-    assert p.returncode == 0, p.stderr
-    res = json.loads((out / "pn.json").read_text())
-    lines = p.stdout.splitlines()
-    vts = sorted(pt["vtune"] for pt in res["points"])
-    assert vts == [0.0, 1.2]                              # both VTUNE ends
+    res, lines, out, make_out = command
+    # as the brief types it (CI: at PN_CORNERS), on the post-layout netlist
+    assert f"-m deltatank.pn --variant x --corners {','.join(PN_CORNERS)} --form short" in make_out
+    assert "PN_CORNERS ?= tt,ss,ff" in (REPO / "Makefile").read_text()       # make's default
+    assert res["view"] == "post" and res["dut"].endswith("pex/vco_x_post.spice")
+    assert sorted({pt["corner"] for pt in res["points"]}) == sorted(PN_CORNERS)
+    for c in PN_CORNERS:
+        assert sorted(pt["vtune"] for pt in res["points"] if pt["corner"] == c) == [0.0, 1.2]   # both ends
     for pt in res["points"]:
-        row = next(ln for ln in lines if f"VTUNE={pt['vtune']:.1f} V" in ln)
+        assert not pt.get("error"), pt
+        row = next(ln for ln in lines if f"{pt['corner']} VTUNE={pt['vtune']:.1f} V" in ln)
         l1, l10 = pt["L"][str(1e6)], pt["L"][str(10e6)]
         assert f"L(1 MHz)={l1:.1f} dBc/Hz" in row and f"L(10 MHz)={l10:.1f} dBc/Hz" in row
         assert l10 == pytest.approx(l1 - 20, abs=1e-9)  # the 1/f^2 region
-        # the sources add up to the total, and the mirror-image halves carry equal shares
+        # the sources add up to the total, each its AC part (>= 0) and its DC part
         assert sum(pt["by_instance"].values()) == pytest.approx(pt["total"], rel=1e-9)
-        bi = pt["by_instance"]
-        for a, b in (("xq1a", "xq2a"), ("xq1b", "xq2b"), ("xrb1", "xrb2"), ("xrg1", "xrg2")):
-            assert bi[a] == pytest.approx(bi[b], rel=0.1), (a, b)
+        assert sum(pt["contrib"].values()) == pytest.approx(pt["total"], rel=1e-9)
+        for k, v in pt["parts"].items():
+            assert v["total"] == pytest.approx(max(v["ac"], 0) + v["dc"], rel=1e-12, abs=1e-30), k
+        # the mirror-image halves carry equal shares (the extracted devices by their nodes;
+        # at tt within 10 %: the layout's own asymmetry; seen 14 % at ss, VTUNE 0)
+        share = lambda tag: sum(v for k, v in pt["by_instance"].items() if tag in k)
+        for a, b in (("(npn13g2 outp", "(npn13g2 outn"), ("(rppd 0 x1.vg1", "(rppd 0 x1.vg2")):
+            assert share(a) > 0 and share(a) == pytest.approx(share(b), rel=0.1 if pt["corner"] == "tt" else 0.25), (a, b)
         # the oscillation frequency against an FFT of the reference run (another route
         # than the zero crossings the packets were placed by)
-        ref = np.loadtxt(out / f"tt_vt{pt['vtune']:g}" / "isf" / "ref" / "wave.txt", skiprows=1)
+        ref = np.loadtxt(out / f"{pt['corner']}_vt{pt['vtune']:g}" / "isf" / "ref" / "wave.txt", skiprows=1)
         m = ref[:, 0] >= pn.VCO_ISF["t_settle"]
         tu = np.linspace(ref[m, 0][0], ref[m, 0][-1], 2 ** 18)
         vu = np.interp(tu, ref[m, 0], ref[m, 1]) * np.hanning(len(tu))
         sp = np.abs(np.fft.rfft(vu, 8 * len(tu)))
         f_fft = np.fft.rfftfreq(8 * len(tu), tu[1] - tu[0])[np.argmax(sp)]
         assert f_fft == pytest.approx(pt["freq"], rel=1e-3)
-    # the row is judged at its worst VTUNE; the thesis's figure printed for comparison only
-    worst = max(pt["L"][str(1e6)] for pt in res["points"])
-    assert res["worst"][str(1e6)] == worst
+    # each corner's row is judged at its worst VTUNE; the thesis's figure printed for comparison only
+    for c in PN_CORNERS:
+        worst = max(pt["L"][str(1e6)] for pt in res["points"] if pt["corner"] == c)
+        assert res["worst"][c][str(1e6)] == worst
+        assert any(ln.strip().startswith(f"worst at {c}: L(1 MHz)={worst:.1f} dBc/Hz") for ln in lines)
     assert "thesis -137 dBc/Hz at 1 MHz, for comparison only" in lines[-1]
     # XDB does not exist yet: one line, exit 2, nothing written
     bad = tmp_path / "xdb"
@@ -246,6 +278,38 @@ def test_the_briefs_pn_command_runs_as_typed(command, tmp_path):
     assert q.returncode == 2 and len(q.stderr.strip().splitlines()) == 1
     assert "xdb" in q.stderr and "does not exist yet" in q.stderr
     assert not bad.exists()
+
+
+def test_the_pn_figures_reach_rows_2_7_and_10_at_their_worst_vtune(command, spine):
+    """The report's measured.json carries rows 2 and 7 (L at 1 and 10 MHz) and row 10 (the
+    FOM) of every point, each at its corner and VTUNE: spec.evaluate then judges row 2 at
+    tt at its worst VTUNE.  The FOM recomputed here from eq. (3.16) (reference line 1529):
+    FOM = L - 10 log10[(1 mW / P_DC) (f0 / f_off)^2]; P_DC = VCC x the core current of the
+    noise command's own reference run, held against the post-layout bench's (another run,
+    another deck) at the same corner and VTUNE within 2 %."""
+    from deltatank import spec
+    res = command[0]
+    meas = load(spine / "measured.json")
+    vcc = spec.limits()["supply"]["vcc"]
+    benches = {"tt": "post", "ss": "post_ss", "ff": "post_ff"}
+    for pt in res["points"]:
+        key = dict(block="vco_x", corner=pt["corner"], temp=27, view="post", vtune=pt["vtune"])
+        got = {m["row"]: m["value"] for m in meas
+               if m["row"] in (2, 7, 10) and all(m.get(k) == v for k, v in key.items())}
+        assert got[2] == pt["L"][str(1e6)] and got[7] == pt["L"][str(10e6)], got
+        b = load(spine / benches[pt["corner"]] / "results.json")
+        i_bench = next(q["i_core"] for q in b["points"] if q["vtune"] == pt["vtune"])
+        assert pt["p_dc"] == pytest.approx(vcc * i_bench, rel=0.02)
+        fom = pt["L"][str(1e6)] - 10 * math.log10((1e-3 / (vcc * i_bench)) * (pt["freq"] / 1e6) ** 2)
+        assert got[10] == pytest.approx(fom, abs=0.1)
+        # a factor of 2 in the power, or f0 and the offset swapped, would not pass
+        assert abs(got[10] - (fom + 10 * math.log10(2))) > 0.1
+    # row 2 judged at tt, at the worst of both VTUNE ends
+    met, why = spec.evaluate(spec.row(2), meas)
+    tt = [m for m in meas if m["row"] == 2 and m.get("corner") == "tt" and m.get("block") == "vco_x"]
+    worst = max(m["value"] for m in tt)
+    assert len(tt) == 2 and spec.fmt(spec.row(2), worst) in why
+    assert (worst <= spec.limit(spec.row(2))) == ("FAILS" not in why)
 
 
 @pytest.mark.parametrize("args", [["--variant", "x", "--corners", "tt,zz"],
@@ -260,3 +324,17 @@ def test_bad_input_is_one_line_and_exit_2_with_nothing_written(args, tmp_path):
     assert p.returncode == 2, p.stdout + p.stderr
     assert len(p.stderr.strip().splitlines()) == 1 and p.stderr.startswith("pn: ")
     assert not out.exists()
+
+
+def test_the_benchmarks_record_length_gives_its_confidence():
+    """make pnbench sizes the brute force's record by brute_force_record(): K periodogram
+    bins for a 1-sigma error of BENCH_DB in L.  Drawn here independently: the mean of K
+    chi-square(2)/2 bins (fixed seed), 4000 times; the spread of 10 log10 of it is BENCH_DB
+    within 10 %, and a record half as long would spread it by ~sqrt(2) more."""
+    rng = np.random.default_rng(7)
+    t = pn.brute_force_record()
+    k = round(t * 1e6 * (math.sqrt(2) - 1 / math.sqrt(2)))
+    sd = float(np.std(10 * np.log10(rng.exponential(1.0, (4000, k)).mean(axis=1))))
+    assert sd == pytest.approx(pn.BENCH_DB, rel=0.1)
+    sd_half = float(np.std(10 * np.log10(rng.exponential(1.0, (4000, k // 2)).mean(axis=1))))
+    assert sd_half > 1.3 * pn.BENCH_DB

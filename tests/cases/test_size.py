@@ -22,7 +22,7 @@ import sys
 
 import numpy as np
 import pytest
-from conftest import CI_RUN, REPO, load
+from conftest import CI_RUN, REPO, background, load, waited
 
 from deltatank import runs, size, sizes, spec
 
@@ -192,6 +192,11 @@ quit
 
 @pytest.fixture(scope="session")
 def brief_run(kit_root):
+    return waited("brief_run")
+
+
+@background("brief_run")
+def _brief_run_job():
     """The brief's command, as typed, into its own run folder."""
     out = CI_RUN / "size_brief"
     proc = subprocess.run([sys.executable, "-m", "deltatank.size", *BRIEF, "--out", str(out)],

@@ -46,10 +46,11 @@ def test_report_shows_pre_and_post_and_the_unmet_list(spine):
     measured = load(spine / "measured.json")
     _, unmet = spec.report(measured)
     ids = {u["id"] for u in unmet}
-    # not built yet, so they must stand in the list: phase noise, XDB start-up, divider,
-    # and tuning, current and area, which need the XDB variant too
+    # not built yet, so they must stand in the list: XDB start-up, divider, and tuning,
+    # phase noise, current and area, which need the XDB variant too
     assert {1, 2, 3, 4, 5, 6} <= ids
-    assert {m["row"] for m in measured} >= {1, 3, 4, 6}
+    assert {m["row"] for m in measured} >= {1, 2, 3, 4, 6, 7, 10}
+    assert "## Phase noise by impulse sensitivity (post-layout, short form" in md
 
 
 def test_rows_are_measured_at_typical_and_two_extreme_corners(spine):

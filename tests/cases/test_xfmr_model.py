@@ -30,7 +30,7 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 import pytest
-from conftest import CI_RUN
+from conftest import CI_RUN, background, waited
 
 import independent
 from deltatank import coil, peec, sizes
@@ -319,12 +319,23 @@ def run_coil(*args, cwd=None):
                           capture_output=True, text=True, env=env)
 
 
-def test_the_briefs_coil_command_runs_as_typed(tmp_path):
-    p = run_coil("--od", "90u", "--w", "8u", "--metal", "TopMetal2", "--out", str(tmp_path))
+@background("coil_command")
+def _coil_command_job():
+    out = CI_RUN / "coil_brief"
+    return run_coil("--od", "90u", "--w", "8u", "--metal", "TopMetal2", "--out", str(out)), out
+
+
+@pytest.fixture(scope="module")
+def coil_command():
+    return waited("coil_command")
+
+
+def test_the_briefs_coil_command_runs_as_typed(coil_command):
+    p, out = coil_command
     assert p.returncode == 0, p.stderr
     for key in ("L1 =", "L2 =", "k =", "R1 =", "R2 =", "Q1 =", "Q2 ="):
         assert key in p.stdout, p.stdout
-    assert (tmp_path / "xfmr.gds").is_file() and ".subckt xfmr" in (tmp_path / "xfmr.spice").read_text()
+    assert (out / "xfmr.gds").is_file() and ".subckt xfmr" in (out / "xfmr.spice").read_text()
 
 
 @pytest.mark.parametrize("args, msg", [

@@ -18,7 +18,7 @@ import dataclasses
 import json
 
 import pytest
-from conftest import CI_RUN
+from conftest import CI_RUN, background, waited
 
 from deltatank import coil, spec
 from signoff import xfmrcheck
@@ -29,11 +29,16 @@ OUT = CI_RUN / "xfmrcheck"
 FIELD = {"L1": 190e-12, "L2": 250e-12, "k": 0.65, "R1": 1.6, "R2": 2.3, "Q1": 15.7, "Q2": 14.3}
 
 
-@pytest.fixture(scope="module")
-def result():
+@background("result")
+def _check_job():
     r = xfmrcheck.check(BLOCK, OUT)
     (OUT / "xfmrcheck.json").write_text(json.dumps(r, indent=1, default=str))
     return r
+
+
+@pytest.fixture(scope="module")
+def result():
+    return waited("result")
 
 
 def test_stored_field_solve_is_of_the_drawn_geometry(result):

@@ -40,7 +40,10 @@ No HOME of its own is needed.
 | `sim`, `postsim` | bench at tt, 27 C, 1.2 V: start-up, f and amplitude at VTUNE 0 / 1.2 V, current; every point settled and again at tmax/2; the passive tank's two modes | `blocks/vco_x/bench.py` |
 | `corners` | the post-layout bench at the extreme corners ss and ff (27 C); a gate failing there is a finding for the unmet list, not a broken flow | `blocks/vco_x/bench.py --corner` |
 | `temps` | the post-layout bench at tt, -40 and 125 C (above 27 C with the run-time fix of the kit's varactor card, see Notes); a finding, not a broken flow | `blocks/vco_x/bench.py --temp` |
-| `report` | hand, pre- and post-layout figures side by side, the extreme corners, spec table, unmet list | `signoff/report.py` |
+| `pnpost` | the brief's phase-noise command on the extracted netlist at tt, ss and ff, short form: rows 2, 7 and 10 | `python -m deltatank.pn` |
+| `report` | hand, pre- and post-layout figures side by side, the extreme corners, phase noise, spec table, unmet list | `signoff/report.py` |
+| `datasheet` | (not in `make`) the block's datasheet `blocks/vco_x/README.md` with its ISF and PN plots, from the run | `signoff/datasheet.py` |
+| `pn`, `pnval`, `pnbench` | (not in `make`) phase noise in its full form, the method's validations in full, the benchmark against a brute force | `python -m deltatank.pn` |
 
 `RUN=dir` puts a flow's outputs in another run folder (default `runs/vco_x`); runs are never
 shared between workers.  `DELTATANK_JOBS=n` caps the ngspice runs alive at once in one process,
@@ -142,10 +145,13 @@ phase-noise command and stands in the unmet list.
 ## Phase noise
 
 ```
-python -m deltatank.pn --variant x --corners tt [--dut NETLIST] --out DIR [--form full|short]
+python -m deltatank.pn --variant x --corners tt,ss,ff [--dut NETLIST] --out DIR [--form full|short]
 python -m deltatank.pn --validate short|full --out DIR
-make pn        # vco_x pre-layout at tt, the full form
+python -m deltatank.pn --benchmark --corners tt [--dut NETLIST] --out DIR
+make pnpost    # the command on the extracted netlist at tt, ss, ff, short form (in make's report and CI)
+make pn        # post-layout at tt, the full form (all nodes, q and q/2)
 make pnval     # both validations, the full form
+make pnbench   # the ISF against a brute force at equal confidence, CPU ratio
 ```
 
 `deltatank/pn.py`: impulse-sensitivity phase noise (Hajimiri-Lee 1998), since ngspice has no
@@ -155,67 +161,91 @@ periodic noise analysis and its devices are silent in `.tran`.
   pushes triangular charge packets (base 2 % of the period) into one node at 32 phases of the
   period, spaced enough periods apart for the amplitude to recover; a reference run with the
   same source at zero amplitude has the same breakpoints.  The phase step of each packet comes
-  from the rising zero crossings against the reference's; g(phi) = dphi/dq.  Each node also runs
-  at q/2 (full form): the steps must halve.
+  from the rising zero crossings against the reference's; g(phi) = dphi/dq.  A lead-in packet
+  one spacing before the first (not read) closes the circle of phases: a node that recovers
+  more slowly than the spacing (the varactor gates' common mode, ~1 ns) hands part of each
+  step on to the next reading, and without the lead-in the first packet alone would lack that
+  share, a one-phase artefact in the ISF's AC part (seen: the secondary's loss 22 % of L at
+  VTUNE 0 without it, 14 % with it).
 - Noise densities at frozen bias points: at each of the 32 phases the reference's node voltages
-  are clamped by ideal sources and `.noise` runs at f0 with the output
-  v(sense) = sum_k g_k(phi) i(Vclamp_k), so ngspice's per-device contributions are each source's
-  g^2 S_i(phi), its currents into several nodes added with their signs.
-- L(df) = 10 log10(sum_s mean_phi[g^2 S_s] / (2 (2 pi df)^2)), one-sided, 1/f^2 region; each
-  source's share printed.  Left out (module text): 1/f^3 (flicker upconversion), AM-PM beyond
-  the packets' own recovery, densities away from f0, the bench's supply noise.
+  are clamped by ideal sources and `.noise` runs with the output v(sense) = sum_k g_k(phi)
+  i(Vclamp_k), so ngspice's per-device contributions are each source's g^2 S_i, its currents
+  into several nodes added with their signs.
+- The ISF's DC part where it acts (`split_dc`): the ISF's harmonics c_n pick each source's
+  current near n f0, its DC part c0 the current near DC.  Per source:
+  S = [full(g, f0) - dc(c0, f0)] + dc(c0, 1 MHz), averaged over the phases (three `.noise`
+  analyses per frozen deck).  For a white source straight into a node (a resistor to ground,
+  shot noise) the DC terms cancel; a source that reaches the node only through a capacitor
+  (a varactor's channel and end resistances) counts nothing near DC, where the whole-ISF
+  figure would count its density at f0 in full: vco_x's varactor gates and bases have ISFs
+  that are 80-96 % DC, and that made the varactors' resistances look like 30 % of L.  Flicker
+  noise enters through c0 at 1 MHz (the 1/f^3 part, overstated at 10 MHz where L is taken
+  20 dB below 1 MHz).
+- L(df) = 10 log10(sum_s S_s / (2 (2 pi df)^2)), one-sided, 1/f^2 region; each source's share
+  printed, and the FOM of eq. (3.16) (Padovan line 1529) with P_DC = 1.2 V x the core current
+  of the noise command's own reference run.  Left out (module text): 1/f^3 beyond c0 at 1 MHz,
+  AM-PM beyond the packets' own recovery, the densities' frequency dependence between f0 and
+  its harmonics, the bench's supply noise.
 - vco_x nodes injected: collectors, bases, emitter (tail), varactor gates (RG) and the mirror's
   gate; the transformer's loss resistors reach the clamps through its windings (their Norton
-  form at f0).  The short form (CI) injects one side and takes the other as its mirror image
-  half a period later, at q only, 10 periods apart (a packet on the varactor gates sets the
-  gates' common mode, which decays with ~1 ns: 60 periods apart gave the gates' rms g within
-  2 %); the full form injects all eight nodes at q and q/2, 20 periods apart.
+  form).  The short form (`make pnpost`, CI) injects one side and takes the other as its
+  mirror image half a period later, at q only, 10 periods apart; the full form (`make pn`)
+  injects all eight nodes at q and q/2, 20 periods apart, and runs the whole chain again on
+  the q/2 steps (L's linearity in the charge).
 - `--variant xdb` stops with one line (XDB does not exist yet); bad input: one line, exit 2,
   nothing written.  The thesis's -137 dBc/Hz is printed for comparison only.
 
-Validation (`tests/cases/test_pn.py`):
+Validation (`tests/cases/test_pn.py`, in CI):
 1. static case (`templates/pn_static.spice.j2`): a capacitor node with 1 Gohm to ground; a packet
    steps it by q/C and the step stays, so g = 1/C, and the node integrates the resistor's
-   noise as a phase integrates g i.  The whole chain (packets, steps, clamp and `.noise`,
-   combination) reproduces ngspice's own `.noise` of the unclamped node and the closed form
-   within 0.1 dB at 0.1, 1 and 10 MHz (seen: 0.0002 dB).  Its two-node form (a resistor
-   between two such nodes, output their difference) checks that a source entering two nodes
-   with opposite signs is added with its signs (the resistor counts (2/C)^2 4kT/R; seen 0.0002 dB).
+   noise as a phase integrates g i.  The whole chain (packets, steps, clamp and the three
+   `.noise` analyses, combination) reproduces ngspice's own `.noise` of the unclamped node and
+   the closed form within 0.1 dB at 0.1, 1 and 10 MHz (seen: 0.0002 dB).  Its two-node form (a
+   resistor between two such nodes, output their difference) checks that a source entering two
+   nodes with opposite signs is added with its signs; its series form (a branch Rs + Cs beside
+   C) that a source behind a capacitor counts its density near DC: the whole-ISF figure at f0
+   would be 16 dB off, the chain is within 0.02 dB.
 2. an ideal-tank oscillator at 2 GHz (`templates/pn_osc2g.spice.j2`: L, C, loss R, tanh
    transconductor) with a stationary noise current across the tank and a cyclostationary one
    (on only near the positive peak, where g is small; leaving its modulation out would be
    2.4 dB off): the ISF prediction against the phase of fixed-seed noise transients (phase
    from zero crossings, Welch PSD of its first difference) within 3 dB, at 1, 3 and 10 MHz
-   (CI: 4 runs of 10 us; seen -1.12, +0.11, +0.37 dB, ISF minus brute force).  The noise is trnoise's process (Gaussian samples every NT,
+   (CI: 4 runs of 10 us; seen -1.12, +0.11, +0.37 dB, ISF minus brute force; q against q/2
+   2.1 % of max|g| at any phase).  The noise is trnoise's process (Gaussian samples every NT,
    linearly interpolated) with numpy's samples from fixed seeds, read by XSPICE
    `filesource`: ngspice 45's trnoise could not be seeded here (`setseed`, also with `reset`
    or `mc_source`; `set rndseed` in `.spiceinit`; `.option seed`; `ngspice -D rndseed`: two
    runs of one deck and seed differed).  With ngspice's own trnoise (not reproducible) the
    same comparison gave +0.01, -0.79 and +0.06 dB.
 
-vco_x at tt, short form (L at 1 MHz; 10 MHz is 20 dB below in this 1/f^2 form):
+vco_x post-layout (kpex of the current layout), short form, L at 1 MHz (10 MHz is 20 dB below
+in this 1/f^2 form), FOM of eq. (3.16) at 1 MHz, P_DC from the same run:
 
-| view | VTUNE 0 V | VTUNE 1.2 V |
+| corner | VTUNE 0 V | VTUNE 1.2 V |
 |---|---|---|
-| pre-layout | -97.0 dBc/Hz (20.44 GHz) | -103.4 dBc/Hz (22.85 GHz) |
-| post-layout (kpex of the current layout) | -97.3 dBc/Hz (19.90 GHz) | -104.4 dBc/Hz (22.12 GHz) |
+| tt | -99.1 dBc/Hz (19.90 GHz, 4.57 mW, FOM -178.5) | -105.2 dBc/Hz (22.12 GHz, 4.80 mW, FOM -185.3) |
+| ss | -99.1 dBc/Hz (19.63 GHz, 3.88 mW) | -104.4 dBc/Hz (21.57 GHz, 4.04 mW) |
+| ff | -97.9 dBc/Hz (20.15 GHz, 5.35 mW) | -103.2 dBc/Hz (22.69 GHz, 5.66 mW) |
 
-Row 2 (-100 dBc/Hz) is missed at VTUNE 0 by ~3 dB.  At VTUNE 0 the largest shares are the
-varactor gates' DC returns RG (~23-25 %), the varactors' own well and end resistances (~32 %)
-and the transformer's loss (~15 %); at 1.2 V the pair (base resistances, collector shot noise,
-~50 %).  RG and the varactors' well resistance reach the phase through the gates' common mode:
-it moves the varactors' capacitance, i.e. frequency noise (their ISF is mostly a DC part, and
-g ~ 2 pi K R_G/2 with K the gates' tuning slope, ~2 GHz/V: ~1.3e13 rad/C, seen 1.6e13), which
-eq. (3.1)/(3.5) leave out; the hand figure was -107.3.  A smaller RG lowers it (the share goes
-as RG).  The full form (`make pn`: all eight nodes at q and q/2, 20 periods apart) ran once at VTUNE 0
-only (pre-layout, ~8 min on 6 cores): -97.7 dBc/Hz, 0.7 dB below the short form.  Its q/2 runs
-show that on vco_x the single phase steps are not yet read to the validation oscillator's 3 %:
-g(q) and g(q/2) differ by 5-22 % rms on the gates, collectors and bases (41 % on the emitter),
-while their mean squares -- what L uses -- agree within 0.5 dB (1.3 dB on E and G, whose shares
-are small).  The packets (0.5 % of each node's charge) against the reading's floor at a 0.1 ps
-timestep need a closer look (larger packets, a longer read) before the per-phase ISF of vco_x
-is quoted.  Not yet done: the post-layout figures into the spine (rows 2, 7, 10) and
-the quarter-tail fault's phase-noise test.
+Row 2 (-100 dBc/Hz at tt) is missed at VTUNE 0 by 0.9 dB and stands in the unmet list; row 7
+(-120 at 10 MHz) by 0.9 dB there too.  At tt, VTUNE 0, the shares: the varactor gates' DC
+returns RG 38 % (the ISF of a gate is ~96 % DC: noise there moves the varactors' capacitance,
+i.e. frequency noise, and its share goes as RG), the four npn13G2 of the pair 34 % (collector
+shot noise 12 %, base and emitter resistances 20 %), the transformer's losses 11 %, the base
+bias resistors 5 %; at 1.2 V the pair leads (50 %), then RG (24 %).  Before the DC part was
+weighted where it acts and the lead-in closed the circle of phases, the same netlist gave
+-97.3 and -104.4 dBc/Hz, with the varactors' channel resistances at 30 % of L (`L_full` in
+pn.json keeps the whole-ISF figure beside each point).  The thesis's -137 dBc/Hz
+is printed beside it for comparison only.  CI runs the command at tt (rows 2, 7 and 10 are
+judged there); `make` runs it at tt, ss and ff.
+
+Short form against its own variations (post-layout, tt, VTUNE 0): packets 20 periods apart
+instead of 10, -99.3 against -99.1 dBc/Hz; without the lead-in packet -98.5; 6 periods apart
+without it -97.5 (the one-phase artefact grows as the spacing shrinks).
+
+The planted fault (tests/cases/test_faults.py): a quarter-size tail leaves a barely growing
+oscillation whose L at 1 MHz is ~-44 dBc/Hz (pre-layout, tt, VTUNE 0): row 2 fails, 55 dB
+worse than the nominal design.
 
 ## Specification, the ledger and the unmet list
 
