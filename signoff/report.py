@@ -63,6 +63,24 @@ def measured(run: Path) -> list[dict]:
     return out
 
 
+def pn_margin(pn: dict | None, corner: str = "tt") -> dict:
+    """Issue 23's check: row 2's worst point at ``corner`` (both VTUNE ends) at least
+    [pn] margin_db below the row's limit.  No phase-noise run, or a point without a figure,
+    fails."""
+    row, margin = spec.row(2), spec.limits()["pn"]["margin_db"]
+    need = spec.limit(row) - margin
+    pts = [p for p in (pn or {}).get("points", []) if p["corner"] == corner]
+    if not pts:
+        return {"ok": False, "why": f"no phase-noise figure at {corner}"}
+    vals = [(p["L"][str(1e6)], p["vtune"]) for p in pts]
+    if any(v is None for v, _ in vals):
+        return {"ok": False, "why": f"a point at {corner} has no figure (no oscillation)"}
+    worst, vt = max(vals)
+    return {"ok": worst <= need, "worst": worst, "vtune": vt, "need": need, "margin_db": margin,
+            "why": f"worst {worst:.2f} dBc/Hz at {corner}, VTUNE {vt:g} V: {spec.limit(row) - worst:.2f} dB "
+                   f"below row 2's {spec.limit(row):g}, {margin:g} dB asked (issue 23)"}
+
+
 def _f(v, scale, fmt="{:.3f}"):
     return "-" if v is None else fmt.format(v / scale)
 
@@ -90,6 +108,9 @@ def render(run: Path) -> tuple[str, list[dict]]:
     if xfm:
         L.append(f"| transformer model vs field solve ({xfm['freq'] / 1e9:g} GHz) | "
                  f"{'pass' if xfm['ok'] else 'FAIL'}: {xfm['why']} | - |")
+    pm = _load(run / "pn_margin.json")
+    if pm:
+        L.append(f"| phase-noise margin, row 2 at tt (issue 23) | {'pass' if pm['ok'] else 'FAIL'}: {pm['why']} | - |")
     if pex:
         L.append(f"| PEX (kpex 2.5D CC) | {pex['caps']} caps, {pex['c_total_fF']:.0f} fF | {pex['seconds']:.1f} s |")
     area = next((m["value"] for m in meas if m["row"] == 6), None)
@@ -186,6 +207,8 @@ def main(argv=None) -> int:
         print("usage: python -m signoff.report RUN_DIR (an existing run folder)", file=sys.stderr)
         return 2
     run = Path(argv[0])
+    pn = _load(run / "pn_post" / "pn.json")
+    tools.write_json(run / "pn_margin.json", pn_margin(pn if pn and pn.get("view") == "post" else None))
     md, meas = render(run)
     tools.write_json(run / "measured.json", meas)
     tmp = run / "report.md.tmp"

@@ -26,6 +26,7 @@ BENCH = {"vb": 1.0, "vtune": [0.0, 1.2], "t_en": 0.2e-9, "tmax": 0.1e-12, "tstop
 XFMR = {"freq": 21e9, "l_tol": 0.03, "k_tol": 0.03, "r_tol": 0.35, "q_tol": 0.35}
 T_START = 20e-9             # row 4
 RING = {"max_contact_gap": 10.0, "max_slit": 2.0}
+PN = {"margin_db": 3.0}     # issue 23
 
 
 def test_the_spec_holds_the_values_written_here():
@@ -34,6 +35,7 @@ def test_the_spec_holds_the_values_written_here():
     assert B == BENCH
     assert RAW["xfmr"] == XFMR
     assert RAW["layout"]["ringcheck"] == RING
+    assert RAW["pn"] == PN
     assert next(r for r in RAW["row"] if r["id"] == 4)["limit"] == T_START
 
 

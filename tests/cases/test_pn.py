@@ -338,3 +338,32 @@ def test_the_benchmarks_record_length_gives_its_confidence():
     assert sd == pytest.approx(pn.BENCH_DB, rel=0.1)
     sd_half = float(np.std(10 * np.log10(rng.exponential(1.0, (4000, k // 2)).mean(axis=1))))
     assert sd_half > 1.3 * pn.BENCH_DB
+
+
+def _pn(points):
+    return {"view": "post", "points": [{"corner": c, "vtune": v, "L": {str(1e6): l}} for c, v, l in points]}
+
+
+def test_the_margin_check_at_its_edges():
+    """Issue 23's check (signoff.report.pn_margin): row 2's worst VTUNE end at tt at least
+    [pn] margin_db below the limit.  Just inside passes, just past fails; the worst end
+    decides (not the best), other corners do not, and a point without a figure fails."""
+    from deltatank import spec
+    from signoff.report import pn_margin
+    need = spec.limit(spec.row(2)) - spec.limits()["pn"]["margin_db"]
+    assert need == -103.0
+    assert pn_margin(_pn([("tt", 0.0, need - 0.01), ("tt", 1.2, need - 5)]))["ok"]
+    r = pn_margin(_pn([("tt", 0.0, need + 0.01), ("tt", 1.2, need - 5)]))
+    assert not r["ok"] and r["vtune"] == 0.0 and "VTUNE 0 V" in r["why"]
+    assert pn_margin(_pn([("tt", 0.0, need - 1), ("ff", 0.0, need + 5)]))["ok"]
+    assert not pn_margin(_pn([("tt", 0.0, None), ("tt", 1.2, need - 5)]))["ok"]
+    assert not pn_margin(None)["ok"]
+
+
+def test_the_spines_margin_check_is_its_phase_noise(spine):
+    """The spine's pn_margin.json against its pn.json, recomputed here."""
+    from deltatank import spec
+    res, r = load(spine / "pn_post" / "pn.json"), load(spine / "pn_margin.json")
+    worst = max(p["L"][str(1e6)] for p in res["points"] if p["corner"] == "tt")
+    assert r["worst"] == worst
+    assert r["ok"] == (worst <= spec.limit(spec.row(2)) - 3.0)

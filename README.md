@@ -223,29 +223,76 @@ in this 1/f^2 form), FOM of eq. (3.16) at 1 MHz, P_DC from the same run:
 
 | corner | VTUNE 0 V | VTUNE 1.2 V |
 |---|---|---|
-| tt | -99.1 dBc/Hz (19.90 GHz, 4.57 mW, FOM -178.5) | -105.2 dBc/Hz (22.12 GHz, 4.80 mW, FOM -185.3) |
-| ss | -99.1 dBc/Hz (19.63 GHz, 3.88 mW) | -104.4 dBc/Hz (21.57 GHz, 4.04 mW) |
-| ff | -97.9 dBc/Hz (20.15 GHz, 5.35 mW) | -103.2 dBc/Hz (22.69 GHz, 5.66 mW) |
+| tt | -100.5 dBc/Hz (19.91 GHz, 4.93 mW, FOM -179.5) | -105.1 dBc/Hz (22.12 GHz, 5.18 mW, FOM -184.9) |
+| ss | -100.2 dBc/Hz (19.64 GHz, 4.18 mW, FOM -179.9) | -104.5 dBc/Hz (21.58 GHz, 4.36 mW, FOM -184.8) |
+| ff | -99.5 dBc/Hz (20.18 GHz, 5.76 mW, FOM -178.0) | -104.0 dBc/Hz (22.70 GHz, 6.11 mW, FOM -183.2) |
 
-Row 2 (-100 dBc/Hz at tt) is missed at VTUNE 0 by 0.9 dB and stands in the unmet list; row 7
-(-120 at 10 MHz) by 0.9 dB there too.  At tt, VTUNE 0, the shares: the varactor gates' DC
-returns RG 38 % (the ISF of a gate is ~96 % DC: noise there moves the varactors' capacitance,
-i.e. frequency noise, and its share goes as RG), the four npn13G2 of the pair 34 % (collector
-shot noise 12 %, base and emitter resistances 20 %), the transformer's losses 11 %, the base
-bias resistors 5 %; at 1.2 V the pair leads (50 %), then RG (24 %).  Before the DC part was
-weighted where it acts and the lead-in closed the circle of phases, the same netlist gave
--97.3 and -104.4 dBc/Hz, with the varactors' channel resistances at 30 % of L (`L_full` in
-pn.json keeps the whole-ISF figure beside each point).  The thesis's -137 dBc/Hz
-is printed beside it for comparison only.  CI runs the command at tt (rows 2, 7 and 10 are
-judged there); `make` runs it at tt, ss and ff.
+Row 2 (-100 dBc/Hz at tt) holds for vco_x at its worst end, VTUNE 0, by 0.5 dB; row 7 (-120 at
+10 MHz) by 0.5 dB; issue 23's 3 dB margin is not reached and stands in the unmet list (check
+`pn_margin`).  At tt, VTUNE 0, the shares (the datasheet's table, `blocks/vco_x/README.md`):
+the four npn13G2 of the pair 43 % (collector shot noise and the base and emitter
+resistances), the varactor gates' DC returns RG 33 % (the ISF of a gate is ~96 % DC: noise
+there moves the varactors' capacitance, i.e. frequency noise, and its share goes as RG), the
+varactors' own resistances 10 %, the transformer's losses 9 %, the tail mirror 5 %; at 1.2 V
+the pair 59 %, RG 17 %, the transformer 12 %.  The thesis's
+-137 dBc/Hz is printed beside it for comparison only.  CI runs the command at tt (rows 2, 7
+and 10 are judged there); `make` runs it at tt, ss and ff.
 
-Short form against its own variations (post-layout, tt, VTUNE 0): packets 20 periods apart
-instead of 10, -99.3 against -99.1 dBc/Hz; without the lead-in packet -98.5; 6 periods apart
-without it -97.5 (the one-phase artefact grows as the spacing shrinks).
+Short form against its own variations (post-layout, tt, VTUNE 0, issue-9 sizes): packets 20
+periods apart instead of 10, -99.3 against -99.1 dBc/Hz; without the lead-in packet -98.5; 6
+periods apart without it -97.5 (the one-phase artefact grows as the spacing shrinks).  Before
+the DC part was weighted where it acts and the lead-in closed the circle of phases, the same
+netlist gave -97.3 and -104.4 dBc/Hz, with the varactors' channel resistances at 30 % of L
+(`L_full` in pn.json keeps the whole-ISF figure beside each point).
+
+Linearity in the charge (`make pn`, the full form, post-layout at tt): every node injected at
+q and at q/2, the whole chain run on each.  L at 1 MHz: -100.61 against -100.58 dBc/Hz at VTUNE
+0 (-0.03 dB), -105.06 against -104.76 at 1.2 V (+0.30 dB); the full form against the short
+form: -100.6 / -105.1 against -100.5 / -105.1.  Single phases do not halve as cleanly: the
+largest |g(q) - g(q/2)| is 6-12 % of max|g| on the collectors and gates, 15-36 % on the bases,
+the emitter and the mirror's gate (whose steps are small; the 2 GHz validation oscillator
+reads 2.1 % with the same reader).  A reading floor, not the circuit: with four times the
+charge (4q against 2q, pre-layout, VTUNE 0) the collector's, base's and gate's per-phase
+figures fell to 10, 12 and 8 % from 21, 34 and 14 % at q against q/2; what L is made of -- each node's DC part and AC power -- agrees within
+0.3 dB, so the per-phase ISF plots are quoted with that floor.
+
+Benchmark (`make pnbench`, vco_x post-layout at tt, both VTUNE ends, issue-9 sizes): the ISF's
+short form took 1053 CPU s of ngspice; a brute-force noise transient of vco_x ran at 100 CPU s
+per 8 ns, and +-0.5 dB (1 sigma) at 1 MHz needs 95 us of record per VTUNE end (K periodogram
+bins in the 0.71-1.41 MHz band, K = 67): 662 CPU hours, a ratio of 2261x (target 50x).
 
 The planted fault (tests/cases/test_faults.py): a quarter-size tail leaves a barely growing
 oscillation whose L at 1 MHz is ~-44 dBc/Hz (pre-layout, tt, VTUNE 0): row 2 fails, 55 dB
 worse than the nominal design.
+
+### Phase-noise margin (issue 23): what was tried
+
+The contribution table at tt (post-layout, issue-9 sizes, VTUNE 0 / 1.2 V): RG 38 / 24 %, the
+pair 34 / 50 % (collector shot 12 / 19 %, base and emitter resistances 20 / 30 %), the
+transformer 14 / 12 %, the varactors' own resistances 10 / 7 %, Rb 3 / 3 %, the mirror 1 / 3 %.
+Hand reasoning: RG's share goes as RG (frequency noise K^2 4kT RG/2 through the gates' DC
+part), untouched by the swing; everything else goes as 1/V0^2.  Each attempt pre-layout at tt
+(bench and the short form), then the one adopted post-layout:
+
+| attempt | change | L(1 MHz) VTUNE 0 / 1.2 V | V0 [mV] 0 / 1.2 V | I [mA] | Vbc 1.2 V |
+|---|---|---|---|---|---|
+| issue-9 sizes | RG 4 um (2.1 kohm), tail 69.84 um | -99.0 / -103.8 (pre) | 453 / 745 | 3.85 / 4.05 | 0.340 |
+| 1 | RG halved (2 um, 1.05 kohm) | -100.0 / -103.8 | 418 / 682 | 3.82 / 4.01 | 0.293 |
+| 2 | tail +10 % (76.8 um) | -99.2 / -103.5 | 513 / 841 | 4.28 / 4.51 | 0.410 |
+| 3 | both (RG 2 um, tail 76.8 um) | -100.3 / -104.0 | 475 / 769 | 4.24 / 4.48 | 0.356 |
+| adopted | RG 2 um, tail 75.28 um (the hand analysis's tail for that load) | -100.5 / -105.1 (post) | 448 / 740 (post) | 4.11 / 4.33 (post) | 0.326 (post; ff 0.434) |
+
+What each cost: RG halved takes 8 % of the swing (2.1 kohm across the secondary) and gives
+1.0 dB at VTUNE 0, nothing at 1.2 V; the tail alone buys swing but little phase noise (RG's
+frequency noise does not care, and the mirror's own noise grows with it: its reference
+device 26 % of L at 1.2 V pre-layout); the adopted pair costs 0.3 mA (4.33 mA worst at tt,
+5.09 at ff, row 3 holds) and no tuning range (19.91-22.12 GHz post-layout, as before); the
+gate creep halves with RG and the settle gate passes at 12 ns.  Out of reach here: the
+thesis's route (reference line 1414), the varactors' DC level through a centre tap on the
+secondary, removes RG altogether -- by the table at most 33 % of L, -1.7 dB, -102.2 dBc/Hz --
+and still misses the 3 dB; with it the swing at VTUNE 0 or the tank's Q must rise as well
+(the pair's shot and base-resistance noise is now the largest part).  The centre tap changes
+the transformer (its field solve, its LVS recognition) and is left for the next round.
 
 ## Specification, the ledger and the unmet list
 
@@ -300,8 +347,9 @@ without running the tests (`make`'s report prints it too).
   tunnelling: the RF swing on the gates rectifies into a DC gate current (~11 uA
   post-layout at VTUNE 0) that flows out through the gates' DC-return resistors RG.  With
   RG = 21 kohm the gates' common mode crept up by 0.115 V with a ~10 ns time constant
-  (f -0.5 %, amplitude -5 % from 12 to 40 ns); RG is now ~2.1 kohm (+13 mV, ~1 ns), and
-  the bench's settling gate catches a point that has not settled.
+  (f -0.5 %, amplitude -5 % from 12 to 40 ns); RG was then ~2.1 kohm (+13 mV, ~1 ns) and
+  is ~1.05 kohm since issue 23 (phase noise), and the bench's settling gate catches a point
+  that has not settled.
 - Two KLayout runs that load the kit's PCell library at the same time must not share a
   TMPDIR: the library writes and deletes `$TMPDIR/via_stack_code_pre.py` while it loads
   ("PCell npn13G2 not found").  `deltatank.runs.layout` gives each run its own.

@@ -45,24 +45,26 @@ command designs).  The brief's own command, `--fc 20e9 --xi 2 --k 0.63`, runs as
 Hand figures are `as built` in `size.json` (`python -m deltatank.size --fc 22.2e9 --xi 1 --k 0.63`). Simulated figures are the bench (`make`): pre-layout and post-layout (kpex 2.5D CC, de-embedded).
 The table is of the sizes as built today: issue 15 corrected the transformer model (lead
 region meshed as drawn: L1 -2.4 %, Q1 18.6 -> 17.0 at the lead ends) and re-centred vco_x
-from this command (C_F 7.1 -> 7.3 um, Cbias 7.3 -> 7.2 um, tail 66.24 -> 69.84 um).
+from this command (C_F 7.1 -> 7.3 um, Cbias 7.3 -> 7.2 um, tail 66.24 -> 69.84 um); issue 23
+halved the varactor gates' DC returns RG for phase noise (4 -> 2 um) and took the tail this
+command designs for the heavier load (69.84 -> 75.28 um).
 
 | figure | hand | pre-layout sim | post-layout sim | hand vs pre |
 |---|---|---|---|---|
-| f range [GHz] | 20.47-22.95 | 20.44-22.85 | 19.89-22.12 | +0.2 / +0.5 % |
-| tuning ratio | 1.121 | 1.118 | 1.112 | +0.3 % |
+| f range [GHz] | 20.47-22.95 | 20.46-22.86 | 19.91-22.12 | +0.1 / +0.4 % |
+| tuning ratio | 1.121 | 1.117 | 1.111 | +0.4 % |
 | high / low mode | 2.23 / 2.24 | 2.23 / 2.23 | 2.21 / 2.23 | 0 % |
-| R_T [ohm] (passive tank) | 208 / 308 | 201 / 308 | 206 / 307 | +3 / 0 % |
-| Q (loaded, passive tank) | 13.0 / 15.6 | 12.7 / 15.5 | 13.2 / 15.9 | +2 / +1 % |
-| amplitude V0 [mV pk, diff.] | 514 / 865 | 453 / 745 | 437 / 735 | **+13 / +16 %** |
-| core current [mA] | 4.03 / 4.27 | 3.85 / 4.05 | 3.82 / 4.01 | +5 / +5 % |
-| n | 0.388 (DC bias) | 0.410 / 0.416 | 0.367 / 0.372 | -5 % |
-| Vbc peak [V] (eq. 3.2) | 0.16 / 0.40 | 0.12 / 0.34 | 0.10 / 0.32 | swing term +12 / +12 % (sized for 0.40) |
-| start-up to 90 % [ns] | 3.02 / 2.08 from EN (bias 0.41, then growth from the 0.08 fC kick) | 2.84 / 1.89 | 3.58 (worst) | +0.18 / +0.19 ns |
-| PN at 1 MHz [dBc/Hz] | -107.3 / -110.7 | ISF method, issue 9 | issue 9 | - |
-| PN at 10 MHz [dBc/Hz] | -127.3 / -130.7 | issue 9 | issue 9 | - |
+| R_T [ohm] (passive tank) | 196 / 286 | 191 / 288 | 194 / 286 | +2 / -1 % |
+| Q (loaded, passive tank) | 12.2 / 14.4 | - | - | - |
+| amplitude V0 [mV pk, diff.] | 521 / 864 | 463 / 750 | 448 / 740 | **+13 / +15 %** |
+| core current [mA] | 4.32 / 4.57 | 4.17 / 4.37 | 4.11 / 4.33 | +4 / +5 % |
+| n | 0.388 (DC bias) | 0.409 / 0.415 | 0.366 / 0.371 | -5 % |
+| Vbc peak [V] (eq. 3.2) | 0.16 / 0.40 | 0.13 / 0.34 | 0.11 / 0.33 | sized for 0.40 |
+| start-up to 90 % [ns] | 2.85 / 1.98 from EN (bias 0.41, then growth from the 0.08 fC kick) | 2.74 (worst) | 3.43 (worst) | +0.11 ns |
+| PN at 1 MHz [dBc/Hz] | -107.2 / -110.4 | - | -100.5 / -105.1 (ISF, short form) | - |
+| PN at 10 MHz [dBc/Hz] | -127.2 / -130.4 | - | -120.5 / -125.1 | - |
 
-Sim R_T and Q come from the passive tank's sweep (`tb_modes`, -3 dB width). Hand PN is eq. (3.1)
+Sim R_T comes from the passive tank's sweep (`tb_modes`, its peak). Hand PN is eq. (3.1)
 with F = 1 + 1/(2n) at the V0 shown. Eq. (3.5) at V0,max gives -110.8.
 
 Each hand figure is also held against the pre-layout bench in the tests (`tests/cases/test_hand_*.py`,
@@ -72,7 +74,11 @@ tolerances and their reasons in spec [hand]):
   -0.7 / -2.4 %.
 - **PN** against Leeson evaluated numerically on the simulated tank: the loss noise 4kT F/R_T into
   1/(B' df), B' from the curvature of the passive sweep's |Y|^2, at the bench's amplitude and n:
-  -106.1 / -109.6 dBc/Hz at 1 MHz.  The hand runs 1.1 dB below it at both ends, by its amplitude.
+  -106.1 / -109.6 dBc/Hz at 1 MHz on issue 14's sizes; the hand ran 1.1 dB below it at both
+  ends, by its amplitude.  The impulse-sensitivity figure (issue 9) is 6-7 dB above both: it
+  holds what eq. (3.1) and Leeson leave out -- the varactor gates' and the bases' DC
+  sensitivity, through which RG and Rb turn their white noise into frequency noise (33 % of L
+  at VTUNE 0 after issue 23) -- and the pair's base and emitter resistances.
 
 Where the two differ by more than 10 %:
 - **Amplitude, 15-17 % high by hand.** The frequencies, R_T, Q, n and the current all agree within
