@@ -13,7 +13,8 @@ from pathlib import Path
 
 from deltatank import spec
 
-W, H, PAD = 560, 300, 50          # SVG canvas and the plot area's margin (px)
+W, H, PAD = 560, 300, 50          # the plot area's canvas and margin (px); the legend adds LEGEND
+LEGEND = 170
 COLOURS = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#8c564b", "#e377c2", "#17becf"]
 
 
@@ -25,19 +26,19 @@ def axis_map(lo: float, hi: float, a: float, b: float, log: bool = False):
 
 
 def svg_plot(series: list[tuple[str, list, list]], xlabel: str, ylabel: str, title: str,
-             logx: bool = False, xlim=None, ylim=None) -> str:
-    """A line plot as SVG text: one polyline per series (label, x, y), axes with their end
-    values, and a legend."""
-    xs = [v for _, x, _ in series for v in x]
-    ys = [v for _, _, y in series for v in y]
+             logx: bool = False, xlim=None, ylim=None, marks: list[tuple[str, float, float]] = ()) -> str:
+    """A line plot as SVG text: one polyline per series (label, x, y), ``marks`` as labelled
+    points (a limit), axes with their end values, and a legend to the right of the plot."""
+    xs = [v for _, x, _ in series for v in x] + [m[1] for m in marks]
+    ys = [v for _, _, y in series for v in y] + [m[2] for m in marks]
     x0, x1 = xlim or (min(xs), max(xs))
     y0, y1 = ylim or (min(ys), max(ys))
     if y1 == y0:
         y0, y1 = y0 - 1, y1 + 1
     mx = axis_map(x0, x1, PAD, W - PAD / 2, logx)
     my = axis_map(y0, y1, H - PAD, PAD / 2)
-    out = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{W}" height="{H}" font-family="sans-serif" '
-           f'font-size="11">', f'<rect width="{W}" height="{H}" fill="white"/>',
+    out = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{W + LEGEND}" height="{H}" font-family="sans-serif" '
+           f'font-size="11">', f'<rect width="{W + LEGEND}" height="{H}" fill="white"/>',
            f'<text x="{W / 2}" y="14" text-anchor="middle" font-size="12">{title}</text>',
            f'<rect x="{PAD}" y="{PAD / 2}" width="{W - 1.5 * PAD}" height="{H - 1.5 * PAD}" fill="none" stroke="black"/>',
            f'<text x="{PAD}" y="{H - PAD + 14}" text-anchor="middle">{x0:.4g}</text>',
@@ -52,7 +53,10 @@ def svg_plot(series: list[tuple[str, list, list]], xlabel: str, ylabel: str, tit
         c = COLOURS[i % len(COLOURS)]
         pts = " ".join(f"{mx(a):.2f},{my(b):.2f}" for a, b in zip(x, y))
         out.append(f'<polyline fill="none" stroke="{c}" stroke-width="1.5" points="{pts}"><title>{label}</title></polyline>')
-        out.append(f'<text x="{W - PAD / 2 - 4}" y="{PAD / 2 + 14 + 13 * i}" text-anchor="end" fill="{c}">{label}</text>')
+        out.append(f'<text x="{W - PAD / 2 + 6}" y="{PAD / 2 + 10 + 13 * i}" fill="{c}">{label}</text>')
+    for label, x, y in marks:
+        out.append(f'<circle cx="{mx(x):.2f}" cy="{my(y):.2f}" r="4" fill="none" stroke="black"/>')
+        out.append(f'<text x="{mx(x) + 6:.2f}" y="{my(y) - 6:.2f}">{label}</text>')
     out.append("</svg>")
     return "\n".join(out) + "\n"
 
@@ -84,10 +88,9 @@ def pn_svg(points: list[dict], offsets=(1e5, 1e6, 1e7)) -> str:
             series.append((f"{p['corner']} VTUNE {p['vtune']:g} V", list(offsets),
                            [10 * math.log10(p["total"] / (2 * (2 * math.pi * f) ** 2)) for f in offsets]))
     r2, r7 = spec.row(2), spec.row(7)
-    series.append((f"row 2 ({spec.limit(r2):g} at 1 MHz), row 7 ({spec.limit(r7):g} at 10 MHz)",
-                   [1e6, 1e7], [spec.limit(r2), spec.limit(r7)]))
+    marks = [(f"row 2: {spec.limit(r2):g}", 1e6, spec.limit(r2)), (f"row 7: {spec.limit(r7):g}", 1e7, spec.limit(r7))]
     return svg_plot(series, "offset [Hz]", "L [dBc/Hz]", "Phase noise by impulse sensitivity (1/f^2 region)",
-                    logx=True, xlim=(offsets[0], offsets[-1]))
+                    logx=True, xlim=(offsets[0], offsets[-1]), marks=marks)
 
 
 def role(label: str) -> str:
