@@ -13,7 +13,7 @@ from pathlib import Path
 import jinja2
 
 from . import coil
-from . import sizes
+from . import sizes, tools
 
 MODES = ("sim", "cdl")
 
@@ -35,13 +35,7 @@ def render(block: str, mode: str, overrides: dict | None = None) -> str:
 
 def write(block: str, mode: str, path: Path, overrides: dict | None = None) -> Path:
     """Render and write atomically (temporary file, then rename)."""
-    text = render(block, mode, overrides)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return path
+    return tools.write_text(path, render(block, mode, overrides))
 
 
 def main(argv=None) -> int:

@@ -56,7 +56,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import measure, netlist, runs
+from . import measure, netlist, runs, tools
 
 N_PHASES = 32
 K_B = 1.380649e-23
@@ -733,21 +733,30 @@ def vco_point(out: Path, dut: Path, corner: str, vtune: float, form: str) -> dic
                 "error": str(exc), "L": {str(f): None for f in OFFSETS},
                 "fom": {str(f): None for f in OFFSETS}}
     period = r["period"]
-    g = {k: np.asarray(r["nodes"][nodes[k]]["g"]) for k in fm["nodes"]}
-    for k, src in MIRROR.items():
-        if k not in g:
-            g[k] = np.roll(g[src], -N_PHASES // 2)      # g_k(phi_j) = g_src(phi_{j+16})
+
+    def every_node(key: str) -> dict:
+        """{NODES name: g} from the injected nodes' steps (key "g" or "g_half"), the side
+        not injected as its mirror image: g_k(phi_j) = g_src(phi_{j+16})."""
+        out = {k: np.asarray(r["nodes"][nodes[k]][key]) for k in fm["nodes"]}
+        for k, src in MIRROR.items():
+            out.setdefault(k, np.roll(out[src], -N_PHASES // 2))
+        return out
+
+    g = every_node("g")
     phi = r["nodes"][nodes[fm["nodes"][0]]]["phi"]
     ref = r["ref"]
     tc = measure.crossings(ref[:, 0], ref[:, 1])
     t_first = tc[tc >= t0][0]
     vals = sample_at_phases(ref[:, 0], [ref[:, 2 + i] for i in range(len(names))], t_first, period, phi)
     volts = [{names[i]: float(vals[j, i]) for i in range(len(names))} for j in range(N_PHASES)]
-    weights = [{nodes[k]: float(g[k][j]) for k in NODES} for j in range(N_PHASES)]
-    per = frozen_noise(out / "noise", lambda cl, se, ctl: _tb(dut, corner, vtune, "frozen",
-                                                               clamps=cl, sense=se, control=ctl),
-                       volts, weights, 1 / period)
-    parts = split_dc(per)
+
+    def noise(sub: str, gk: dict) -> dict:
+        """split_dc of the frozen .noise runs with the ISF gk on every node."""
+        weights = [{nodes[k]: float(gk[k][j]) for k in NODES} for j in range(N_PHASES)]
+        return split_dc(frozen_noise(out / sub, lambda cl, se, ctl: _tb(
+            dut, corner, vtune, "frozen", clamps=cl, sense=se, control=ctl), volts, weights, 1 / period))
+
+    parts = noise("noise", g)
     contrib = {k: v["total"] for k, v in parts.items()}
     total = sum(contrib.values())
     total_full = sum(v["full"] for v in parts.values())
@@ -755,13 +764,8 @@ def vco_point(out: Path, dut: Path, corner: str, vtune: float, form: str) -> dic
     l_half = None
     if fm["halves"]:
         # the linearity in what L is made of: the whole chain again with the q/2 steps
-        gh = {k: np.asarray(r["nodes"][nodes[k]]["g_half"]) for k in fm["nodes"]}
-        for k, src in MIRROR.items():
-            gh.setdefault(k, np.roll(gh[src], -N_PHASES // 2))
-        wh = [{nodes[k]: float(gh[k][j]) for k in NODES} for j in range(N_PHASES)]
-        ph = split_dc(frozen_noise(out / "noise_half", lambda cl, se, ctl: _tb(
-            dut, corner, vtune, "frozen", clamps=cl, sense=se, control=ctl), volts, wh, 1 / period))
-        l_half = {str(f): float(l_dbc(sum(v["total"] for v in ph.values()), f)) for f in OFFSETS}
+        half = sum(v["total"] for v in noise("noise_half", every_node("g_half")).values())
+        l_half = {str(f): float(l_dbc(half, f)) for f in OFFSETS}
     # the core's current (I(VCC) + I(EN), row 3's) over the settled record of the reference
     i_core = measure.average(ref[:, 0], ref[:, -2], t_first) + measure.average(ref[:, 0], ref[:, -1], t_first)
     L = {str(f): float(l_dbc(total, f)) for f in OFFSETS}
@@ -829,12 +833,12 @@ def benchmark(out: Path, dut: Path | None, corner: str = "tt") -> dict:
             "db": BENCH_DB, "L": {p["vtune"]: p["L"][str(1e6)] for p in res["points"]}}
 
 
-def worst_of(points: list[dict], key: str = "L") -> dict:
-    """{offset: the worst (highest) figure over the points}; None where a point has none
-    (it did not oscillate): a row is judged at its worst point."""
+def worst_of(points: list[dict]) -> dict:
+    """{offset: the worst (highest) L over the points}; None where a point has none (it did
+    not oscillate): a row is judged at its worst point."""
     out = {}
     for f in OFFSETS:
-        v = [p[key][str(f)] for p in points]
+        v = [p["L"][str(f)] for p in points]
         out[str(f)] = None if any(x is None for x in v) else max(v)
     return out
 
@@ -846,7 +850,7 @@ def run_vco(out: Path, variant: str, corner_list: list[str], dut: Path | None, f
     (the planted faults).  ``vtunes``: a subset of the ends (a planted fault that must fail
     the row need only fail it at one)."""
     from blocks.vco_x import bench
-    from . import kit, netlist, tools
+    from . import kit
     kit.require()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -913,9 +917,7 @@ def main(argv=None) -> int:
         return 2
     text = summary(res)
     print(text)
-    tmp = Path(a.out) / "pn.txt.tmp"
-    tmp.write_text(text + "\n")
-    tmp.replace(Path(a.out) / "pn.txt")
+    tools.write_text(Path(a.out) / "pn.txt", text + "\n")
     return 0
 
 
@@ -950,7 +952,7 @@ def summary(res: dict) -> str:
 
 
 def _print_benchmark(out: Path, dut: Path | None, corner: str) -> int:
-    from . import corners, tools
+    from . import corners
     corners.get(corner)
     b = benchmark(out, dut, corner)
     tools.write_json(out / "benchmark.json", b)
@@ -963,7 +965,6 @@ def _print_benchmark(out: Path, dut: Path | None, corner: str) -> int:
 
 
 def _print_validation(out: Path, form: str) -> int:
-    from . import tools
     v = validate_2g(out / "trnoise_2g", form)
     s = static_chain(out / "static", [1e5, 1e6, 1e7])
     s2 = static_chain(out / "static_two", [1e5, 1e6, 1e7], two=True)

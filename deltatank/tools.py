@@ -15,11 +15,16 @@ def python() -> str:
     return exe
 
 
-def write_json(path: Path, data) -> Path:
-    """Write JSON to a temporary file, then rename: a reader never sees half a file."""
+def write_text(path: Path, text: str) -> Path:
+    """Write text to a temporary file, then rename: a reader never sees half a file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(json.dumps(data, indent=1, default=str))
+    tmp.write_text(text)
     tmp.replace(path)
     return path
+
+
+def write_json(path: Path, data) -> Path:
+    """JSON, written as write_text writes."""
+    return write_text(path, json.dumps(data, indent=1, default=str))

@@ -11,7 +11,9 @@ import math
 import sys
 from pathlib import Path
 
-from deltatank import spec
+from deltatank import pn as pnoise, spec, tools
+
+from .report import PN_HEADER, pn_rows
 
 W, H, PAD = 560, 300, 50          # the plot area's canvas and margin (px); the legend adds LEGEND
 LEGEND = 170
@@ -61,13 +63,6 @@ def svg_plot(series: list[tuple[str, list, list]], xlabel: str, ylabel: str, tit
     return "\n".join(out) + "\n"
 
 
-def _write(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-
-
 def isf_svg(point: dict) -> str:
     """g(phi) of every node of one phase-noise point, phi in degrees."""
     phi = [math.degrees(p) for p in point["phi"]]
@@ -86,7 +81,7 @@ def pn_svg(points: list[dict], offsets=(1e5, 1e6, 1e7)) -> str:
     for p in points:
         if p.get("total"):
             series.append((f"{p['corner']} VTUNE {p['vtune']:g} V", list(offsets),
-                           [10 * math.log10(p["total"] / (2 * (2 * math.pi * f) ** 2)) for f in offsets]))
+                           [float(pnoise.l_dbc(p["total"], f)) for f in offsets]))
     r2, r7 = spec.row(2), spec.row(7)
     marks = [(f"row 2: {spec.limit(r2):g}", 1e6, spec.limit(r2)), (f"row 7: {spec.limit(r7):g}", 1e7, spec.limit(r7))]
     return svg_plot(series, "offset [Hz]", "L [dBc/Hz]", "Phase noise by impulse sensitivity (1/f^2 region)",
@@ -161,17 +156,8 @@ def render(run: Path, block: str = "vco_x") -> tuple[str, dict]:
     L += ["", f"## Phase noise by impulse sensitivity ({pn['view']}-layout, {pn['form']} form)", "",
           "`python -m deltatank.pn --variant x --corners tt,ss,ff --dut <post-layout netlist>`: 32 injection "
           "phases, densities from .noise at frozen bias points, the ISF's DC part weighted with each "
-          "source's density at 1 MHz (README, Phase noise).", "",
-          "| corner | VTUNE [V] | f [GHz] | L(1 MHz) | L(10 MHz) | P_DC [mW] | FOM (3.16) | largest shares |",
-          "|---|---|---|---|---|---|---|---|"]
-    for p in pn["points"]:
-        if p.get("error"):
-            L.append(f"| {p['corner']} | {p['vtune']:.1f} | - | no figure: {p['error']} | | | | |")
-            continue
-        top = ", ".join(f"{k} {100 * v / p['total']:.0f} %" for k, v in list(p["by_instance"].items())[:4])
-        L.append(f"| {p['corner']} | {p['vtune']:.1f} | {p['freq'] / 1e9:.3f} | {p['L'][str(1e6)]:.1f} | "
-                 f"{p['L'][str(1e7)]:.1f} | {p['p_dc'] * 1e3:.2f} | {p['fom'][str(1e6)]:.1f} | {top} |")
-    L += ["", f"dBc/Hz.  The thesis's {pn['thesis_1M']:g} dBc/Hz at 1 MHz is printed for comparison only.", ""]
+          "source's density at 1 MHz (README, Phase noise).", "", *PN_HEADER, *pn_rows(pn, top=4)]
+    L += ["", f"The thesis's {pn['thesis_1M']:g} dBc/Hz at 1 MHz is printed for comparison only.", ""]
     tt = [p for p in pn["points"] if p["corner"] == "tt" and not p.get("error")]
     if tt:
         rows = {}
@@ -200,8 +186,8 @@ def render(run: Path, block: str = "vco_x") -> tuple[str, dict]:
 def write(run: Path, block_dir: Path) -> None:
     text, docs = render(run, block_dir.name)
     for name, svg in docs.items():
-        _write(block_dir / "doc" / name, svg)
-    _write(block_dir / "README.md", text)
+        tools.write_text(block_dir / "doc" / name, svg)
+    tools.write_text(block_dir / "README.md", text)
 
 
 def main(argv=None) -> int:

@@ -99,10 +99,7 @@ def run(gds: Path, run_dir: Path, threads: int = 1) -> dict:
                        run_dir / "kpex_devices", threads=threads)
     seconds = time.perf_counter() - t0
     text, deembedding = post_netlist(net.read_text(), ref.read_text())
-    out = run_dir / f"{BLOCK}_post.spice"
-    tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
+    out = tools.write_text(run_dir / f"{BLOCK}_post.spice", text)
     caps = re.findall(r"^Cext_\S+\s+\S+\s+\S+\s+(\S+)f$", text, re.M)
     return {"netlist": str(out), "seconds": seconds, "caps": len(caps),
             "c_total_fF": sum(float(c) for c in caps),

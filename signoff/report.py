@@ -81,6 +81,24 @@ def pn_margin(pn: dict | None, corner: str = "tt") -> dict:
                    f"below row 2's {spec.limit(row):g}, {margin:g} dB asked (issue 23)"}
 
 
+PN_HEADER = ["| corner | VTUNE [V] | f [GHz] | L(1 MHz) [dBc/Hz] | L(10 MHz) [dBc/Hz] | P_DC [mW] | "
+             "FOM at 1 MHz, eq. (3.16) [dBc/Hz] | largest shares |", "|---|---|---|---|---|---|---|---|"]
+
+
+def pn_rows(pn: dict, top: int = 3) -> list[str]:
+    """The phase-noise table's rows, one per point (a point that did not oscillate says so),
+    under PN_HEADER: the report's and the datasheet's."""
+    out = []
+    for p in pn["points"]:
+        if p.get("error"):
+            out.append(f"| {p['corner']} | {p['vtune']:.1f} | - | no figure: {p['error']} | | | | |")
+            continue
+        shares = ", ".join(f"{k} {100 * v / p['total']:.0f} %" for k, v in list(p["by_instance"].items())[:top])
+        out.append(f"| {p['corner']} | {p['vtune']:.1f} | {p['freq'] / 1e9:.3f} | {p['L'][str(1e6)]:.1f} | "
+                   f"{p['L'][str(10e6)]:.1f} | {p['p_dc'] * 1e3:.2f} | {p['fom'][str(1e6)]:.1f} | {shares} |")
+    return out
+
+
 def _f(v, scale, fmt="{:.3f}"):
     return "-" if v is None else fmt.format(v / scale)
 
@@ -186,13 +204,7 @@ def render(run: Path) -> tuple[str, list[dict]]:
     pn = _load(run / "pn_post" / "pn.json")
     if pn:
         L += ["", f"## Phase noise by impulse sensitivity ({pn['view']}-layout, {pn['form']} form; "
-              "python -m deltatank.pn)", "",
-              "| corner | VTUNE [V] | f [GHz] | L(1 MHz) [dBc/Hz] | L(10 MHz) [dBc/Hz] | P_DC [mW] | "
-              "FOM at 1 MHz, eq. (3.16) [dBc/Hz] | largest shares |", "|---|---|---|---|---|---|---|---|"]
-        for p in pn["points"]:
-            top = ", ".join(f"{k} {100 * v / p['total']:.0f} %" for k, v in list(p["by_instance"].items())[:3])
-            L.append(f"| {p['corner']} | {p['vtune']:.1f} | {p['freq'] / 1e9:.3f} | {p['L'][str(1e6)]:.1f} | "
-                     f"{p['L'][str(10e6)]:.1f} | {p['p_dc'] * 1e3:.2f} | {p['fom'][str(1e6)]:.1f} | {top} |")
+              "python -m deltatank.pn)", "", *PN_HEADER, *pn_rows(pn)]
         L += ["", f"The brief's figures: -100 dBc/Hz at 1 MHz (row 2), -120 dBc/Hz at 10 MHz (row 7); "
               f"the thesis's {pn['thesis_1M']:g} dBc/Hz at 1 MHz for comparison only."]
     L += ["", "## Specification", "", "```", text, "",
@@ -207,13 +219,12 @@ def main(argv=None) -> int:
         print("usage: python -m signoff.report RUN_DIR (an existing run folder)", file=sys.stderr)
         return 2
     run = Path(argv[0])
+    # the margin check first: the unmet list in the report reads its result file
     pn = _load(run / "pn_post" / "pn.json")
     tools.write_json(run / "pn_margin.json", pn_margin(pn if pn and pn.get("view") == "post" else None))
     md, meas = render(run)
     tools.write_json(run / "measured.json", meas)
-    tmp = run / "report.md.tmp"
-    tmp.write_text(md)
-    tmp.replace(run / "report.md")
+    tools.write_text(run / "report.md", md)
     print(md)
     return 0
 

@@ -185,11 +185,7 @@ def store(block: str, out: Path) -> Path:
                "study": {v: {"hash": res[v]["hash"], "transformer": VARIANTS[v],
                              "results": [{k: r[k] for k in keep if k in r} for r in res[v]["results"]]}
                          for v in VARIANTS if v != "drawn"}}
-    dst = field_path(block)
-    tmp = dst.with_name(dst.name + ".tmp")
-    tmp.write_text(json.dumps(fixture, indent=1) + "\n")
-    tmp.replace(dst)
-    return dst
+    return tools.write_text(field_path(block), json.dumps(fixture, indent=1) + "\n")
 
 
 def main(argv=None) -> int:
